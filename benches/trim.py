@@ -1,0 +1,201 @@
+# ----------------------------------------------------------------------------
+# trim.py  IIP2 trim code search and two-tone check
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from analysis.search import choose_code, measure_imbalance, zero_crossing_code
+from analysis.twotone import MeasurementError, format_figures, measure_twotone, read_record
+
+ROOT = os.getcwd()
+UNTRIMMED_CODE = 16
+SEARCH_CODES = (0, 31)
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# Search stimulus
+# Two tones 10 MHz apart, off the spectrum's grid of the reported figures so
+# that a 0.1 us window is coherent. The differential IM2 at 10 MHz, signed
+# against the common-mode IM2, is affine in the code and vanishes with the
+# IM2 of the 904 and 905 MHz tones.
+SEARCH_AMPLITUDE = "33m"
+SEARCH_FREQ1 = 940e6
+SEARCH_FREQ2 = 950e6
+SEARCH_TONE = 10e6
+SEARCH_SETTLE = 0.1e-6
+SEARCH_WINDOW = 0.1e-6
+STEP = "13.8888888889p"
+
+# Two-tone figures
+# Floor bins are free of products up to the fifth order, so that the floor
+# shows the simulator's noise and not the mixer's own higher-order products.
+TWOTONE = dict(flo=900e6, f1=904e6, f2=905e6, settle=0.25e-6, window=1e-6,
+               floor_max=40e6, floor_order=5)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_SEED")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def typical_header(seed):
+    """The kit's tt_mm section with this sample's seed, at 27 C and 1.8 V."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    library = os.path.join(pdk_root, KIT_LIBRARY)
+    try:
+        text = open(library).read()
+    except OSError as err:
+        raise BenchError(f"cannot read {library}: {err.strerror}") from None
+    section = re.search(r"^\.lib tt_mm\n(.*?)^\.endl tt_mm", text, re.M | re.S)
+    if not section:
+        raise BenchError(f"no tt_mm section in {library}")
+
+    lines = ["* typical header for the trim search"]
+    base = os.path.dirname(library)
+    for line in section.group(1).splitlines():
+        if line.startswith(".include"):
+            lines.append(".include " + os.path.join(base, line.split(None, 1)[1].strip()))
+        elif line.startswith(".param"):
+            lines.append(line)
+    lines += [f".option seed={seed}", ".temp 27", ".param vdd=1.8"]
+    return "\n".join(lines) + "\n"
+
+
+def fixture():
+    return open(os.path.join(ROOT, "benches/fixture.spice")).read().replace("$ROOT", ROOT)
+
+
+def search_deck(header, netlist, code):
+    return f"""meilo-mixer trim search at code {code}
+.include {header}
+.include {netlist}
+{fixture()}
+.param code={code} rf_amp1={SEARCH_AMPLITUDE} rf_freq1={SEARCH_FREQ1:g}
+.param rf_amp2={SEARCH_AMPLITUDE} rf_freq2={SEARCH_FREQ2:g}
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
+.tran {STEP} {SEARCH_SETTLE + SEARCH_WINDOW:g} 0 {STEP}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(outp) v(outn)
+run
+wrdata search.dat v(outp) v(outn)
+let delvto = 1000*@m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[delvto]
+echo "m1_delvto_mv = $&delvto"
+.endc
+.end
+"""
+
+
+def twotone_deck(header, netlist, code):
+    body = open(os.path.join(ROOT, "benches/twotone.sp")).read()
+    body = body.split("\n", 1)[1].replace("$ROOT", ROOT)
+    body = body.replace(f".include {ROOT}/benches/fixture.spice",
+                        f".include {header}\n.include {netlist}\n{fixture()}\n.param code={code}")
+    return f"meilo-mixer trim two-tone at code {code}\n" + body
+
+
+def simulate(folder, deck):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = open(os.path.join(folder, "run.log")).read()
+    errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed in {folder}: " + (errors[0] if errors else f"exit {done.returncode}"))
+    return text
+
+
+def printed(log, name, folder):
+    match = re.search(rf"^{name} = (\S+)", log, re.M)
+    if not match:
+        raise BenchError(f"no {name} in {folder}/run.log")
+    return float(match.group(1))
+
+
+def search(env, header):
+    imbalance = {}
+    draws = {}
+    for code in SEARCH_CODES:
+        folder = os.path.join(env["SIGNOFF_DIR"], f"search_{code}")
+        log = simulate(folder, search_deck(header, env["SIGNOFF_NETLIST"], code))
+        draws[code] = printed(log, "m1_delvto_mv", folder)
+        record = read_record(os.path.join(folder, "search.dat"), ("outp", "outn"))
+        imbalance[code] = measure_imbalance(record, SEARCH_TONE, SEARCH_SETTLE, SEARCH_WINDOW)["imbalance"]
+    low, high = SEARCH_CODES
+    crossing = zero_crossing_code(imbalance[low], imbalance[high], low, high)
+    return choose_code(imbalance[low], imbalance[high], low, high), crossing, imbalance, draws[low]
+
+
+def twotone(env, code):
+    folder = os.path.join(env["SIGNOFF_DIR"], f"twotone_{code}")
+    log = simulate(folder, twotone_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code))
+    figures = measure_twotone(read_record(os.path.join(folder, "twotone.dat"), ("rf", "outp", "outn")),
+                              **TWOTONE)
+    figures["switch_share"] = printed(log, "switch_share", folder)
+    figures["m1_delvto_mv"] = printed(log, "m1_delvto_mv", folder)
+    return figures
+
+
+def main():
+    env = environment()
+    header = os.path.join(env["SIGNOFF_DIR"], "typical_header.spice")
+    with open(header, "w") as handle:
+        handle.write(typical_header(env["SIGNOFF_SEED"]))
+
+    # Code search on the typical header
+    code, crossing, imbalance, draw_typical = search(env, header)
+    figures = {
+        "code": code,
+        "code_crossing": crossing,
+        "imbalance_code0": imbalance[SEARCH_CODES[0]],
+        "imbalance_code31": imbalance[SEARCH_CODES[1]],
+    }
+
+    # Two-tone figures at this corner
+    trimmed = twotone(env, code)
+    if env["SIGNOFF_CORNER"] == "tt":
+        untrimmed = trimmed if code == UNTRIMMED_CODE else twotone(env, UNTRIMMED_CODE)
+        figures["iip2_untrimmed_dbm"] = untrimmed["iip2_dbm"]
+        figures["iip2_untrimmed_bound"] = untrimmed["iip2_bound"]
+        figures["offset_before_mv"] = untrimmed["offset_mv"]
+
+        # The search's own typical header must give signoff's typical draw
+        figures["same_draw"] = int(abs(draw_typical - trimmed["m1_delvto_mv"]) < 1e-6)
+    figures["iip2_dbm"] = trimmed["iip2_dbm"]
+    figures["iip2_bound"] = trimmed["iip2_bound"]
+    figures["iip3_dbm"] = trimmed["iip3_dbm"]
+    figures["gain_db"] = trimmed["gain_db"]
+    figures["offset_after_mv"] = trimmed["offset_mv"]
+    figures["floor_dbc"] = trimmed["floor_dbc"]
+    figures["switch_share"] = trimmed["switch_share"]
+    print("\n".join(format_figures(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasurementError) as err:
+        print(f"trim: error: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* mixer.spice  meilo-mixer I-channel downconversion mixer
+* ----------------------------------------------------------------------------
+.subckt mixer rf lop lon outp outn trim4 trim3 trim2 trim1 trim0 iref vdd vss
+
+XCORE rf t gp gn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss mixer_core
+XBOOST t vbp vdd boost
+XLO lop lon gp gn vbn vcm vdd vss lo_buffer
+XBIAS iref vbp rf vbn vcm vdd vss bias
+
+* Estimated wire loads (undrawn)
+CWGP  gp  vss 15f
+CWGN  gn  vss 15f
+CWRF  rf  vss 10f
+CWT   t   vss 20f
+
+.ends mixer

@@ -1,0 +1,80 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan review and their coverage
+.. ----------------------------------------------------------------------------
+
+=============================
+meilo-mixer plan review table
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed by readers who had only the
+specification and the plan. Each finding below was shown with a failing case
+and the plan was fixed before design. The table gives the case, its severity,
+the fix and the bench or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A long pfet_01v8 bias diode needs about 1.67 V of Vsg at ss and -40 C,
+       above the 1.62 V supply, so the reference sink drops out.
+     - Serious
+     - Every bias PMOS and the boost are pfet_01v8_lvt. The bench sinks iref
+       through an nfet mirror.
+     - conv prints iref_v at every corner (0.58 V at slow, 0.89 V at tt,
+       1.20 V at fast, schematic), and supply prints it at tt. The
+       slow-and-cold crossing run is not made yet.
+   * - R2
+     - Minimum-size replicas at 1:100 give about 55 mV of sigma Vt, so at
+       about -1.35 sigma the boost exceeds M1 and the mixer stops.
+     - Serious
+     - The M1 replica is one tenth of M1 (200 uA, 5 um by 0.25 um) and the LO
+       tail replica one tenth of its tail.
+     - conv prints switch_share at every corner, and trim prints it for every
+       sample.
+   * - R3
+     - The tail dips at each LO crossing, so an L 0.15 um M1 leaves its
+       replica's Vds and the pair current falls to 21 to 32% of M1.
+     - Serious
+     - M1 at L 0.25 um, its replica under a replica of the on switch whose
+       gate sits at a copy of the LO high level, and a smaller LO swing.
+     - conv prints tail_min_v and switch_share at every corner.
+   * - R4
+     - IM2 of a trimmed mixer sits 80 to 107 dB under the tones, below the
+       floor of default tolerances, so a rule that fails near the floor fails
+       the best samples.
+     - Serious
+     - Tight tolerances on a T_LO/80 grid, a printed floor, and a
+       conservative bound with a flag where a product is within 20 dB of it.
+       IM2 never voids gain or IIP3.
+     - The pytest cases with a product 85 dB down and one below the floor.
+       The convergence run on sample 1 at code 21 moved IIP2 from 53.8 to
+       53.2 dBm (schematic). The floor is taken in bins free of products of
+       order five or less, because the mixer's own fourth and fifth-order
+       products filled the bins of the first rule.
+   * - R5
+     - Two-tone runs for the code search would take 135 to 165 CPU minutes
+       of CI.
+     - Serious
+     - A short 10 MHz search at codes 0 and 31, with two-tone runs only for
+       reported figures. Faults aim at conv.
+     - The CPU times and CI wall time recorded in the README. A whole
+       signoff run took 118 CPU minutes and 16.7 minutes of wall time. The
+       search itself was changed to a two-tone IM2 search at 940 and 950 MHz
+       of the same length, because the single-tone search nulled the offset
+       and not the IM2.
+   * - R6
+     - ngspice drops the temperature coefficient of res_xhigh_po, so the
+       held-code rows look better than silicon would at -40 C and 85 C.
+     - Moderate
+     - The datasheet states the limitation with the analysis.
+     - Open. The run with the units scaled by the kit's coefficient is not
+       made yet and stands in the pending list.

@@ -1,0 +1,33 @@
+# meilo-mixer design notes
+
+Each entry is a design failure met while building the mixer, with its cause and the fix. Figures name the run that gave them and whether it was the schematic, an extracted layout or the model.
+
+## 1. Tail headroom at the slow corner
+
+The first LO buffer had R_CM = 340 ohm and R_D = 1 kOhm, with 24 um switches. At the slow corner (ss, 1.62 V, -40 C) the conv bench on the schematic gave a tail minimum of 0.31 V at the LO crossing, below M1's Vdsat plus 0.1 V.
+
+The high-resistor corner raised the buffer swing to 0.74 V per side, so the crossing sat 0.6 V under the supply, and the slow lvt switches needed about 0.75 V of Vgs at 0.4 mA each.
+
+R_CM was halved to 170 ohm (high level vdd - 0.1 V), R_D cut to 850 ohm (0.5 V peak differential) and the switches widened to 32 um (gm/ID 15 at the crossing). conv then gave a tail minimum of 0.45 V at slow, 0.71 V at tt and 0.99 V at fast, with the gain between 15.2 and 18.2 dB (schematic).
+
+## 2. Noise estimate dominated by commutated flicker noise
+
+The first noise bench took the frozen-switch figure at the 4 MHz IF and gave NF_DSB = 13.5 dB at tt (schematic). Its largest terms were the 1/f noise of M1 and of the bench's reference mirror.
+
+In the running mixer that noise sits at low frequency in the tail and is commutated to the LO harmonics, away from the IF. The frozen circuit has no commutation, so it passed the noise straight to the output.
+
+The frozen figure is now taken at 904 MHz, where the tail's white noise is what the switches convert. Loads and tail meet the same output pole, so the input-referred figure holds. The estimate became 4.5 dB at tt (schematic), still without switch noise at the crossings.
+
+## 3. Trim search that nulled the offset but not the IM2
+
+The first trim search followed the plan: a single 10 MHz tone at the gate, with the differential output at 10 MHz signed against the common mode, at codes 0 and 31. On mismatch sample 1 at tt (schematic, trim bench) it chose code 18, which cut the DC offset from -4.2 mV to 0.36 mV but moved IM2 only from -67.4 to -70.3 dBc (IIP2 from 42.6 to 45.5 dBm).
+
+The linear feedthrough of a tone at the tail is nulled by load imbalance and duty-cycle error alone. The IM2 of this mixer also comes from the switching pair itself, where the switches' offset turns the RF voltage at the tail into a differential low-frequency output. The load trim can cancel that too, against the common-mode IM2, but at another code.
+
+The search now drives two tones at 940 and 950 MHz, whose IM2 falls at 10 MHz on a 0.1 us coherent window, and signs the differential IM2 against the common-mode IM2. On the same sample it chose code 21, where the two-tone IIP2 is 53.8 dBm (schematic). Codes 20 and 23 gave 50.1 and 53.6 dBm.
+
+## 4. Floor set by the mixer's own higher-order products
+
+At -25 dBm a tone, the two-tone floor taken over bins free of products of order three or less came out at -77 dBc (twotone bench, tt, schematic). The largest bins were 21 to 24 MHz and 2, 7 and 11 MHz, which hold fifth and fourth-order products of the tones. Every IIP2 then fell under the bound rule at about 32 dBm.
+
+A run with no RF input gave 0.1 to 0.5 uV in every bin, about -112 dBc against the -25 dBm fundamental, and halving the time step moved the low bins by only 2 dB. The floor bins now hold no product of order five or less (26 to 40 MHz), so the floor shows the simulator's noise. A run with a single tone showed about -87 dBc of skirt in the bins next to a strong tone, which sets the resolution of IIP2 near 62 dBm at -25 dBm.
