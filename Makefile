@@ -6,12 +6,16 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := conv supply twotone noise
 
-.PHONY: all tables typical trim test pytest signoff clean
+.PHONY: all tables rebuild typical trim test pytest signoff clean
 
 all: tables
 
 tables:
 	$(MAKE) -C gmid tables PYTHON=$(PYTHON)
+
+# Everything from source, whatever the timestamps
+rebuild:
+	$(MAKE) -C gmid -B tables PYTHON=$(PYTHON)
 
 # Mixer at the typical corner
 typical: all
@@ -24,7 +28,7 @@ trim: all
 	signoff sim signoff/mixer.toml trim --corner tt --samples 5 --out build/trim
 
 # Unit tests, then every signoff configuration
-test: all pytest signoff
+test: rebuild pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -13,4 +13,4 @@ tables/summary.tsv: gmid.py $(DECKS)
 	$(PYTHON) gmid.py
 
 clean:
-	find build -mindepth 1 ! -name .gitignore -delete
+	rm -rf build
