@@ -56,7 +56,7 @@ The top-level subcircuit `mixer` has the ports below.
 
 The figures below come from the schematic with estimated wire loads, because no block is drawn yet. The bench and corner that made each one are named. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C).
 
-The figures at each corner come from one `signoff run signoff/mixer.toml` on the working tree, except iref_v, which comes from `signoff sim` runs of conv after it was added there. The two-tone figures here are for code 16 with no mismatch. Bounds are marked with a greater-than sign.
+The figures at each corner come from the `signoff run signoff/mixer.toml` of a whole `.ci/run` on a clean clone. The two-tone figures here are for code 16 with no mismatch. Bounds are marked with a greater-than sign.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -137,7 +137,7 @@ The time budget, recounted from these runs, is given in the table below.
 | fault, conv at tt | 1 short | 1 |
 | total | | 119 |
 
-The longest single command is a trim sample at tt, about 10 minutes. CI_WALL_TIME
+The longest single command is a trim sample at tt, about 10 minutes. A whole `.ci/run` on a clean clone, with an empty HOME, took 17.9 minutes of wall time and 125 CPU minutes on 8 cores, and gave the same row figures as the run above.
 
 ## 6. Open items
 
