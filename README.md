@@ -137,7 +137,7 @@ The time budget, recounted from these runs, is given in the table below.
 | fault, conv at tt | 1 short | 1 |
 | total | | 119 |
 
-The longest single command is a trim sample at tt, about 10 minutes. A whole `.ci/run` on a clean clone, with an empty HOME, took 17.9 minutes of wall time and 125 CPU minutes on 8 cores, and gave the same row figures as the run above.
+The longest single command is a trim sample at tt, about 10 minutes. A whole `.ci/run` on a clean clone, with an empty HOME, took 17.9 minutes of wall time and 125 CPU minutes on 8 cores, and gave the same row figures as an earlier `signoff run` on the working tree.
 
 ## 6. Open items
 
