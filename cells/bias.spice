@@ -14,7 +14,8 @@ XRF iref vbp vss sky130_fd_pr__res_high_po w=0.69 l=80
 * M1 gate replica, 200 uA
 * M1R is one tenth of M1 under MSR, a switch replica at the on switch's
 * current density with its gate at the LO high-level copy, so M1R sees the
-* tail voltage of the LO peak. Its gate is the top of the stack.
+* tail voltage of the LO peak. Its gate is the top of the stack. R_B at
+* 20 kOhm loads the 200 ohm source by 1% and adds under 0.05 dB of noise.
 XMP1 top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8
 + ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMSR top hicopy rep vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2
