@@ -29,7 +29,8 @@ Vt1 t1 0 0
 Vt0 t0 0 0
 
 * Reference sink through an nfet mirror
-Iref vdd irefd 20u
+Vbench vbench 0 {vdd}
+Iref vbench irefd 20u
 XMRD irefd irefd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRS iref irefd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1

@@ -5,8 +5,10 @@
 
 * Reference diode and filter
 * lvt devices because a long pfet_01v8 needs more Vsg than 1.62 V gives at
-* ss and -40 C. The 40 kOhm filter with the boost gate keeps the reference
-* sink's noise out of the boost current.
+* ss and -40 C. 8 um / 2 um runs 20 uA at about 0.45 V of overdrive
+* (gm/ID near 5), so the mirror ratios hold with low gm and noise. The
+* 40 kOhm filter with the boost gate keeps the reference sink's noise out
+* of the boost current.
 XMP0 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRF iref vbp vss sky130_fd_pr__res_high_po w=0.69 l=80
@@ -25,6 +27,7 @@ XM1R rep top vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1
 XRB top rf vss sky130_fd_pr__res_high_po w=0.69 l=40
 
 * LO tail replica, 60 uA
+* Three times MP0 into a tenth of the LO tail device.
 XMP2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=3
 + ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMLTR vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
@@ -38,8 +41,9 @@ XMHC hicopy vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LO input common mode, 40 uA
-* A replica of one LO pair device at its balance density over 0.3 V of
-* res_high_po, so the LO tail keeps about 0.3 V of Vds.
+* A replica of one LO pair device near its balance density (27 against
+* 30 uA/um) over 0.3 V of res_high_po, so the LO tail keeps about 0.3 V of
+* Vds. MP3 is twice MP0.
 XMP3 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMCR vcm vcm scr vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1

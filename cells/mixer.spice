@@ -13,5 +13,6 @@ CWGP  gp  vss 15f
 CWGN  gn  vss 15f
 CWRF  rf  vss 10f
 CWT   t   vss 20f
+* The last is the boost's wire to the core, apart from the core's own.
 
 .ends mixer

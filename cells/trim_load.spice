@@ -12,6 +12,7 @@ XCL out vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 * Bit inverters
 * Switch gate k is the inverse of dk, so a high dk turns bit k on. db goes
 * out as well, so the partner load can be driven by the complement.
+* Minimum size, because the code is static.
 XMN4 db4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP4 db4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

@@ -46,7 +46,11 @@ the fix and the bench or run that now covers it.
      - Serious
      - M1 at L 0.25 um, its replica under a replica of the on switch whose
        gate sits at a copy of the LO high level, and a smaller LO swing.
-     - conv prints tail_min_v and switch_share at every corner.
+     - conv prints tail_min_v and switch_share at every corner. A run
+       outside CI of the -25 dBm two-tone stimulus at slow and fast
+       (schematic) kept every device at least 0.23 V above its Vdsat: the on
+       switch 0.37 V at slow and 0.23 V at fast, M1 0.26 V at slow and the
+       boost 0.38 V at fast.
    * - R4
      - IM2 of a trimmed mixer sits 80 to 107 dB under the tones, below the
        floor of default tolerances, so a rule that fails near the floor fails

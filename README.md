@@ -68,7 +68,7 @@ The figures at each corner come from the `signoff run signoff/mixer.toml` of a w
 | tail minimum (V) | conv | 0.71 | 0.45 | 0.99 | none |
 | switch share of M1 current | conv | 0.40 | 0.39 | 0.42 | at least 0.25 |
 | iref pin (V) | conv | 0.89 | 0.58 | 1.20 | none |
-| supply current (mA) | supply | 3.04 | | | at most 4, tt only |
+| supply current (mA) | supply | 3.02 | | | at most 4, tt only |
 | DSB noise figure, estimate (dB) | noise | 4.5 | 3.1 | 5.3 | at most 12, stretch |
 
 The trim bench gives the figures below for the five fixed-seed mismatch samples (seeds 1 to 5), from the same run. Each sample's code is chosen on its typical header and held at slow and fast.

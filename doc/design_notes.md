@@ -31,3 +31,7 @@ The search now drives two tones at 940 and 950 MHz, whose IM2 falls at 10 MHz on
 At -25 dBm a tone, the two-tone floor taken over bins free of products of order three or less came out at -77 dBc (twotone bench, tt, schematic). The largest bins were 21 to 24 MHz and 2, 7 and 11 MHz, which hold fifth and fourth-order products of the tones. Every IIP2 then fell under the bound rule at about 32 dBm.
 
 A run with no RF input gave 0.1 to 0.5 uV in every bin, about -112 dBc against the -25 dBm fundamental, and halving the time step moved the low bins by only 2 dB. The floor bins now hold no product of order five or less (26 to 40 MHz), so the floor shows the simulator's noise. A run with a single tone showed about -87 dBc of skirt in the bins next to a strong tone, which sets the resolution of IIP2 near 62 dBm at -25 dBm.
+
+## 5. Bench reference counted in the supply current
+
+The bench fed its 20 uA reference from the vdd source, so the supply bench counted the bench's own reference with the mixer's current and gave 3.04 mA at tt (schematic). The reference now has a bench supply of its own, and the supply bench gives 3.02 mA.
