@@ -63,7 +63,9 @@ the fix and the bench or run that now covers it.
        The convergence run on sample 1 at code 21 moved IIP2 from 53.8 to
        53.2 dBm (schematic). The floor is taken in bins free of products of
        order five or less, because the mixer's own fourth and fifth-order
-       products filled the bins of the first rule.
+       products filled the bins of the first rule. A bench change that left
+       the circuit as it was moved trimmed IIP2 figures by up to 3 dB, so
+       the runs carry that spread as well.
    * - R5
      - Two-tone runs for the code search would take 135 to 165 CPU minutes
        of CI.

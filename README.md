@@ -62,8 +62,8 @@ The figures at each corner come from the `signoff run signoff/mixer.toml` of a w
 |---|---|---|---|---|---|
 | conversion gain (dB) | conv | 16.61 | 18.22 | 15.16 | at least 10 |
 | conversion gain (dB) | twotone | 16.53 | 18.12 | 15.09 | at least 10 |
-| IIP3 (dBm) | twotone | -0.19 | 0.00 | 0.48 | at least -5 |
-| IIP2, code 16, no mismatch (dBm) | twotone | > 49.2 | > 53.1 | > 56.2 | none |
+| IIP3 (dBm) | twotone | -0.19 | -0.01 | 0.48 | at least -5 |
+| IIP2, code 16, no mismatch (dBm) | twotone | > 49.4 | > 53.6 | > 57.7 | none |
 | DC offset, code 16 (mV) | twotone | 1.18 | 1.20 | 1.16 | none |
 | tail minimum (V) | conv | 0.71 | 0.45 | 0.99 | none |
 | switch share of M1 current | conv | 0.40 | 0.39 | 0.42 | at least 0.25 |
@@ -75,13 +75,15 @@ The trim bench gives the figures below for the five fixed-seed mismatch samples 
 
 | Sample | Code | IIP2 at code 16, tt (dBm) | IIP2 trimmed, tt (dBm) | Offset before, tt (mV) | Offset after, tt (mV) | Switch share, tt | IIP2 held, slow (dBm) | IIP2 held, fast (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 21 | 42.6 | 53.8 | -4.2 | 7.3 | 0.40 | 57.5 | 47.6 |
-| 2 | 20 | 43.9 | > 53.5 | -3.3 | 6.3 | 0.42 | 54.5 | 49.3 |
-| 3 | 6 | 38.0 | 53.4 | -3.3 | -27.7 | 0.41 | 50.6 | 48.1 |
-| 4 | 16 | > 54.5 | > 54.5 | 2.3 | 2.3 | 0.42 | > 54.0 | > 57.7 |
-| 5 | 13 | 48.3 | > 50.7 | 10.8 | 4.3 | 0.38 | > 54.0 | > 55.5 |
+| 1 | 21 | 42.5 | > 52.0 | -4.2 | 7.3 | 0.40 | > 56.6 | 47.9 |
+| 2 | 20 | 43.8 | > 50.5 | -3.3 | 6.3 | 0.42 | 54.4 | 49.4 |
+| 3 | 6 | 38.0 | 53.6 | -3.3 | -27.7 | 0.41 | 50.4 | 48.1 |
+| 4 | 16 | > 53.0 | > 53.0 | 2.3 | 2.3 | 0.42 | > 54.2 | > 59.2 |
+| 5 | 13 | 48.4 | > 51.2 | 10.8 | 4.3 | 0.38 | > 54.2 | > 54.6 |
 
 The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. The trim nulls the IM2 and not the DC offset, so the offset after trim can grow, to 28 mV on sample 3.
+
+Trimmed IM2 lies near the resolution of the two-tone runs. A change that left the circuit as it was and moved only the bench's reference onto its own supply node moved the trimmed IIP2 figures by up to 3 dB (sample 2 from 53.5 to more than 50.5 dBm) and turned two measured figures into bounds, so these figures carry a numerical spread of a few dB beyond the 0.6 dB of the convergence run.
 
 Gain runs from the gate voltage to the differential output. Input power is the gate voltage in 50 ohm. IIP2 and IIP3 come from coherent two-tone records at 904 and 905 MHz, -25 dBm a tone, with a 0.25 us settling time and a 1 us window on a T_LO/80 grid, read by `analysis/twotone.py`. The noise figure is an estimate from .noise with the switches frozen, because ngspice has no periodic noise analysis (`benches/noise.sp` gives the reasoning).
 
@@ -137,7 +139,7 @@ The time budget, recounted from these runs, is given in the table below.
 | fault, conv at tt | 1 short | 1 |
 | total | | 119 |
 
-The longest single command is a trim sample at tt, about 10 minutes. A whole `.ci/run` on a clean clone, with an empty HOME, took 17.9 minutes of wall time and 125 CPU minutes on 8 cores, and gave the same row figures as an earlier `signoff run` on the working tree.
+The longest single command is a trim sample at tt, about 10 minutes. A whole `.ci/run` on a clean clone, with an empty HOME, took 17.0 minutes of wall time and 117 CPU minutes on 8 cores.
 
 ## 6. Open items
 
