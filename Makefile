@@ -6,12 +6,16 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := conv supply twotone noise
 
-.PHONY: all tables rebuild typical trim test pytest signoff clean
+.PHONY: all tables gds rebuild typical trim resolution crossings tempco test pytest signoff clean
 
-all: tables
+all: tables gds
 
 tables:
 	$(MAKE) -C gmid tables PYTHON=$(PYTHON)
+
+# Core layout
+gds:
+	$(PYTHON) layout/core.py build/gds/mixer_core.gds
 
 # Everything from source, whatever the timestamps
 rebuild:
@@ -27,8 +31,23 @@ typical: all
 trim: all
 	signoff sim signoff/mixer.toml trim --corner tt --samples 5 --out build/trim
 
+# Trimmed samples on 2 us records, for the resolution of the IIP2 figures
+resolution: all
+	signoff sim signoff/records/resolution.toml trim --corner tt --samples 5 -j 5 --out build/resolution
+
+# Conv and supply at the corner crossings, outside CI
+crossings:
+	mkdir -p build/crossings
+	$(PYTHON) benches/crossings.py
+
+# Held-code IIP2 with the res_xhigh_po temperature coefficient, outside CI
+tempco:
+	signoff sim signoff/records/tempco.toml span --corner tt --at temp=-40,27,85 -j 3 --out build/tempco/span_tt
+	signoff sim signoff/records/tempco.toml span --corner slow,fast -j 2 --out build/tempco/span_corners
+	signoff sim signoff/records/tempco.toml tempco --corner slow,fast --samples 5 -j 3 --out build/tempco/held
+
 # Unit tests, then every signoff configuration
-test: rebuild pytest signoff
+test: rebuild gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -25,6 +25,7 @@ TINY_VOLTS = 1e-30
 SOURCE_OHMS = 50.0
 BOUND_MARGIN_DB = 20.0
 FLOOR_MAX_HZ = 30e6
+FLOOR_GUARD_HZ = 2e6
 PRODUCT_ORDER = 3
 
 DEFAULTS = {
@@ -258,16 +259,89 @@ def product_bins(k1, k2, klo, kmax, order=PRODUCT_ORDER):
     return found
 
 
-def floor_bins(k1, k2, klo, kmax, order=PRODUCT_ORDER):
-    """Bins 1 .. kmax that hold no product of ``order`` or less."""
+def floor_bins(k1, k2, klo, kmax, order=PRODUCT_ORDER, kmin=1):
+    """Bins kmin .. kmax that hold no product of ``order`` or less."""
     products = product_bins(k1, k2, klo, kmax, order)
-    return [k for k in range(1, kmax + 1) if k not in products]
+    return [k for k in range(kmin, kmax + 1) if k not in products]
+
+
+def _on_grid(place):
+    return abs(place - round(place)) <= BIN_TOLERANCE * max(1.0, abs(place))
+
+
+def offgrid_bins(kmin, kmax, per_grid, clear, guard):
+    """Bins kmin .. kmax off a grid of ``per_grid`` bins and at least
+    ``guard`` bins from every bin in ``clear``."""
+    reach = guard * (1 - BIN_TOLERANCE)
+    return [k for k in range(kmin, kmax + 1)
+            if not _on_grid(k / per_grid)
+            and all(abs(k - other) >= reach for other in clear)]
+
+
+def _floor_band(window, count, floor_min, floor_max):
+    _require_positive("floor_max", floor_max)
+    kmax = math.floor(floor_max * window * (1 + BIN_TOLERANCE))
+    if kmax >= count / 2:
+        raise MeasurementError(
+            f"floor_max = {floor_max:.6g} Hz is above Nyquist")
+    if floor_min is None:
+        return 1, kmax
+    _require_positive("floor_min", floor_min)
+    if floor_min > floor_max:
+        raise MeasurementError(
+            f"floor_min = {floor_min:.6g} Hz is above "
+            f"floor_max = {floor_max:.6g} Hz"
+        )
+    return math.ceil(floor_min * window * (1 - BIN_TOLERANCE)), kmax
+
+
+def _offgrid_floor(window, tones, clear, kmin, kmax, grid, guard, band):
+    _require_positive("floor_offgrid", grid)
+    if guard is None:
+        guard = FLOOR_GUARD_HZ
+    if not (math.isfinite(guard) and guard >= 0):
+        raise MeasurementError(
+            f"floor_guard must be zero or a positive number, not {guard}")
+    for name, freq in tones.items():
+        if not _on_grid(freq / grid):
+            raise MeasurementError(
+                f"{name} = {freq:.9g} Hz is not a whole multiple of the "
+                f"{grid:.6g} Hz floor grid, so its products can fall off "
+                "the grid and into the floor bins"
+            )
+
+    # A bin spacing that is a whole multiple of the grid leaves no bin off it.
+    per_grid = grid * window
+    if _on_grid(1 / per_grid):
+        raise MeasurementError(
+            f"a {window:.6g} s window puts every bin on the {grid:.6g} Hz "
+            f"floor grid (bins every {1 / window:.6g} Hz), so no bin is "
+            "off the grid"
+        )
+    quiet = offgrid_bins(kmin, kmax, per_grid, clear, guard * window)
+    if not quiet:
+        raise MeasurementError(
+            f"no bin off the {grid:.6g} Hz grid between {band} lies at "
+            f"least {guard:.6g} Hz from DC and the measured products"
+        )
+    return quiet
 
 
 def measure_twotone(record, flo, f1, f2, settle, window,
                     floor_max=FLOOR_MAX_HZ, margin_db=BOUND_MARGIN_DB,
-                    floor_order=PRODUCT_ORDER):
-    """Return the two-tone figures of ``record`` as an ordered dict."""
+                    floor_order=PRODUCT_ORDER, floor_min=None,
+                    floor_offgrid=None, floor_guard=None):
+    """Return the two-tone figures of ``record`` as an ordered dict.
+
+    The floor is the largest bin from floor_min to floor_max that holds no
+    product of floor_order or less. With floor_offgrid (Hz) it is instead
+    the largest bin in that band off the floor_offgrid grid and at least
+    floor_guard from DC and every measured product.
+
+    The IM2 phasor is referred to the beat of the rf tones, the phase of the
+    higher tone less that of the lower, so swapping f1 and f2 leaves it
+    unchanged.
+    """
     start, count = window_bounds(record, settle, window)
     span = slice(start, start + count)
     rf = record.columns["rf"][span]
@@ -295,25 +369,37 @@ def measure_twotone(record, flo, f1, f2, settle, window,
             "two of the measured products fall in the same bin: "
             + ", ".join(f"{name} at bin {k}" for name, k in wanted.items())
         )
-    _require_positive("floor_max", floor_max)
-    kmax = math.floor(floor_max * window * (1 + BIN_TOLERANCE))
-    if kmax >= count / 2:
-        raise MeasurementError(
-            f"floor_max = {floor_max:.6g} Hz is above Nyquist")
+
+    # Floor bins
+    kmin, kmax = _floor_band(window, count, floor_min, floor_max)
+    lowest = "1/window" if floor_min is None else f"{floor_min:.6g} Hz"
+    band = f"{lowest} and {floor_max:.6g} Hz"
     if floor_order < PRODUCT_ORDER:
         raise MeasurementError(
             f"floor order {floor_order} is below {PRODUCT_ORDER}, so measured "
             "products could set the floor"
         )
-    quiet = floor_bins(k1, k2, klo, kmax, floor_order)
-    if not quiet:
+    if floor_offgrid is not None:
+        quiet = _offgrid_floor(window, {"flo": flo, "f1": f1, "f2": f2},
+                               [0, *wanted.values()], kmin, kmax,
+                               floor_offgrid, floor_guard, band)
+    elif floor_guard is not None:
         raise MeasurementError(
-            f"no bin free of products of order {floor_order} or less between "
-            f"1/window and {floor_max:.6g} Hz"
+            "floor_guard applies only to a floor read off the grid "
+            "(floor_offgrid)"
         )
+    else:
+        quiet = floor_bins(k1, k2, klo, kmax, floor_order, kmin)
+        if not quiet:
+            raise MeasurementError(
+                f"no bin free of products of order {floor_order} or less "
+                f"between {band}"
+            )
 
-    rf_bins = np.abs(spectrum(rf))
-    vd_bins = np.abs(spectrum(vd))
+    rf_phasors = spectrum(rf)
+    vd_phasors = spectrum(vd)
+    rf_bins = np.abs(rf_phasors)
+    vd_bins = np.abs(vd_phasors)
     tones = ((f1, rf_bins[k1], vd_bins[wanted["IF of f1"]]),
              (f2, rf_bins[k2], vd_bins[wanted["IF of f2"]]))
     for freq, vin, vout in tones:
@@ -333,6 +419,11 @@ def measure_twotone(record, flo, f1, f2, settle, window,
     p_fund = float(np.mean([db(vout) for _, _, vout in tones]))
     p_floor = max(db(vd_bins[k]) for k in quiet)
     least = p_floor + margin_db
+
+    # IM2 against the beat
+    low_tone, high_tone = sorted((k1, k2))
+    beat = np.angle(rf_phasors[high_tone]) - np.angle(rf_phasors[low_tone])
+    im2 = vd_phasors[wanted["IM2"]] * np.exp(-1j * beat) * 1e6
 
     p_im2 = db(vd_bins[wanted["IM2"]])
     p_im3 = max(db(vd_bins[wanted["IM3 at 2f1-f2"]]),
@@ -354,6 +445,8 @@ def measure_twotone(record, flo, f1, f2, settle, window,
         "floor_dbc": p_floor - p_fund,
         "offset_mv": float(np.mean(vd)) * 1e3,
         "cm_v": float(np.mean((outp + outn) / 2.0)),
+        "im2_inphase_uv": float(im2.real),
+        "im2_quadrature_uv": float(im2.imag),
     }
 
 
@@ -398,9 +491,23 @@ def _parser():
         help=f"highest floor bin in Hz (default {FLOOR_MAX_HZ:g})",
     )
     parser.add_argument(
+        "--floor-min", type=float, default=None,
+        help="lowest floor bin in Hz (default 1/window)",
+    )
+    parser.add_argument(
         "--floor-order", type=int, default=PRODUCT_ORDER,
         help="floor bins hold no product of this order or less "
              f"(default {PRODUCT_ORDER})",
+    )
+    parser.add_argument(
+        "--floor-offgrid", type=float, default=None, metavar="GRID",
+        help="read the floor only in bins off this grid in Hz, which must "
+             "hold flo, f1 and f2 (default: off)",
+    )
+    parser.add_argument(
+        "--floor-guard", type=float, default=None,
+        help="with --floor-offgrid, least distance in Hz of a floor bin "
+             f"from DC and the measured products (default {FLOOR_GUARD_HZ:g})",
     )
     return parser
 
@@ -415,7 +522,10 @@ def _measure_from_args(args):
     record = read_record(path, ("rf", "outp", "outn"))
     return measure_twotone(record, args.flo, args.f1, args.f2, args.settle,
                            args.window, floor_max=args.floor_max,
-                           floor_order=args.floor_order)
+                           floor_order=args.floor_order,
+                           floor_min=args.floor_min,
+                           floor_offgrid=args.floor_offgrid,
+                           floor_guard=args.floor_guard)
 
 
 def main(argv=None):

@@ -1,6 +1,9 @@
 * ----------------------------------------------------------------------------
 * fixture.spice  Mixer under test with its sources and loads
 * ----------------------------------------------------------------------------
+.include $ROOT/cells/boost.spice
+.include $ROOT/cells/lo_buffer.spice
+.include $ROOT/cells/bias.spice
 .include $ROOT/cells/mixer_core.spice
 .include $ROOT/cells/mixer.spice
 

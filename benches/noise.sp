@@ -14,6 +14,8 @@ meilo-mixer noise bench
 * The estimate leaves out switch noise at the LO crossings and LO buffer
 * noise, and ngspice's res_xhigh_po body is noiseless (about 5% of the
 * load noise is missing).
+.include $ROOT/cells/boost.spice
+.include $ROOT/cells/bias.spice
 .include $ROOT/cells/mixer_core.spice
 
 XCORE rf t gp gn outp outn t4 t3 t2 t1 t0 vdd 0 mixer_core
@@ -43,8 +45,11 @@ Rgp gpsrc gp 850
 Rgn gnsrc gn 850
 
 * RF source, 200 ohm
+* The resistor is noiseless and its 290 K noise is added below, because the
+* noise figure refers to a 290 K source at every corner. ngspice's instance
+* temp on a resistor gave 317 K of noise for 16.85 C, so it is not used.
 Vrf rfsrc 0 dc 0 ac 1
-Rrf rfsrc rfs 200
+Rrf rfsrc rfs 200 noisy=0
 Crf rfs rf 20p
 
 * Next-stage load
@@ -56,7 +61,7 @@ set num_threads=1
 noise v(outp,outn) Vrf lin 1 904e6 904e6
 setplot noise1
 let kt4r = 4*1.380649e-23*290*200
-let nf_frozen = 10*log10(inoise_spectrum^2/kt4r)
+let nf_frozen = 10*log10(1 + inoise_spectrum^2/kt4r)
 let nf_dsb = nf_frozen + 10*log10(3.14159265358979^2/8)
 echo "nf_frozen_db = $&nf_frozen"
 echo "nf_dsb_db = $&nf_dsb"

@@ -2,6 +2,7 @@
 # trim.py  IIP2 trim code search and two-tone check
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import subprocess
@@ -31,10 +32,15 @@ SEARCH_WINDOW = 0.1e-6
 STEP = "13.8888888889p"
 
 # Two-tone figures
-# Floor bins are free of products up to the fifth order, so that the floor
-# shows the simulator's noise and not the mixer's own higher-order products.
+# In CI the floor bins are free of products up to the seventh order (36 to
+# 40 MHz). The 2 us resolution record puts every product on a whole-MHz bin,
+# so its floor is read in the half-MHz bins between them, clear of the skirts
+# beside DC, the IF tones and the IM3 products.
 TWOTONE = dict(flo=900e6, f1=904e6, f2=905e6, settle=0.25e-6, window=1e-6,
-               floor_max=40e6, floor_order=5)
+               floor_min=36e6, floor_max=40e6, floor_order=7)
+RESOLUTION = dict(flo=900e6, f1=904e6, f2=905e6, settle=0.25e-6, window=2e-6,
+                  floor_min=8.5e6, floor_max=20.5e6, floor_offgrid=1e6, floor_guard=2e6)
+TWOTONE_STEPS_SETTLE = 18000
 
 
 class BenchError(RuntimeError):
@@ -74,15 +80,48 @@ def typical_header(seed):
     return "\n".join(lines) + "\n"
 
 
-def fixture():
-    return open(os.path.join(ROOT, "benches/fixture.spice")).read().replace("$ROOT", ROOT)
+def expand(path):
+    """The file with its .include lines replaced by the files they name."""
+    lines = []
+    folder = os.path.dirname(path)
+    for line in open(path).read().replace("$ROOT", ROOT).splitlines():
+        if line.lower().startswith(".include"):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            lines.append(expand(os.path.join(folder, name)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def supplied_cells(netlist):
+    return set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
+
+
+def fixture(netlist):
+    """The bench fixture, less every cell that signoff's netlist supplies.
+
+    A second definition of a supplied cell would replace the drawn one, so
+    the schematic copies are cut out here.
+    """
+    supplied = supplied_cells(netlist)
+    kept = []
+    skipping = False
+    for line in expand(os.path.join(ROOT, "benches/fixture.spice")).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] in supplied:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
 
 
 def search_deck(header, netlist, code):
     return f"""meilo-mixer trim search at code {code}
 .include {header}
 .include {netlist}
-{fixture()}
+{fixture(netlist)}
 .param code={code} rf_amp1={SEARCH_AMPLITUDE} rf_freq1={SEARCH_FREQ1:g}
 .param rf_amp2={SEARCH_AMPLITUDE} rf_freq2={SEARCH_FREQ2:g}
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
@@ -95,18 +134,26 @@ option numdgt=12
 save v(outp) v(outn)
 run
 wrdata search.dat v(outp) v(outn)
-let delvto = 1000*@m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[delvto]
-echo "m1_delvto_mv = $&delvto"
+let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
+echo "m1r_delvto_mv = $&delvto"
 .endc
 .end
 """
 
 
-def twotone_deck(header, netlist, code):
+def twotone_deck(header, netlist, code, window):
     body = open(os.path.join(ROOT, "benches/twotone.sp")).read()
     body = body.split("\n", 1)[1].replace("$ROOT", ROOT)
     body = body.replace(f".include {ROOT}/benches/fixture.spice",
-                        f".include {header}\n.include {netlist}\n{fixture()}\n.param code={code}")
+                        f".include {header}\n.include {netlist}\n{fixture(netlist)}\n.param code={code}")
+
+    # Longer window for the resolution record
+    steps = round(window / float(STEP[:-1]) * 1e12)
+    stop = (TWOTONE_STEPS_SETTLE + steps) * float(STEP[:-1]) * 1e-12
+    for old, new in ((" 1.25u ", f" {stop:.6g} "), ("let last = 89999", f"let last = {TWOTONE_STEPS_SETTLE + steps - 1}")):
+        if old not in body:
+            raise BenchError(f"benches/twotone.sp has no '{old.strip()}' to set the window")
+        body = body.replace(old, new)
     return f"meilo-mixer trim two-tone at code {code}\n" + body
 
 
@@ -139,7 +186,7 @@ def search(env, header):
     for code in SEARCH_CODES:
         folder = os.path.join(env["SIGNOFF_DIR"], f"search_{code}")
         log = simulate(folder, search_deck(header, env["SIGNOFF_NETLIST"], code))
-        draws[code] = printed(log, "m1_delvto_mv", folder)
+        draws[code] = printed(log, "m1r_delvto_mv", folder)
         record = read_record(os.path.join(folder, "search.dat"), ("outp", "outn"))
         imbalance[code] = measure_imbalance(record, SEARCH_TONE, SEARCH_SETTLE, SEARCH_WINDOW)["imbalance"]
     low, high = SEARCH_CODES
@@ -147,17 +194,22 @@ def search(env, header):
     return choose_code(imbalance[low], imbalance[high], low, high), crossing, imbalance, draws[low]
 
 
-def twotone(env, code):
+def twotone(env, code, settings):
     folder = os.path.join(env["SIGNOFF_DIR"], f"twotone_{code}")
-    log = simulate(folder, twotone_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code))
+    deck = twotone_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, settings["window"])
+    log = simulate(folder, deck)
     figures = measure_twotone(read_record(os.path.join(folder, "twotone.dat"), ("rf", "outp", "outn")),
-                              **TWOTONE)
+                              **settings)
     figures["switch_share"] = printed(log, "switch_share", folder)
-    figures["m1_delvto_mv"] = printed(log, "m1_delvto_mv", folder)
+    figures["m1r_delvto_mv"] = printed(log, "m1r_delvto_mv", folder)
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="trim.py")
+    parser.add_argument("--resolution", action="store_true",
+                        help="2 us two-tone records with the floor in half-MHz bins")
+    settings = RESOLUTION if parser.parse_args(argv).resolution else TWOTONE
     env = environment()
     header = os.path.join(env["SIGNOFF_DIR"], "typical_header.spice")
     with open(header, "w") as handle:
@@ -173,15 +225,17 @@ def main():
     }
 
     # Two-tone figures at this corner
-    trimmed = twotone(env, code)
+    trimmed = twotone(env, code, settings)
     if env["SIGNOFF_CORNER"] == "tt":
-        untrimmed = trimmed if code == UNTRIMMED_CODE else twotone(env, UNTRIMMED_CODE)
+        untrimmed = trimmed if code == UNTRIMMED_CODE else twotone(env, UNTRIMMED_CODE, settings)
         figures["iip2_untrimmed_dbm"] = untrimmed["iip2_dbm"]
         figures["iip2_untrimmed_bound"] = untrimmed["iip2_bound"]
         figures["offset_before_mv"] = untrimmed["offset_mv"]
+        figures["im2_untrimmed_inphase_uv"] = untrimmed["im2_inphase_uv"]
+        figures["im2_untrimmed_quadrature_uv"] = untrimmed["im2_quadrature_uv"]
 
         # The search's own typical header must give signoff's typical draw
-        figures["same_draw"] = int(abs(draw_typical - trimmed["m1_delvto_mv"]) < 1e-6)
+        figures["same_draw"] = int(abs(draw_typical - trimmed["m1r_delvto_mv"]) < 1e-6)
     figures["iip2_dbm"] = trimmed["iip2_dbm"]
     figures["iip2_bound"] = trimmed["iip2_bound"]
     figures["iip3_dbm"] = trimmed["iip3_dbm"]
@@ -189,6 +243,8 @@ def main():
     figures["offset_after_mv"] = trimmed["offset_mv"]
     figures["floor_dbc"] = trimmed["floor_dbc"]
     figures["switch_share"] = trimmed["switch_share"]
+    figures["im2_inphase_uv"] = trimmed["im2_inphase_uv"]
+    figures["im2_quadrature_uv"] = trimmed["im2_quadrature_uv"]
     print("\n".join(format_figures(figures)))
     return 0
 

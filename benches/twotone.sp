@@ -18,24 +18,38 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rf) v(outp) v(outn)
-+ @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcore.xsw.xmsp.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xcore.xsw.xmsn.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(rf) v(outp) v(outn) i(vdd)
++ @m.xdut.xboost.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xlo.xmlt.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xbias.xmhc.msky130_fd_pr__nfet_01v8[id]
 run
 wrdata twotone.dat v(rf) v(outp) v(outn)
 
-* Switch share over the window
+* Coherent window
 let first = 18000
 let last = 89999
-let im1 = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id][first,last]
-let isp = @m.xdut.xcore.xsw.xmsp.msky130_fd_pr__nfet_01v8_lvt[id][first,last]
-let isn = @m.xdut.xcore.xsw.xmsn.msky130_fd_pr__nfet_01v8_lvt[id][first,last]
-let share = mean(isp + isn)/mean(im1)
+
+* Switch share from the blocks that stay schematic
+* The core may be extracted, so its devices can't be probed. The pair's
+* current is the supply current less the boost, the LO buffer and every
+* bias branch, and M1 carries the pair and the boost.
+let iboost = mean(@m.xdut.xboost.xmpb.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
+let ilo = mean(@m.xdut.xlo.xmlt.msky130_fd_pr__nfet_01v8[id][first,last])
+let ibias = mean(@m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
++ + mean(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
++ + mean(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
++ + mean(@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
++ + mean(@m.xdut.xbias.xmhc.msky130_fd_pr__nfet_01v8[id][first,last])
+let ipair = -mean(i(vdd)[first,last]) - iboost - ilo - ibias
+let share = ipair/(ipair + iboost)
 echo "switch_share = $&share"
 
-* M1's mismatch draw, to compare headers
-let delvto = 1000*@m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[delvto]
-echo "m1_delvto_mv = $&delvto"
+* M1 replica's mismatch draw, to compare headers
+let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
+echo "m1r_delvto_mv = $&delvto"
 .endc
 .end

@@ -1,6 +1,10 @@
 * ----------------------------------------------------------------------------
 * mixer_core.spice  Transconductor, switching pair and trimmed loads
 * ----------------------------------------------------------------------------
+.include gm_stage.spice
+.include switch_pair.spice
+.include trim_load.spice
+
 .subckt mixer_core rf t gp gn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
 
 XGM rf t vss gm_stage
@@ -14,9 +18,5 @@ XLP outp trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0
 XLN outn trimb4 trimb3 trimb2 trimb1 trimb0 nc4 nc3 nc2 nc1 nc0
 + vdd vss trim_load
 
-* Estimated wire loads (undrawn)
-CWT    t    vss 30f
-CWOUTP outp vss 20f
-CWOUTN outn vss 20f
 
 .ends mixer_core

@@ -5,8 +5,12 @@
 
 * Load resistor and pole capacitor
 * 1.0 kOhm with 5.4 pF, the 0.5 pF load and wiring puts the pole near
-* 27 MHz. 40 um2 of res_high_po keeps its mismatch near 0.3%.
-XRL vdd out vss sky130_fd_pr__res_high_po w=4 l=11
+* 27 MHz. 39 um2 of res_high_po keeps its mismatch near 0.3%. R_L is two
+* series halves, drawn on a cross-quad with the other load's halves. Each
+* half has a head of its own (about 80 ohm), so the halves are 4.85 um
+* long where one resistor was 11 um.
+XRL1 vdd mid vss sky130_fd_pr__res_high_po w=4 l=4.85
+XRL2 mid out vss sky130_fd_pr__res_high_po w=4 l=4.85
 XCL out vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 
 * Bit inverters

@@ -84,3 +84,65 @@ the fix and the bench or run that now covers it.
      - The datasheet states the limitation with the analysis.
      - Open. The run with the units scaled by the kit's coefficient is not
        made yet and stands in the pending list.
+   * - R7
+     - In the tt twotone record at code 16 (schematic), the floor was set by
+       the 28 MHz bin at -94.2 dBc, which holds the sixth-order product
+       2 f1 + 4 f2 - 6 f_LO, so IIP2 was printed as a bound of 49.4 dBm
+       where the IM2 bin gives 61.4 dBm.
+     - Serious
+     - In CI the floor is read in the 36 to 40 MHz bins, which hold no
+       product of order seven or less. They lie beyond the output pole and
+       read about 5 dB under the in-band error, which the 20 dB bound
+       margin covers. Outside CI, 2 us records put every product on a
+       whole-MHz bin, and the floor is read in the half-MHz bins from 8.5 to
+       20.5 MHz, clear of the skirts beside DC, the IF tones and the IM3
+       products.
+     - pytest cases with a strong product in the old floor band and with a
+       skirt beside the IF tones, neither of which moves the floor.
+       XXR7
+   * - R8
+     - The noise bench took the 200 ohm source's noise at the simulation
+       temperature and divided it by a 290 K source's noise, so the
+       estimate read about 0.5 dB low at -40 C and 0.4 dB high at 85 C.
+     - Moderate
+     - The source resistor is noiseless and its 290 K noise is added in the
+       bench.
+     - The noise bench at the three corners (schematic): 4.39 dB at tt,
+       3.62 dB at slow and 4.94 dB at fast.
+   * - R9
+     - conv, twotone and the trim decks probed M1 and the switches by their
+       schematic names. On the extracted core those devices are renumbered,
+       so every run that used the probes would fail.
+     - Serious
+     - The pair current is the supply current less the boost, the LO tail
+       and every bias branch, all of which stay schematic, and the seed
+       check reads M1R in bias. The trim decks drop every schematic cell
+       that signoff's netlist supplies.
+     - XXR9
+   * - R10
+     - ngspice draws mismatch in the order the instances are expanded, and
+       the extracted core lists its devices in another order, so sample k
+       on the extracted core is a new draw of every device. A per-sample
+       comparison of schematic and extracted figures would read a redraw as
+       a layout effect.
+     - Serious
+     - Schematic and extracted cores are compared with no mismatch. The
+       per-sample figures of the extracted core stand in a table of their
+       own, which says that the draws differ.
+     - XXR10
+   * - R11
+     - The kit's KLayout deck appeared to allow the slotted 0.19 by 2.0 um
+       head contacts of a poly resistor only under RPM, and res_xhigh_po
+       lies under URPM.
+     - Not a fault
+     - None needed. A scratch cell with the geometry of Magic's generator
+       passed signoff's drc, lvs and pex.
+     - The core's drc check in signoff/core.toml.
+   * - R12
+     - 2 us windows in every CI run would add about 70 CPU minutes, and a
+       32-code model search on the two-tone record at each trim point about
+       170 more, so CI would pass an hour against its 30-minute aim.
+     - Serious
+     - CI keeps 1 us windows. The model's 32-code search must cost about a
+       minute a trim point. Long records are make targets.
+     - XXR12

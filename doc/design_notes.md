@@ -30,8 +30,14 @@ The search now drives two tones at 940 and 950 MHz, whose IM2 falls at 10 MHz on
 
 At -25 dBm a tone, the two-tone floor taken over bins free of products of order three or less came out at -77 dBc (twotone bench, tt, schematic). The largest bins were 21 to 24 MHz and 2, 7 and 11 MHz, which hold fifth and fourth-order products of the tones. Every IIP2 then fell under the bound rule at about 32 dBm.
 
-A run with no RF input gave 0.1 to 0.5 uV in every bin, about -112 dBc against the -25 dBm fundamental, and halving the time step moved the low bins by only 2 dB. The floor bins now hold no product of order five or less (26 to 40 MHz), so the floor shows the simulator's noise. A run with a single tone showed about -87 dBc of skirt in the bins next to a strong tone, which sets the resolution of IIP2 near 62 dBm at -25 dBm.
+A run with no RF input gave 0.1 to 0.5 uV in every bin, about -112 dBc against the -25 dBm fundamental, and halving the time step moved the low bins by only 2 dB. The floor bins were then moved to bins that hold no product of order five or less (26 to 40 MHz), which was taken to leave only the simulator's noise there. Entry 7 shows that it did not. A run with a single tone showed about -87 dBc of skirt in the bins next to a strong tone, which sets the resolution of IIP2 near 62 dBm at -25 dBm.
 
 ## 5. Bench reference counted in the supply current
 
 The bench fed its 20 uA reference from the vdd source, so the supply bench counted the bench's own reference with the mixer's current and gave 3.04 mA at tt (schematic). The reference now has a bench supply of its own, and the supply bench gives 3.02 mA.
+
+## 6. Noise source taken at the corner's temperature
+
+The noise bench divided the input-referred noise, which held the 200 ohm source's own noise at the simulation temperature, by the noise of a 290 K source. The estimate therefore read low at -40 C and high at 85 C.
+
+Setting the source resistor's instance temperature to 16.85 C did not help, because ngspice then gave it the noise of 317 K at every corner (a one-resistor .noise run at -40, 27 and 85 C). The source resistor is now noiseless and its 290 K noise is added to the input-referred noise, so NF_DSB is 4.39 dB at tt, 3.62 dB at slow and 4.94 dB at fast (noise bench, schematic), against 4.5, 3.1 and 5.3 dB from the same bench before the change (the CI run of the first landing).
