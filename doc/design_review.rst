@@ -118,7 +118,10 @@ the fix and the bench or run that now covers it.
        and every bias branch, all of which stay schematic, and the seed
        check reads M1R in bias. The trim decks drop every schematic cell
        that signoff's netlist supplies.
-     - XXR9
+     - conv on the drawn core at tt gives a switch share of 0.40003 on the
+       extracted core and 0.40012 with ``--schematic``, against 0.40013 from
+       the old device probes on the schematic. The trim bench prints
+       same_draw = 1 for every sample on the extracted core.
    * - R10
      - ngspice draws mismatch in the order the instances are expanded, and
        the extracted core lists its devices in another order, so sample k
@@ -129,7 +132,9 @@ the fix and the bench or run that now covers it.
      - Schematic and extracted cores are compared with no mismatch. The
        per-sample figures of the extracted core stand in a table of their
        own, which says that the draws differ.
-     - XXR10
+     - The README's comparison of the two cores with no mismatch, and its
+       per-sample table of the extracted core, which says that the draws
+       differ from the schematic's.
    * - R11
      - The kit's KLayout deck appeared to allow the slotted 0.19 by 2.0 um
        head contacts of a poly resistor only under RPM, and res_xhigh_po
