@@ -10,9 +10,11 @@ meilo-mixer plan review table
 ===========
 
 The plan was reviewed before any circuit existed by readers who had only the
-specification and the plan. Each finding below was shown with a failing case
-and the plan was fixed before design. The table gives the case, its severity,
-the fix and the bench or run that now covers it.
+specification and the plan (R1 to R6). A second review read the first
+transistor-level design and the plan for the layout and the model (R7 to
+R12). Each finding below was shown with a failing case and fixed before the
+work it concerns. The table gives the case, its severity, the fix and the
+bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +31,9 @@ the fix and the bench or run that now covers it.
      - Serious
      - Every bias PMOS and the boost are pfet_01v8_lvt. The bench sinks iref
        through an nfet mirror.
-     - conv prints iref_v at every corner (0.58 V at slow, 0.89 V at tt,
-       1.20 V at fast, schematic), and supply prints it at tt. The
-       slow-and-cold crossing run is not made yet.
+     - conv prints iref_v at every corner, and supply prints it at tt. The
+       six crossings of ``make crossings`` (schematic, commit d67c584) keep
+       the pin between 0.58 V (ss, 1.62 V, -40 C) and 1.20 V.
    * - R2
      - Minimum-size replicas at 1:100 give about 55 mV of sigma Vt, so at
        about -1.35 sigma the boost exceeds M1 and the mixer stops.
@@ -50,7 +52,9 @@ the fix and the bench or run that now covers it.
        outside CI of the -25 dBm two-tone stimulus at slow and fast
        (schematic) kept every device at least 0.23 V above its Vdsat: the on
        switch 0.37 V at slow and 0.23 V at fast, M1 0.26 V at slow and the
-       boost 0.38 V at fast.
+       boost 0.38 V at fast. The six crossings of ``make crossings``
+       (schematic, commit d67c584) keep the tail at 0.444 V or more and the
+       share between 0.388 and 0.414.
    * - R4
      - IM2 of a trimmed mixer sits 80 to 107 dB under the tones, below the
        floor of default tolerances, so a rule that fails near the floor fails
@@ -82,8 +86,10 @@ the fix and the bench or run that now covers it.
        held-code rows look better than silicon would at -40 C and 85 C.
      - Moderate
      - The datasheet states the limitation with the analysis.
-     - Open. The run with the units scaled by the kit's coefficient is not
-       made yet and stands in the pending list.
+     - ``make tempco`` (schematic, commit d67c584) scales every trim unit by
+       the kit's coefficient in a copy of the run's netlist. The span is
+       8.1% at slow and 11.6% at fast, and the five samples' held codes give
+       55.7 dBm or more at slow and fast against the 35 dBm limit.
    * - R7
      - In the tt twotone record at code 16 (schematic), the floor was set by
        the 28 MHz bin at -94.2 dBc, which holds the sixth-order product
@@ -99,7 +105,11 @@ the fix and the bench or run that now covers it.
        products.
      - pytest cases with a strong product in the old floor band and with a
        skirt beside the IF tones, neither of which moves the floor.
-       XXR7
+       ``make resolution`` on the extracted core (commit 65dfaa2) reads the
+       half-MHz floor at -99.0 to -103.0 dBc and the trimmed IIP2 at 54.1 to
+       57.1 dBm, four of five as bounds, against 55.8 to 59.7 dBm on the
+       1 us records of CI, whose 36 to 40 MHz floors read -103.5 to
+       -111.5 dBc.
    * - R8
      - The noise bench took the 200 ohm source's noise at the simulation
        temperature and divided it by a 290 K source's noise, so the
@@ -150,4 +160,8 @@ the fix and the bench or run that now covers it.
      - Serious
      - CI keeps 1 us windows. The model's 32-code search must cost about a
        minute a trim point. Long records are make targets.
-     - XXR12
+     - The CPU times and CI wall time recorded in the README. A whole
+       ``.ci/run`` on a clean clone of commit 65dfaa2, with the extracted
+       core, took 33.5 minutes and 230 CPU minutes, over the 30-minute aim,
+       which stands in the pending list. The recount with the model's
+       expected load comes to about 345 CPU minutes.

@@ -41,3 +41,23 @@ The bench fed its 20 uA reference from the vdd source, so the supply bench count
 The noise bench divided the input-referred noise, which held the 200 ohm source's own noise at the simulation temperature, by the noise of a 290 K source. The estimate therefore read low at -40 C and high at 85 C.
 
 Setting the source resistor's instance temperature to 16.85 C did not help, because ngspice then gave it the noise of 317 K at every corner (a one-resistor .noise run at -40, 27 and 85 C). The source resistor is now noiseless and its 290 K noise is added to the input-referred noise, so NF_DSB is 4.39 dB at tt, 3.62 dB at slow and 4.94 dB at fast (noise bench, schematic), against 4.5, 3.1 and 5.3 dB from the same bench before the change (the CI run of the first landing).
+
+## 7. Two-tone floor set by a sixth-order product
+
+In the tt twotone record of the first landing (code 16, schematic), the floor bins of entry 4 held the sixth-order product 2 f1 + 4 f2 - 6 f_LO at 28 MHz, at -94.2 dBc. The floor was then 10 to 15 dB above the other bins, so IIP2 was printed as a bound of 49.4 dBm where the IM2 bin gave 61.4 dBm.
+
+The CI floor is now read in the 36 to 40 MHz bins, which hold no product of order seven or less. Every one of those bins still holds an eighth-order product, and in the tt record of the drawn core's schematic the 40 MHz bin (8 f2 - 8 f_LO, the eighth harmonic of the 5 MHz IF tone) reads -97.7 dBc against -100 to -108 dBc in the others, while the IM2 bin reads -87.0 dBc, so code-16 figures can still come out as bounds (twotone bench, tt, `--schematic`). The rows are far from that level, because a bound at -97.7 + 20 dBc is about 52 dBm. The 2 us records of `make resolution` read the floor in half-MHz bins, where no product can fall.
+
+## 8. MIM top plate counted as wiring
+
+The first layout covered each MIM's top plate with a full met4 sheet. Magic books the met4-to-met3 area and fringe capacitance over the MIM as wiring, on top of the device itself, so each output gained about 0.2 pF (outp to vss 256 fF, 801 fF of wiring in all, signoff pex). The top plate is now reached by three met4 fingers, and the wiring is 425 fF in all.
+
+## 9. Load resistor raised by its own heads
+
+Drawing each R_L as two series halves of 5.5 um for the cross-quad gave each half a head of its own. In the kit's model a head is about 80 ohm, so R_L rose from 980 to about 1080 ohm. conv on the extracted core at tt gave 17.36 dB and an output common mode of 1.380 V, against 16.62 dB and 1.418 V on the schematic.
+
+The halves are now 4.85 um long, and the schematic holds the two halves as well, so LVS compares like with like. conv gives 16.59 dB and 1.418 V on the extracted core (tt).
+
+## 10. First DRC of the core
+
+The first DRC runs of the core found three kinds of error in both KLayout and Magic: li ending flush with the last contact of a tap strip (li.5), met1 at the res_xhigh_po heads stopping short of the outer contacts (met1.4), and via1 cuts at the R_L outputs 0.15 um apart (via.2). The li now runs 0.08 um past the end contacts, the head met1 runs 0.055 um past the body end as in Magic's own generator, and the via1 pitch is 0.35 um.
