@@ -9,7 +9,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from trim import BenchError, TWOTONE, environment, search, simulate, twotone, typical_header
+from trim import BenchError, TWOTONE, environment, printed, search, simulate, twotone, typical_header
 from analysis.twotone import MeasurementError, format_figures
 
 # Kit coefficient of the res_xhigh_po body
@@ -99,14 +99,7 @@ echo "runit = $&runit"
 
 def unit_resistance(folder, header, length, mult):
     log = simulate(folder, unit_deck(header, length, mult))
-    return [printed_value(log, name, folder) for name in ("rs", "runit")]
-
-
-def printed_value(log, name, folder):
-    found = re.search(rf"^{name} = (\S+)", log, re.M)
-    if not found:
-        raise BenchError(f"no {name} in {folder}/run.log")
-    return float(found.group(1))
+    return [printed(log, name, folder) for name in ("rs", "runit")]
 
 
 def unit_scale(env, temp):
@@ -157,7 +150,7 @@ echo "span = $&span"
 def load_span(env, netlist, name):
     folder = os.path.join(env["SIGNOFF_DIR"], name)
     log = simulate(folder, span_deck(env["SIGNOFF_HEADER"], netlist))
-    values = {key: printed_value(log, key, folder) for key in ("goff", "gon", "span")}
+    values = {key: printed(log, key, folder) for key in ("goff", "gon", "span")}
     if not values["goff"] > 0 or not values["gon"] > values["goff"]:
         raise BenchError(f"load conductances out of order in {folder}: {values}")
     return values["span"]
