@@ -32,8 +32,9 @@ bench or run that now covers it.
      - Every bias PMOS and the boost are pfet_01v8_lvt. The bench sinks iref
        through an nfet mirror.
      - conv prints iref_v at every corner, and supply prints it at tt. The
-       six crossings of ``make crossings`` (schematic, commit d67c584) keep
-       the pin between 0.58 V (ss, 1.62 V, -40 C) and 1.20 V.
+       six crossings of ``make crossings`` keep the pin between 0.58 V (ss,
+       1.62 V, -40 C) and 1.20 V, on the schematic (commit d67c584) and on
+       the extracted core (commit 97ce763).
    * - R2
      - Minimum-size replicas at 1:100 give about 55 mV of sigma Vt, so at
        about -1.35 sigma the boost exceeds M1 and the mixer stops.
@@ -52,9 +53,11 @@ bench or run that now covers it.
        outside CI of the -25 dBm two-tone stimulus at slow and fast
        (schematic) kept every device at least 0.23 V above its Vdsat: the on
        switch 0.37 V at slow and 0.23 V at fast, M1 0.26 V at slow and the
-       boost 0.38 V at fast. The six crossings of ``make crossings``
-       (schematic, commit d67c584) keep the tail at 0.444 V or more and the
-       share between 0.388 and 0.414.
+       boost 0.38 V at fast. The six crossings of ``make crossings`` keep
+       the tail at 0.444 V or more and the share between 0.388 and 0.414 on
+       the schematic (commit d67c584), and the tail at 0.449 V or more and
+       the share between 0.386 and 0.419 on the extracted core (commit
+       COMMIT).
    * - R4
      - IM2 of a trimmed mixer sits 80 to 107 dB under the tones, below the
        floor of default tolerances, so a rule that fails near the floor fails

@@ -142,18 +142,18 @@ The table compares the trimmed samples of the 1 us CI records with the 2 us reco
 
 ### 4.5 Crossings
 
-`make crossings` runs conv and supply once at each crossing that the specification's ranges allow, on the schematic (`make crossings` on commit d67c584). The passive crossings have corners of their own in `signoff/records/crossings.toml`, which CI does not run as a sign-off.
+`make crossings` runs conv and supply once at each crossing that the specification's ranges allow, on the extracted core (commit 97ce763). The passive crossings have corners of their own in `signoff/records/crossings.toml`, which CI does not run as a sign-off.
 
-The table gives conv's and supply's figures at each crossing. Each must keep the gain at 10 dB or more, the switch share at 0.25 or more, the tail above M1's Vdsat plus 0.1 V (about 0.35 V) and the iref pin above the reference sink's 0.3 V of compliance. Every case does.
+The table gives conv's and supply's figures at each crossing. Each must keep the gain at 10 dB or more, the switch share at 0.25 or more, the tail above M1's Vdsat plus 0.1 V (about 0.35 V) and the iref pin above the reference sink's 0.3 V of compliance. Every case does. The same cases on the schematic (commit d67c584) gave gains within 0.06 dB, tails within 5 mV, shares within 0.006 and supply currents within 0.03 mA of these.
 
 | Case | Process | R and C | vdd (V) | Temperature (C) | Gain (dB) | Tail minimum (V) | Switch share | iref pin (V) | Supply current (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| slow and cold | ss | high | 1.62 | -40 | 18.24 | 0.444 | 0.392 | 0.580 | 2.933 |
-| fast and hot, low supply | ff | low | 1.62 | 85 | 14.65 | 0.669 | 0.393 | 0.847 | 2.957 |
-| passives low, transistors slow | ss | low | 1.62 | -40 | 15.94 | 0.532 | 0.396 | 0.580 | 2.935 |
-| passives low, transistors slow | ss | low | 1.98 | -40 | 16.40 | 0.848 | 0.411 | 0.935 | 3.094 |
-| passives high, transistors fast | ff | high | 1.62 | 85 | 16.94 | 0.572 | 0.388 | 0.847 | 2.952 |
-| passives high, transistors fast | ff | high | 1.98 | 85 | 17.49 | 0.882 | 0.414 | 1.202 | 3.127 |
+| slow and cold | ss | high | 1.62 | -40 | 18.18 | 0.449 | 0.386 | 0.580 | 2.912 |
+| fast and hot, low supply | ff | low | 1.62 | 85 | 14.64 | 0.669 | 0.399 | 0.847 | 2.975 |
+| passives low, transistors slow | ss | low | 1.62 | -40 | 15.89 | 0.531 | 0.390 | 0.580 | 2.913 |
+| passives low, transistors slow | ss | low | 1.98 | -40 | 16.35 | 0.846 | 0.405 | 0.935 | 3.072 |
+| passives high, transistors fast | ff | high | 1.62 | 85 | 16.92 | 0.576 | 0.394 | 0.847 | 2.970 |
+| passives high, transistors fast | ff | high | 1.98 | 85 | 17.47 | 0.886 | 0.419 | 1.202 | 3.146 |
 
 ### 4.6 Trim units with the kit's temperature coefficient
 
