@@ -165,6 +165,8 @@ bench or run that now covers it.
        minute a trim point. Long records are make targets.
      - The CPU times and CI wall time recorded in the README. A whole
        ``.ci/run`` on a clean clone of commit 65dfaa2, with the extracted
-       core, took 33.5 minutes and 230 CPU minutes, over the 30-minute aim,
-       which stands in the pending list. The recount with the model's
+       core, took 33.5 minutes and 230 CPU minutes, and a second, of commit
+       9556dfc with the same circuits and benches, 28.6 minutes and 194 CPU
+       minutes, so the 30-minute aim holds with no margin. It stands in the
+       pending list. The recount with the model's
        expected load comes to about 345 CPU minutes.
