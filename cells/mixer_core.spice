@@ -18,5 +18,4 @@ XLP outp trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0
 XLN outn trimb4 trimb3 trimb2 trimb1 trimb0 nc4 nc3 nc2 nc1 nc0
 + vdd vss trim_load
 
-
 .ends mixer_core
