@@ -9,7 +9,8 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from trim import BenchError, TWOTONE, environment, printed, search, simulate, twotone, typical_header
+from benches.runs import BenchError, environment, printed, simulate, typical_header
+from benches.trim import TWOTONE, search, twotone
 from analysis.twotone import MeasurementError, format_figures
 
 # Kit coefficient of the res_xhigh_po body

@@ -1,0 +1,232 @@
+# ----------------------------------------------------------------------------
+# model_fit.py  Model parameters from the block benches' measurements
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+
+class FitError(ValueError):
+    """Measurements that cannot give a trustworthy parameter."""
+
+
+# ----------------------------------------------------------------------------
+# Loads
+# ----------------------------------------------------------------------------
+
+def load_parameters(loads):
+    """Base conductance and bit conductances of each load.
+
+    load_p has a unit group on for each 1 bit, load_n for each 0 bit, so
+    code 0 leaves load_p bare and code 31 leaves load_n bare.
+    """
+    p, n = loads["p"], loads["n"]
+    params = {"gload_p": p[0], "gload_n": n[31]}
+    for bit in range(5):
+        params[f"gbit{bit}_p"] = p[1 << bit] - p[0]
+        params[f"gbit{bit}_n"] = n[31 - (1 << bit)] - n[31]
+    for name, value in params.items():
+        if not value > 0:
+            raise FitError(f"{name} is {value:g} S, not positive")
+    return params
+
+
+def load_conductance(params, side, code):
+    """Conductance of one load at a code, from the base and bit values."""
+    total = params[f"gload_{side}"]
+    for bit in range(5):
+        on = (code >> bit) & 1
+        if (side == "p" and on) or (side == "n" and not on):
+            total += params[f"gbit{bit}_{side}"]
+    return total
+
+
+# ----------------------------------------------------------------------------
+# LO waveform
+# ----------------------------------------------------------------------------
+
+def harmonics(time, values, freq, count=3):
+    """DC and the first harmonics, each as amplitude and sine phase in degrees.
+
+    values = dc + sum of amplitude * sin(k w t + phase), over whole periods.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    periods = (time[-1] - time[0] + (time[1] - time[0])) * freq
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise FitError(f"the LO record spans {periods:.6f} periods, not a whole number")
+    omega = 2 * math.pi * freq
+    terms = []
+    for k in range(1, count + 1):
+        a = 2 * float(np.mean(values * np.cos(k * omega * time)))
+        b = 2 * float(np.mean(values * np.sin(k * omega * time)))
+        terms.append((math.hypot(a, b), math.degrees(math.atan2(a, b))))
+    return {"dc": float(np.mean(values)), "terms": terms}
+
+
+def waveform(series, freq, time):
+    omega = 2 * math.pi * freq
+    values = np.full_like(np.asarray(time, dtype=float), series["dc"])
+    for k, (amplitude, phase) in enumerate(series["terms"], start=1):
+        values = values + amplitude * np.sin(k * omega * time + math.radians(phase))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Transconductor, tail and pair
+# ----------------------------------------------------------------------------
+
+def fit_polynomial(volts, amps):
+    """Cubic i = i0 + gm v + a2 v^2 + a3 v^3 by least squares."""
+    volts = np.asarray(volts, dtype=float)
+    if len(volts) < 6:
+        raise FitError("fewer than six points for a cubic")
+    a3, a2, gm, i0 = np.polyfit(volts, np.asarray(amps, dtype=float), 3)
+    if not gm > 0:
+        raise FitError(f"transconductance {gm:g} S is not positive")
+    return {"i0": float(i0), "gm": float(gm), "a2": float(a2), "a3": float(a3)}
+
+
+def tail_tau(low, rf, freq):
+    """Time constant of the tail's low-pass, from the gate-to-tail ratio."""
+    if abs(low) == 0:
+        raise FitError("no tail response at low frequency")
+    ratio = abs(rf / low)
+    if not 0 < ratio <= 1.0001:
+        raise FitError(f"tail response rises with frequency (ratio {ratio:.4f})")
+    return math.sqrt(max(1 / ratio ** 2 - 1, 0.0)) / (2 * math.pi * freq)
+
+
+def fit_switching(volts, steer, limit=0.8):
+    """Switching voltage and offset of steer = tanh((v - vos) / vsw)."""
+    volts = np.asarray(volts, dtype=float)
+    steer = np.asarray(steer, dtype=float)
+    inside = np.abs(steer) < limit
+    if inside.sum() < 4:
+        raise FitError("fewer than four points inside the switching region")
+    slope, intercept = np.polyfit(volts[inside], np.arctanh(steer[inside]), 1)
+    if not slope > 0:
+        raise FitError("the pair steers the wrong way")
+    return {"vsw": float(1 / slope), "vos": float(-intercept / slope)}
+
+
+def solve_offset(drive, vsw, duty, low=-0.5, high=0.5):
+    """Offset that gives mean(tanh((drive - vos) / vsw)) = duty.
+
+    The mean falls as the offset rises, so a bisection finds it.
+    """
+    drive = np.asarray(drive, dtype=float)
+
+    def mean_steer(vos):
+        return float(np.mean(np.tanh((drive - vos) / vsw)))
+
+    if not mean_steer(high) <= duty <= mean_steer(low):
+        raise FitError(f"duty error {duty:g} is beyond the LO's reach")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if mean_steer(middle) > duty:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+# ----------------------------------------------------------------------------
+# Whole parameter set
+# ----------------------------------------------------------------------------
+
+def pair_currents(sweep, load_currents):
+    """Switch currents of a forced-output sweep.
+
+    Each output is held by a source, which carries the load's current less
+    the switch's.
+    """
+    return load_currents["p"] - sweep["ixp"], load_currents["n"] - sweep["ixn"]
+
+
+def pair_im2(measured, loads, cload, code=16):
+    """Pair IM2 coefficient in A^-1, from the beat of two tail tones.
+
+    The differential output at the beat is the loads' mean impedance times
+    the IM2 current, which pulls outp down and outn up.
+    """
+    omega = 2 * math.pi * measured["beat"]
+    impedance = sum(1 / (load_conductance(loads, side, code) + 1j * omega * cload[side])
+                    for side in ("p", "n")) / 2
+    coefficient = -measured["phasor"] / (impedance * measured["amplitude"] ** 2)
+    return {"kpair": coefficient.real, "checks": {"kpair_quadrature": coefficient.imag}}
+
+
+def model_parameters(measured, base_code=16, switch_limit=0.8):
+    """Model parameters and their checks from one sample's block benches."""
+    levels = measured["levels"]
+    loads = load_parameters(measured["loads"])
+    supply = levels["vsupply"]
+    load_currents = {
+        side: load_conductance(loads, side, base_code) * (supply - levels[f"vop_{side}"])
+        for side in ("p", "n")
+    }
+    checks = {}
+
+    # Duty-cycle error of the running pair
+    running = load_currents["p"] + load_currents["n"]
+    duty = (load_currents["p"] - load_currents["n"]) / running
+
+    # Transconductor
+    gate = measured["gate"]
+    ip, in_ = pair_currents(gate, load_currents)
+    poly = fit_polynomial(gate["x"] - levels["vg0"], ip + in_)
+    checks["ipair_held_ma"] = poly["i0"] * 1e3
+    ip, in_ = pair_currents(measured["gate_cross"], load_currents)
+    crossing = fit_polynomial(measured["gate_cross"]["x"] - levels["vg0"], ip + in_)
+    gdip = 1 - crossing["gm"] / poly["gm"]
+    checks["ipair_running_ma"] = running * 1e3
+
+    # Tail
+    tail = measured["tail"]
+    tau = tail_tau(tail["low"], tail["rf"], tail["freq"])
+
+    # Switching pair at two pair currents
+    fits = []
+    for sweep in measured["pair"]:
+        ip, in_ = pair_currents(sweep, load_currents)
+        total = ip + in_
+        steer = (ip - in_) / total
+        fit = fit_switching(sweep["x"] - levels["vcross"], steer, switch_limit)
+        fit["ipair"] = float(np.mean(total[np.abs(steer) < switch_limit]))
+        fits.append(fit)
+    if abs(fits[1]["ipair"] / fits[0]["ipair"] - 1) < 0.05:
+        raise FitError("the two pair sweeps ran at nearly the same current")
+    exponent = math.log(fits[1]["vsw"] / fits[0]["vsw"]) / math.log(fits[1]["ipair"] / fits[0]["ipair"])
+    vsw = fits[0]["vsw"] * (running / fits[0]["ipair"]) ** exponent
+    checks["vos_static_mv"] = fits[0]["vos"] * 1e3
+    checks["vsw_exponent"] = exponent
+
+    # Pair IM2
+    pair = pair_im2(measured["pair_im2"], loads, measured["cload"], base_code)
+    checks.update(pair["checks"])
+
+    # Offset that gives the running duty error with this LO
+    lo = measured["lo"]
+    series = {side: harmonics(lo["time"], lo[f"g{side}"], measured["lo_freq"]) for side in ("p", "n")}
+    drive = lo["gp"] - lo["gn"]
+    vos = solve_offset(drive, vsw, duty)
+
+    params = {
+        "vg0": levels["vg0"],
+        "ipair0": running,
+        "gm": poly["gm"],
+        "gdip": gdip,
+        "a2": poly["a2"],
+        "a3": poly["a3"],
+        "tau_tail": tau,
+        "vsw": vsw,
+        "vos": vos,
+        "kpair": pair["kpair"],
+        "cload_p": measured["cload"]["p"],
+        "cload_n": measured["cload"]["n"],
+    }
+    params.update(loads)
+    checks["duty_error_pct"] = duty * 100
+    return {"params": params, "lo": series, "checks": checks}

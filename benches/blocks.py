@@ -1,0 +1,326 @@
+# ----------------------------------------------------------------------------
+# blocks.py  Block benches that supply the model's parameters
+# ----------------------------------------------------------------------------
+
+import os
+import re
+
+import numpy as np
+
+from analysis.model_fit import fit_polynomial, load_conductance, load_parameters, pair_currents
+from analysis.twotone import read_record
+from benches.runs import BenchError, fixture, printed, simulate
+
+# Load codes
+# Codes 0 and 31 leave one load with no unit on. Each single bit, and each
+# single bit cleared, then gives one unit group of each load.
+LOAD_CODES = (0, 31, 1, 2, 4, 8, 16, 30, 29, 27, 23, 15)
+BASE_CODE = 16
+
+# Running LO: settling, then ten LO periods on a T_LO/80 grid
+LO_SETTLE_PERIODS = 45
+LO_WINDOW_PERIODS = 10
+LO_STEPS = 80
+
+# DC sweeps
+GATE_SPAN = 0.05
+GATE_STEP = 0.005
+PAIR_SPAN = 0.3
+PAIR_STEP = 0.01
+PAIR_GATE_OFFSET = 0.04
+
+# Pair IM2: two tones of current into the tail at code 16, M1's gate held
+# still. Their 10 MHz beat fits a 0.1 us coherent window.
+PAIR_TONES = (40e6, 50e6)
+PAIR_SETTLE = 0.05e-6
+PAIR_WINDOW = 0.1e-6
+GATE_AMPLITUDE = 18.2e-3
+
+FORCING = """
+* Forcing sources, open until the control script closes them
+Vgf gf 0 dc 0 ac 1
+Rgf gf rf 1e12
+Vgpf gpf 0 dc 0
+Rgpf gpf gp 1e12
+Vgnf gnf 0 dc 0
+Rgnf gnf gn 1e12
+Vxp xp 0 dc 0
+Rxp xp outp 1e12
+Vxn xn 0 dc 0
+Rxn xn outn 1e12
+Ixp outp 0 dc 0 ac 1
+Ixn outn 0 dc 0 ac 1
+"""
+
+CLOSED = "1e-3"
+OPEN = "1e12"
+
+
+def exposed_fixture(netlist):
+    """The fixture with the mixer's tail and LO gates brought out as pins.
+
+    Only the port lists change, so ngspice expands the same instances in the
+    same order and draws the same mismatch as in the fixture itself.
+    """
+    text = fixture(netlist)
+    text, subckts = re.subn(r"^(\.subckt mixer rf lop lon outp outn trim4 trim3 trim2 trim1 trim0 iref vdd vss)$",
+                            r"\1 t gp gn", text, flags=re.M)
+    text, instances = re.subn(r"^(XDUT rf lop lon outp outn t4 t3 t2 t1 t0 iref vdd 0) mixer$",
+                              r"\1 t gp gn mixer", text, flags=re.M)
+    if subckts != 1 or instances != 1:
+        raise BenchError("the fixture's mixer line or XDUT line has changed")
+    return text
+
+
+def code_levels(code):
+    return {f"vt{bit}": ((code >> bit) & 1) for bit in range(5)}
+
+
+def set_code(code, vsupply):
+    return "\n".join(f"alter {name} = {level * vsupply:.6g}" for name, level in code_levels(code).items())
+
+
+def lo_control(lo_freq):
+    period = 1 / lo_freq
+    step = period / LO_STEPS
+    stop = (LO_SETTLE_PERIODS + LO_WINDOW_PERIODS) * period
+    return f"""
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* Running LO at the gates, code {BASE_CODE}
+save v(rf) v(gp) v(gn) v(outp) v(outn) v(t) v(vdd)
+tran {step:.12g} {stop:.12g} 0 {step:.12g}
+wrdata lo.dat v(rf) v(gp) v(gn) v(outp) v(outn) v(t)
+let vsupply = mean(v(vdd))
+echo "vsupply = $&vsupply"
+
+* Mismatch draws
+let m1r = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
+let mlp = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]
+echo "m1r_delvto_mv = $&m1r"
+echo "mlp_delvto_mv = $&mlp"
+.endc
+.end
+"""
+
+
+def forced_control(levels, lo_freq):
+    vsupply = levels["vsupply"]
+    lines = [f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(outp) v(outn) v(t) i(vxp) i(vxn)
+
+* Loads at the running outputs' levels, pair off
+alter rgpf = {CLOSED}
+alter rgnf = {CLOSED}
+alter vxp = {levels["vop_p"]:.9g}
+alter vxn = {levels["vop_n"]:.9g}
+alter rxp = {CLOSED}
+alter rxn = {CLOSED}"""]
+    for code in LOAD_CODES:
+        lines.append(f"""{set_code(code, vsupply)}
+op
+let load_p_{code} = i(vxp)/({vsupply:.9g} - v(outp))
+let load_n_{code} = i(vxn)/({vsupply:.9g} - v(outn))
+print load_p_{code} load_n_{code}""")
+    lines.append(f"""{set_code(BASE_CODE, vsupply)}
+
+* Output capacitance, outputs free
+* Ixp and Ixn draw their AC current out of the outputs, hence the sign.
+alter rxp = {OPEN}
+alter rxn = {OPEN}
+ac lin 3 1e6 30e6
+let yp = 1/v(outp)
+let yn = 1/v(outn)
+let cload_p = -imag(yp[2])/(2*pi*30e6)
+let cload_n = -imag(yn[2])/(2*pi*30e6)
+print cload_p cload_n
+
+* Outputs held at their running levels from here on
+alter rxp = {CLOSED}
+alter rxn = {CLOSED}
+alter rgf = {CLOSED}
+
+* Pair current against the gate, gp held high
+alter vgpf = {levels["vhigh"]:.9g}
+alter vgnf = {levels["vlow"]:.9g}
+dc vgf {levels["vg0"] - GATE_SPAN:.9g} {levels["vg0"] + GATE_SPAN + GATE_STEP / 2:.9g} {GATE_STEP}
+wrdata gate.dat i(vxp) i(vxn) v(t)
+
+* The same at the LO crossing, where the tail dips
+alter vgpf = {levels["vcross"]:.9g}
+alter vgnf = {levels["vcross"]:.9g}
+dc vgf {levels["vg0"] - GATE_SPAN:.9g} {levels["vg0"] + GATE_SPAN + GATE_STEP / 2:.9g} {GATE_STEP}
+wrdata gate_cross.dat i(vxp) i(vxn) v(t)
+alter vgpf = {levels["vhigh"]:.9g}
+alter vgnf = {levels["vlow"]:.9g}
+
+* Tail pole, from the gate with gp held high
+alter vgf = {levels["vg0"]:.9g}
+ac lin 3 1e6 {lo_freq + 4e6:.12g}
+let hre = real(v(t))
+let him = imag(v(t))
+let tail_low_re = hre[0]
+let tail_low_im = him[0]
+let tail_rf_re = hre[2]
+let tail_rf_im = him[2]
+print tail_low_re tail_low_im tail_rf_re tail_rf_im
+
+* Pair split against the gate difference, at two pair currents
+alter vgnf = {levels["vcross"]:.9g}
+dc vgpf {levels["vcross"] - PAIR_SPAN:.9g} {levels["vcross"] + PAIR_SPAN + PAIR_STEP / 2:.9g} {PAIR_STEP}
+wrdata pair_0.dat i(vxp) i(vxn) v(t)
+alter vgf = {levels["vg0"] + PAIR_GATE_OFFSET:.9g}
+dc vgpf {levels["vcross"] - PAIR_SPAN:.9g} {levels["vcross"] + PAIR_SPAN + PAIR_STEP / 2:.9g} {PAIR_STEP}
+wrdata pair_1.dat i(vxp) i(vxn) v(t)
+
+* Mismatch draws
+let m1r = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
+let mlp = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]
+echo "m1r_delvto_mv = $&m1r"
+echo "mlp_delvto_mv = $&mlp"
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+def pair_im2_control(levels, lo_freq, gm):
+    step = 1 / lo_freq / LO_STEPS
+    stop = PAIR_SETTLE + PAIR_WINDOW
+    amplitude = gm * GATE_AMPLITUDE
+    return f"""
+* Tail tones
+Iinj1 0 t sin(0 {amplitude:.9g} {lo_freq + PAIR_TONES[0]:.12g} 0 0 0)
+Iinj2 0 t sin(0 {amplitude:.9g} {lo_freq + PAIR_TONES[1]:.12g} 0 0 0)
+
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(outp) v(outn)
+alter vgf = {levels["vg0"]:.9g}
+alter rgf = {CLOSED}
+{set_code(BASE_CODE, levels["vsupply"])}
+tran {step:.12g} {stop:.12g} 0 {step:.12g}
+wrdata pair_im2.dat v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def deck(header, netlist, lo_freq, control):
+    return (f"meilo-mixer model block benches\n.include {header}\n.include {netlist}\n"
+            f"{exposed_fixture(netlist)}\n.param lo_freq={lo_freq:.12g}\n{FORCING}\n{control}")
+
+
+def window(record, lo_freq):
+    """Last LO_WINDOW_PERIODS periods of a running-LO record."""
+    count = LO_WINDOW_PERIODS * LO_STEPS
+    if len(record) < count + LO_STEPS:
+        raise BenchError(f"{record.path} holds {len(record)} rows, fewer than its window")
+    return slice(len(record) - count, len(record))
+
+
+def read_sweep(path):
+    rows = np.loadtxt(path, skiprows=1)
+    if rows.ndim != 2 or rows.shape[1] != 4 or len(rows) < 5:
+        raise BenchError(f"{path} is not a sweep of four columns")
+    return {"x": rows[:, 0], "ixp": rows[:, 1], "ixn": rows[:, 2], "tail": rows[:, 3]}
+
+
+def run_blocks(folder, header, netlist, lo_freq=900e6):
+    """Both block sessions at one LO frequency; returns what they measured."""
+    log = simulate(os.path.join(folder, "lo"), deck(header, netlist, lo_freq, lo_control(lo_freq)))
+    record = read_record(os.path.join(folder, "lo", "lo.dat"), ("rf", "gp", "gn", "outp", "outn", "t"))
+    span = window(record, lo_freq)
+    columns = {name: record.columns[name][span] for name in ("time", "rf", "gp", "gn", "outp", "outn", "t")}
+    levels = {
+        "vsupply": printed(log, "vsupply", folder),
+        "vop_p": float(np.mean(columns["outp"])),
+        "vop_n": float(np.mean(columns["outn"])),
+        "vg0": float(np.mean(columns["rf"])),
+        "vhigh": float(np.max(columns["gp"])),
+        "vlow": float(np.min(columns["gp"])),
+        "vcross": float(np.mean(columns["gp"] + columns["gn"]) / 2),
+        "tail_mean": float(np.mean(columns["t"])),
+    }
+    draws = {name: printed(log, name, folder) for name in ("m1r_delvto_mv", "mlp_delvto_mv")}
+
+    forced = os.path.join(folder, "forced")
+    log = simulate(forced, deck(header, netlist, lo_freq, forced_control(levels, lo_freq)))
+    for name in draws:
+        if abs(printed(log, name, forced) - draws[name]) > 1e-9:
+            raise BenchError(f"the two block sessions drew different {name}")
+    loads = {}
+    for side in ("p", "n"):
+        loads[side] = {code: printed(log, f"load_{side}_{code}", forced) for code in LOAD_CODES}
+    measured = {
+        "lo_freq": lo_freq,
+        "levels": levels,
+        "draws": draws,
+        "lo": {name: columns[name] for name in ("time", "gp", "gn")},
+        "loads": loads,
+        "cload": {side: printed(log, f"cload_{side}", forced) for side in ("p", "n")},
+        "tail": {
+            "low": complex(printed(log, "tail_low_re", forced), printed(log, "tail_low_im", forced)),
+            "rf": complex(printed(log, "tail_rf_re", forced), printed(log, "tail_rf_im", forced)),
+            "freq": lo_freq + 4e6,
+        },
+        "gate": read_sweep(os.path.join(forced, "gate.dat")),
+        "gate_cross": read_sweep(os.path.join(forced, "gate_cross.dat")),
+        "pair": [read_sweep(os.path.join(forced, f"pair_{k}.dat")) for k in (0, 1)],
+    }
+
+    # Pair IM2, driven at the transconductor's own RF current
+    gm = transconductance(measured)
+    tones = os.path.join(folder, "pair_im2")
+    simulate(tones, deck(header, netlist, lo_freq, pair_im2_control(levels, lo_freq, gm)))
+    measured["pair_im2"] = {
+        "amplitude": gm * GATE_AMPLITUDE,
+        "beat": PAIR_TONES[1] - PAIR_TONES[0],
+        "phasor": beat_phasor(os.path.join(tones, "pair_im2.dat")),
+    }
+    return measured
+
+
+def transconductance(measured):
+    params = load_parameters(measured["loads"])
+    levels = measured["levels"]
+    currents = {side: load_conductance(params, side, BASE_CODE) * (levels["vsupply"] - levels[f"vop_{side}"])
+                for side in ("p", "n")}
+    ip, in_ = pair_currents(measured["gate"], currents)
+    return fit_polynomial(measured["gate"]["x"] - levels["vg0"], ip + in_)["gm"]
+
+
+def beat_phasor(path):
+    """Differential output at the tail tones' beat, against absolute time."""
+    record = read_record(path, ("outp", "outn"))
+    count = round(PAIR_WINDOW / record.step)
+    span = slice(len(record) - count - 1, len(record) - 1)
+    vd = record.columns["outp"][span] - record.columns["outn"][span]
+    beat = PAIR_TONES[1] - PAIR_TONES[0]
+    return complex(2 * np.mean(vd * np.exp(-2j * np.pi * beat * record.columns["time"][span])))
+
+
+def run_lo(folder, header, netlist, lo_freq):
+    """The running-LO session alone, for another LO frequency."""
+    log = simulate(folder, deck(header, netlist, lo_freq, lo_control(lo_freq)))
+    record = read_record(os.path.join(folder, "lo.dat"), ("rf", "gp", "gn", "outp", "outn", "t"))
+    span = window(record, lo_freq)
+    return {
+        "lo_freq": lo_freq,
+        "draws": {name: printed(log, name, folder) for name in ("m1r_delvto_mv", "mlp_delvto_mv")},
+        "lo": {name: record.columns[name][span] for name in ("time", "gp", "gn")},
+    }
