@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := conv supply twotone noise
 
-.PHONY: all tables gds rebuild typical trim resolution crossings tempco test pytest signoff clean
+.PHONY: all tables gds osdi rebuild typical trim resolution crossings tempco model-curve model-band plots test pytest signoff clean
 
-all: tables gds
+all: tables gds osdi
 
 tables:
 	$(MAKE) -C gmid tables PYTHON=$(PYTHON)
@@ -16,6 +16,11 @@ tables:
 # Core layout
 gds:
 	$(PYTHON) layout/core.py build/gds/mixer_core.gds
+
+# Verilog-A mixer model
+osdi:
+	mkdir -p build/model
+	openvaf model/mixer.va -o build/model/mixer.osdi
 
 # Everything from source, whatever the timestamps
 rebuild:
@@ -46,8 +51,23 @@ tempco:
 	signoff sim signoff/records/tempco.toml span --corner slow,fast -j 2 --out build/tempco/span_corners
 	signoff sim signoff/records/tempco.toml tempco --corner slow,fast --samples 5 -j 3 --out build/tempco/held
 
+# Model against transistors: IIP2 over the codes, and at the band edges
+model-curve: all
+	signoff sim signoff/records/model.toml curve --corner tt --samples 2 -j 2 --out build/model_records/curve
+
+model-band: all
+	signoff sim signoff/records/model.toml band --corner tt --samples 2 -j 2 --out build/model_records/band
+
+# Datasheet plots from recorded runs (RUN is a signoff run of signoff/mixer.toml)
+RUN ?= build/signoff/mixer
+plots:
+	$(PYTHON) doc/plots.py trim build/model_records/curve/spec/curve/tt_sample_1/curve.csv doc/trim_curve.png
+	$(PYTHON) doc/plots.py spectrum $(RUN)/spec/twotone/tt/twotone.dat doc/twotone_spectrum.png
+	$(PYTHON) doc/plots.py corners $(RUN)/spec/twotone doc/corners.png
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with klayout} layout/plot.py build/gds/mixer_core.gds doc/layout.png
+
 # Unit tests, then every signoff configuration
-test: rebuild gds pytest signoff
+test: rebuild gds osdi pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -203,6 +203,15 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
     checks["vos_static_mv"] = fits[0]["vos"] * 1e3
     checks["vsw_exponent"] = exponent
 
+    # Offset against the drains' difference
+    step = measured["drain_step"]
+    moved = {side: load_conductance(loads, side, base_code) * (supply - levels[f"vop_{side}"] - sign * step / 2)
+             for side, sign in (("p", 1), ("n", -1))}
+    ip, in_ = pair_currents(measured["pair_drain"], moved)
+    steer = (ip - in_) / (ip + in_)
+    shifted = fit_switching(measured["pair_drain"]["x"] - levels["vcross"], steer, switch_limit)
+    kdrain = -(shifted["vos"] - fits[0]["vos"]) / step
+
     # Pair IM2
     pair = pair_im2(measured["pair_im2"], loads, measured["cload"], base_code)
     checks.update(pair["checks"])
@@ -224,6 +233,8 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
         "vsw": vsw,
         "vos": vos,
         "kpair": pair["kpair"],
+        "kdrain": kdrain,
+        "vdrain0": levels["vop_p"] - levels["vop_n"],
         "cload_p": measured["cload"]["p"],
         "cload_n": measured["cload"]["n"],
     }

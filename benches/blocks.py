@@ -28,6 +28,7 @@ GATE_STEP = 0.005
 PAIR_SPAN = 0.3
 PAIR_STEP = 0.01
 PAIR_GATE_OFFSET = 0.04
+DRAIN_STEP = 0.1
 
 # Pair IM2: two tones of current into the tail at code 16, M1's gate held
 # still. Their 10 MHz beat fits a 0.1 us coherent window.
@@ -183,6 +184,15 @@ alter vgf = {levels["vg0"] + PAIR_GATE_OFFSET:.9g}
 dc vgpf {levels["vcross"] - PAIR_SPAN:.9g} {levels["vcross"] + PAIR_SPAN + PAIR_STEP / 2:.9g} {PAIR_STEP}
 wrdata pair_1.dat i(vxp) i(vxn) v(t)
 
+* The same with the drains moved apart
+alter vgf = {levels["vg0"]:.9g}
+alter vxp = {levels["vop_p"] + DRAIN_STEP / 2:.9g}
+alter vxn = {levels["vop_n"] - DRAIN_STEP / 2:.9g}
+dc vgpf {levels["vcross"] - PAIR_SPAN:.9g} {levels["vcross"] + PAIR_SPAN + PAIR_STEP / 2:.9g} {PAIR_STEP}
+wrdata pair_2.dat i(vxp) i(vxn) v(t)
+alter vxp = {levels["vop_p"]:.9g}
+alter vxn = {levels["vop_n"]:.9g}
+
 * Mismatch draws
 let m1r = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
 let mlp = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]
@@ -281,6 +291,8 @@ def run_blocks(folder, header, netlist, lo_freq=900e6):
         "gate": read_sweep(os.path.join(forced, "gate.dat")),
         "gate_cross": read_sweep(os.path.join(forced, "gate_cross.dat")),
         "pair": [read_sweep(os.path.join(forced, f"pair_{k}.dat")) for k in (0, 1)],
+        "pair_drain": read_sweep(os.path.join(forced, "pair_2.dat")),
+        "drain_step": DRAIN_STEP,
     }
 
     # Pair IM2, driven at the transconductor's own RF current

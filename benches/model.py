@@ -46,6 +46,7 @@ def parameter_figures(fit):
         "vos_mv": params["vos"] * 1e3,
         "duty_error_pct": fit["checks"]["duty_error_pct"],
         "kpair_per_a": params["kpair"],
+        "kdrain_mv_per_v": params["kdrain"] * 1e3,
         "tau_tail_ps": params["tau_tail"] * 1e12,
         "rload_p_ohm": 1 / (params["gload_p"] + params["gbit4_p"]),
         "rload_n_ohm": 1 / (params["gload_n"] + sum(params[f"gbit{bit}_n"] for bit in range(4))),

@@ -123,7 +123,8 @@ def twotone_figures(folder, fit, supply, codes, lo_freq=900e6):
              osdi=True)
     figures = {}
     for code in codes:
-        record = read_record(os.path.join(folder, f"code_{code}.dat"), ("rf", "outp", "outn"))
+        path = os.path.join(folder, f"code_{code}.dat")
+        record = read_record(path, ("rf", "outp", "outn"))
         result = measure_twotone(record, flo=lo_freq, f1=tones[0][0], f2=tones[1][0],
                                  settle=TWOTONE_SETTLE, window=TWOTONE_WINDOW,
                                  floor_min=36e6, floor_max=40e6, floor_order=7)
@@ -135,9 +136,23 @@ def twotone_figures(folder, fit, supply, codes, lo_freq=900e6):
         result["iip2_model_dbm"] = result["p_in_dbm"] + fundamental - 20 * math.log10(magnitude * 1e-6)
         result["im2_uv"] = magnitude
         figures[code] = result
+
+        # Each record is 7 MB, so only code 16's is kept
+        if code != 16:
+            os.remove(path)
     return figures
+
+
+def band_worst(iip2_by_lo):
+    """Lowest IIP2 over the band, with its LO frequency."""
+    if not iip2_by_lo:
+        raise BenchError("no LO frequency in the band")
+    lo_freq = min(iip2_by_lo, key=lambda freq: iip2_by_lo[freq])
+    return lo_freq, iip2_by_lo[lo_freq]
 
 
 def best_code(figures):
     """Code of least IM2 magnitude; ties go to the code nearer 16."""
+    if not figures:
+        raise BenchError("no model run to choose a code from")
     return min(figures, key=lambda code: (figures[code]["im2_uv"], abs(code - 16)))

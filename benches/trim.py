@@ -10,6 +10,9 @@ sys.path.insert(0, os.getcwd())
 
 from analysis.search import choose_code, measure_imbalance, zero_crossing_code
 from analysis.twotone import MeasurementError, format_figures, measure_twotone, read_record
+from analysis.model_fit import FitError
+from benches.model import fitted
+from benches.modelruns import best_code, twotone_figures
 from benches.runs import BenchError, environment, fixture, printed, simulate, write_typical_header
 
 ROOT = os.getcwd()
@@ -95,6 +98,14 @@ def search(env, header):
     return choose_code(imbalance[low], imbalance[high], low, high), crossing, imbalance, draws[low]
 
 
+def model_search(env, header):
+    """Code of least model IM2 on the judged stimulus, from the typical header's blocks."""
+    fit = fitted(env, header, os.path.join(env["SIGNOFF_DIR"], "blocks"))
+    figures = twotone_figures(os.path.join(env["SIGNOFF_DIR"], "model_search"), fit, fit["vsupply"],
+                              list(range(32)))
+    return best_code(figures), fit, figures
+
+
 def twotone(env, code, settings):
     folder = os.path.join(env["SIGNOFF_DIR"], f"twotone_{code}")
     deck = twotone_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, settings["window"])
@@ -114,14 +125,25 @@ def main(argv=None):
     env = environment()
     header = write_typical_header(env)
 
-    # Code search on the typical header
-    code, crossing, imbalance, draw_typical = search(env, header)
+    # Model's code on the typical header
+    code, fit, model = model_search(env, header)
     figures = {
         "code": code,
-        "code_crossing": crossing,
-        "imbalance_code0": imbalance[SEARCH_CODES[0]],
-        "imbalance_code31": imbalance[SEARCH_CODES[1]],
+        "model_iip2_dbm": model[code]["iip2_model_dbm"],
+        "model_iip2_untrimmed_dbm": model[UNTRIMMED_CODE]["iip2_model_dbm"],
+        "model_offset_mv": model[code]["offset_mv"],
     }
+
+    # Transistor search at codes 0 and 31, for comparison
+    if env["SIGNOFF_CORNER"] == "tt":
+        searched, crossing, imbalance, draw_search = search(env, header)
+        figures.update({
+            "code_search": searched,
+            "code_difference": code - searched,
+            "code_crossing": crossing,
+            "imbalance_code0": imbalance[SEARCH_CODES[0]],
+            "imbalance_code31": imbalance[SEARCH_CODES[1]],
+        })
 
     # Two-tone figures at this corner
     trimmed = twotone(env, code, settings)
@@ -133,8 +155,10 @@ def main(argv=None):
         figures["im2_untrimmed_inphase_uv"] = untrimmed["im2_inphase_uv"]
         figures["im2_untrimmed_quadrature_uv"] = untrimmed["im2_quadrature_uv"]
 
-        # The search's own typical header must give signoff's typical draw
-        figures["same_draw"] = int(abs(draw_typical - trimmed["m1r_delvto_mv"]) < 1e-6)
+        # The blocks' and the search's typical header must give signoff's typical draw
+        same = [abs(draw - trimmed["m1r_delvto_mv"]) < 1e-6
+                for draw in (fit["draws"]["m1r_delvto_mv"], draw_search)]
+        figures["same_draw"] = int(all(same))
     figures["iip2_dbm"] = trimmed["iip2_dbm"]
     figures["iip2_bound"] = trimmed["iip2_bound"]
     figures["iip3_dbm"] = trimmed["iip3_dbm"]
@@ -151,6 +175,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasurementError) as err:
+    except (BenchError, FitError, MeasurementError) as err:
         print(f"trim: error: {err}", file=sys.stderr)
         sys.exit(1)

@@ -23,6 +23,8 @@ module mixer_model(rf, gp, gn, outp, outn, trim4, trim3, trim2, trim1, trim0, vd
     parameter real vsw   = 0.1 from (0:inf);
     parameter real vos   = 0;
     parameter real kpair = 0;
+    parameter real kdrain  = 0;
+    parameter real vdrain0 = 0;
 
     // Loads and trim bits
     parameter real gload_p = 1e-3 from (0:inf);
@@ -41,8 +43,9 @@ module mixer_model(rf, gp, gn, outp, outn, trim4, trim3, trim2, trim1, trim0, vd
     analog begin
         // Transconductor
         // M1 loses some transconductance where the tail dips at each LO
-        // crossing.
-        u = (V(gp, gn) - vos)/vsw;
+        // crossing. The switches' drains move the crossing, so the IF at
+        // the outputs feeds back into the steering.
+        u = (V(gp, gn) - vos + kdrain*(V(outp, outn) - vdrain0))/vsw;
         v = V(rf, vss) - vg0;
         ipoly = (gm*v + a2*v*v + a3*v*v*v)*(1 - gdip/(cosh(u)*cosh(u)));
 

@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# band.py  Model IIP2 after trim from 880 to 940 MHz
+# ----------------------------------------------------------------------------
+
+import copy
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from analysis.model_fit import FitError, harmonics
+from analysis.twotone import MeasurementError, format_figures
+from benches.blocks import run_lo
+from benches.model import fitted
+from benches.modelruns import band_worst, best_code, twotone_figures
+from benches.runs import BenchError, environment
+
+TRIM_LO = 900e6
+BAND = (880e6, 900e6, 920e6, 940e6)
+
+
+def main():
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    fit = fitted(env, env["SIGNOFF_HEADER"], os.path.join(folder, "blocks"))
+
+    # Trim at 900 MHz
+    search = twotone_figures(os.path.join(folder, "model_search"), fit, fit["vsupply"], list(range(32)))
+    code = best_code(search)
+    figures = {"code": code}
+
+    # The held code across the band, with each LO frequency's own gate drive
+    band = {}
+    for lo_freq in BAND:
+        label = f"{lo_freq / 1e6:.0f}"
+        if lo_freq == TRIM_LO:
+            iip2 = search[code]["iip2_model_dbm"]
+        else:
+            running = run_lo(os.path.join(folder, f"lo_{label}"), env["SIGNOFF_HEADER"],
+                             env["SIGNOFF_NETLIST"], lo_freq)
+            if running["draws"] != fit["draws"]:
+                raise BenchError(f"the LO run at {label} MHz drew another mismatch")
+            shifted = copy.deepcopy(fit)
+            shifted["lo"] = {side: harmonics(running["lo"]["time"], running["lo"][f"g{side}"], lo_freq)
+                             for side in ("p", "n")}
+            result = twotone_figures(os.path.join(folder, f"model_{label}"), shifted, fit["vsupply"],
+                                     [code], lo_freq)
+            iip2 = result[code]["iip2_model_dbm"]
+        figures[f"iip2_{label}_dbm"] = iip2
+        band[lo_freq] = iip2
+    worst_lo, figures["iip2_min_dbm"] = band_worst(band)
+    figures["worst_lo_mhz"] = worst_lo / 1e6
+    print("\n".join(format_figures(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, FitError, MeasurementError) as err:
+        print(f"band: error: {err}", file=sys.stderr)
+        sys.exit(1)
