@@ -57,7 +57,7 @@ bench or run that now covers it.
        the tail at 0.444 V or more and the share between 0.388 and 0.414 on
        the schematic (commit d67c584), and the tail at 0.449 V or more and
        the share between 0.386 and 0.419 on the extracted core (commit
-       COMMIT).
+       97ce763).
    * - R4
      - IM2 of a trimmed mixer sits 80 to 107 dB under the tones, below the
        floor of default tolerances, so a rule that fails near the floor fails

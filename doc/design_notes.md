@@ -61,3 +61,19 @@ The halves are now 4.85 um long, and the schematic holds the two halves as well,
 ## 10. First DRC of the core
 
 The first DRC runs of the core found three kinds of error in both KLayout and Magic: li ending flush with the last contact of a tap strip (li.5), met1 at the res_xhigh_po heads stopping short of the outer contacts (met1.4), and via1 cuts at the R_L outputs 0.15 um apart (via.2). The li now runs 0.08 um past the end contacts, the head met1 runs 0.055 um past the body end as in Magic's own generator, and the via1 pitch is 0.35 um.
+
+## 11. Model IM2 buried under Newton's residual
+
+The first model two-tone runs used the transistor decks' tolerances (reltol 1e-5, vntol 1e-9). With a linear transconductor, where no IM2 can arise, every bin from 1 to 11 MHz still read 20 to 90 uV and the IM2 bin 88 uV, about -63 dBc (model on sample 1 of the `make resolution` run, extracted core). Halving the tones did not halve it, and the time steps were uniform, so it was neither a product nor a stepping error. It was Newton's residual, which reltol 1e-5 leaves at about 14 uV on the 1.4 V outputs at every step.
+
+The model decks now use reltol 1e-8, vntol 1e-12 and abstol 1e-15, with trtol 1000 to hold the steps on the T_LO/80 grid. The same linear run then reads 0.01 to 0.04 uV in those bins and a floor of -156 dBc, and a 1.25 us model run takes about 1 s.
+
+## 12. Model IM2 of the wrong sign
+
+The first model took the pair's own IM2 from its switching voltage's dependence on the pair current (0.35 power, from pair sweeps at two currents). On sample 1 (extracted core, the block benches on the `make resolution` netlist) it gave +110 uV of IM2 at code 16, where the transistors give -38.9 uV, and chose code 7 where the transistors' best code is near 21.
+
+The quasi-static steering law overstates what the pair does at 904 MHz. The pair's own IM2 is now measured directly, by two tones of current injected into the tail with M1's gate held still (40 and 50 MHz above the LO, 10 MHz beat), and enters the model as a coefficient on the square of the tail's RF current. The model then gave -28.7 uV at code 16 and chose code 19 for sample 1 and code 12 for sample 2. On the transistors these codes gave 52.1 and 51.3 dBm, against 55.8 and 56.6 dBm at the transistor search's codes 20 and 11 (trim bench at tt with `--samples 2` for the model's codes, the CI run of 65dfaa2 for the search's, extracted core).
+
+Two further changes were tried on sample 1. The switches' drains move the crossing (68 mV of offset a volt of drain difference, from a pair sweep with the outputs held 100 mV apart), so the IF at the outputs feeds back into the steering. With that term the model reads -41.1 uV at code 16 and chooses code 20, and its conversion gain fell from 16.93 to 16.63 dB against 16.56 dB on the transistors, so it was kept. Measuring the pair's IM2 with the outputs held still, to keep the drain term out of it, gave a coefficient with a quadrature part as large as its real part and moved the choice to code 18, so it was not kept.
+
+The transistors' IM2 still moves about 7.9 uV a code and the model's about 11 uV. A slow tone of tail current (5 and 15 MHz) at codes 0 and 31 showed the incremental split moving only about 1 uV a code, so the rest of the difference is not yet found. It limits how far from code 16 the model's code can be trusted (datasheet section 8).
