@@ -59,10 +59,12 @@ model-band: all
 	signoff sim signoff/records/model.toml band --corner tt --samples 2 -j 2 --out build/model_records/band
 
 # Datasheet plots from recorded runs (RUN is a signoff run of signoff/mixer.toml)
-RUN ?= build/signoff/mixer
+RUN      ?= build/signoff/mixer
+CURVE    ?= build/model_records/curve/spec/curve/tt_sample_1
+SPECTRUM ?= $(CURVE)/twotone_900_20/twotone.dat
 plots:
-	$(PYTHON) doc/plots.py trim build/model_records/curve/spec/curve/tt_sample_1/curve.csv doc/trim_curve.png
-	$(PYTHON) doc/plots.py spectrum $(RUN)/spec/twotone/tt/twotone.dat doc/twotone_spectrum.png
+	$(PYTHON) doc/plots.py trim $(CURVE)/curve.csv doc/trim_curve.png
+	$(PYTHON) doc/plots.py spectrum $(SPECTRUM) doc/twotone_spectrum.png
 	$(PYTHON) doc/plots.py corners $(RUN)/spec/twotone doc/corners.png
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with klayout} layout/plot.py build/gds/mixer_core.gds doc/layout.png
 

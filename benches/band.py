@@ -8,12 +8,12 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from analysis.model_fit import FitError, harmonics
-from analysis.twotone import MeasurementError, format_figures
+from analysis.model_fit import harmonics
+from analysis.twotone import format_figures
 from benches.blocks import run_lo
 from benches.model import fitted
 from benches.modelruns import band_worst, best_code, twotone_figures
-from benches.runs import BenchError, environment
+from benches.runs import BenchError, environment, run_command
 
 TRIM_LO = 900e6
 BAND = (880e6, 900e6, 920e6, 940e6)
@@ -55,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, FitError, MeasurementError) as err:
-        print(f"band: error: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("band", main))

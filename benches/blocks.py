@@ -9,7 +9,7 @@ import numpy as np
 
 from analysis.model_fit import fit_polynomial, load_conductance, load_parameters, pair_currents
 from analysis.twotone import read_record
-from benches.runs import BenchError, fixture, printed, simulate
+from benches.runs import CONTROL, BenchError, fixture, printed, simulate
 
 # Load codes
 # Codes 0 and 31 leave one load with no unit on. Each single bit, and each
@@ -87,11 +87,7 @@ def lo_control(lo_freq):
     stop = (LO_SETTLE_PERIODS + LO_WINDOW_PERIODS) * period
     return f"""
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{CONTROL}
 
 * Running LO at the gates, code {BASE_CODE}
 save v(rf) v(gp) v(gn) v(outp) v(outn) v(t) v(vdd)
@@ -113,11 +109,7 @@ echo "mlp_delvto_mv = $&mlp"
 def forced_control(levels, lo_freq):
     vsupply = levels["vsupply"]
     lines = [f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{CONTROL}
 save v(outp) v(outn) v(t) i(vxp) i(vxn)
 
 * Loads at the running outputs' levels, pair off
@@ -214,11 +206,7 @@ Iinj1 0 t sin(0 {amplitude:.9g} {lo_freq + PAIR_TONES[0]:.12g} 0 0 0)
 Iinj2 0 t sin(0 {amplitude:.9g} {lo_freq + PAIR_TONES[1]:.12g} 0 0 0)
 
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{CONTROL}
 save v(outp) v(outn)
 alter vgf = {levels["vg0"]:.9g}
 alter rgf = {CLOSED}

@@ -7,11 +7,11 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from analysis.model_fit import FitError, model_parameters
-from analysis.twotone import MeasurementError, format_figures
+from analysis.model_fit import model_parameters
+from analysis.twotone import format_figures
 from benches.blocks import run_blocks
 from benches.modelruns import conv_gain
-from benches.runs import ROOT, BenchError, environment, fixture, printed, simulate
+from benches.runs import ROOT, BenchError, environment, fixture, printed, run_command, simulate
 
 
 def conv_deck(header, netlist):
@@ -22,7 +22,9 @@ def conv_deck(header, netlist):
         raise BenchError("benches/conv.sp no longer includes the fixture")
     body = body.replace(include, f".include {header}\n.include {netlist}\n{fixture(netlist)}")
     draw = ('let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]\n'
-            'echo "m1r_delvto_mv = $&delvto"\n.endc')
+            'echo "m1r_delvto_mv = $&delvto"\n'
+            'let delvto = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]\n'
+            'echo "mlp_delvto_mv = $&delvto"\n.endc')
     return "meilo-mixer model bench, transistor conv\n" + body.replace(".endc", draw, 1)
 
 
@@ -65,7 +67,8 @@ def main():
     conv = os.path.join(folder, "conv")
     log = simulate(conv, conv_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
     transistor_gain = printed(log, "gain_db", conv)
-    same_draw = abs(printed(log, "m1r_delvto_mv", conv) - fit["draws"]["m1r_delvto_mv"]) < 1e-6
+    same_draw = all(abs(printed(log, name, conv) - fit["draws"][name]) < 1e-6
+                    for name in ("m1r_delvto_mv", "mlp_delvto_mv"))
 
     figures = parameter_figures(fit)
     figures.update({
@@ -79,8 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, FitError, MeasurementError) as err:
-        print(f"model: error: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("model", main))

@@ -6,44 +6,22 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 
-from analysis.model_fit import FitError, harmonics
-from analysis.twotone import MeasurementError, format_figures, measure_twotone, read_record
+from analysis.model_fit import harmonics
+from analysis.twotone import format_figures, measure_twotone, read_record
 from benches.blocks import run_lo
 from benches.model import fitted
 from benches.modelruns import best_code, model_deck, twotone_figures, IF_OFFSETS, TWOTONE_AMPLITUDE
-from benches.runs import MODEL_OSDI, BenchError, environment, printed
+from benches.runs import BenchError, environment, printed, run_command, simulate_timed
 from benches.trim import STEP, TWOTONE, twotone_deck
 
 CURVE_OFFSETS = (-3, -1, 0, 1, 3)
 BAND_EDGES = (880e6, 940e6)
 WORKERS = 3
-
-
-def timed_run(folder, deck, osdi=False):
-    """ngspice on one deck; returns its log and its CPU seconds."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        if osdi:
-            handle.write(f"osdi {MODEL_OSDI}\n")
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    text = open(os.path.join(folder, "run.log")).read()
-    errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if process.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {folder}: " + (errors[0] if errors else f"exit {process.returncode}"))
-    return text, usage.ru_utime + usage.ru_stime
 
 
 def band_deck(env, code, lo_freq):
@@ -76,7 +54,7 @@ def band_deck(env, code, lo_freq):
 
 def transistor_twotone(env, code, lo_freq=900e6):
     folder = os.path.join(env["SIGNOFF_DIR"], f"twotone_{lo_freq / 1e6:.0f}_{code}")
-    log, seconds = timed_run(folder, band_deck(env, code, lo_freq))
+    log, seconds = simulate_timed(folder, band_deck(env, code, lo_freq))
     record = read_record(os.path.join(folder, "twotone.dat"), ("rf", "outp", "outn"))
     settings = dict(TWOTONE, flo=lo_freq, f1=lo_freq + IF_OFFSETS[0], f2=lo_freq + IF_OFFSETS[1])
     figures = measure_twotone(record, **settings)
@@ -89,7 +67,7 @@ def model_timed(env, fit, code):
     folder = os.path.join(env["SIGNOFF_DIR"], "model_timed")
     tones = [(900e6 + offset, TWOTONE_AMPLITUDE) for offset in IF_OFFSETS]
     stop = TWOTONE["settle"] + TWOTONE["window"]
-    _, seconds = timed_run(folder, model_deck(fit, fit["vsupply"], 900e6, tones, [code], 80, stop), osdi=True)
+    _, seconds = simulate_timed(folder, model_deck(fit, fit["vsupply"], 900e6, tones, [code], 80, stop), osdi=True)
     return seconds
 
 
@@ -152,8 +130,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, FitError, MeasurementError) as err:
-        print(f"modelrecord: error: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("modelrecord", main))

@@ -8,7 +8,7 @@ import os
 import numpy as np
 
 from analysis.twotone import measure_twotone, read_record
-from benches.runs import BenchError, simulate
+from benches.runs import CONTROL, BenchError, simulate
 
 # Gate amplitudes, as the transistor benches' sources give at the gate
 CONV_AMPLITUDE = 10e-3
@@ -84,11 +84,7 @@ Vt0 t0 0 0
 {lo_sources(fit["lo"], lo_freq)}
 {source_lines}
 .options reltol=1e-8 vntol=1e-12 abstol=1e-15 trtol={TRTOL} interp
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{CONTROL}
 save v(rf) v(outp) v(outn)
 {run_lines}
 .endc

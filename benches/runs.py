@@ -5,10 +5,21 @@
 import os
 import re
 import subprocess
+import sys
+
+from analysis.model_fit import FitError
+from analysis.twotone import MeasurementError
 
 ROOT = os.getcwd()
 KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 MODEL_OSDI = os.path.join(ROOT, "build/model/mixer.osdi")
+
+# Start of every control block
+CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12"""
 
 
 class BenchError(RuntimeError):
@@ -91,24 +102,40 @@ def fixture(netlist):
     return "\n".join(kept) + "\n"
 
 
-def simulate(folder, deck, osdi=False):
+def simulate_timed(folder, deck, osdi=False):
+    """ngspice on one deck in its own folder; returns its log and CPU seconds."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         if osdi:
             if not os.path.exists(MODEL_OSDI):
-                raise BenchError(f"{MODEL_OSDI} is not built (make model)")
+                raise BenchError(f"{MODEL_OSDI} is not built (make osdi)")
             handle.write(f"osdi {MODEL_OSDI}\n")
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, "run.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
     text = open(os.path.join(folder, "run.log")).read()
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {folder}: " + (errors[0] if errors else f"exit {done.returncode}"))
-    return text
+    if code != 0 or errors:
+        raise BenchError(f"ngspice failed in {folder}: " + (errors[0] if errors else f"exit {code}"))
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, deck, osdi=False):
+    return simulate_timed(folder, deck, osdi)[0]
+
+
+def run_command(prog, main):
+    """Exit code of a command bench, with its failures on one line of stderr."""
+    try:
+        return main()
+    except (BenchError, FitError, MeasurementError) as err:
+        print(f"{prog}: error: {err}", file=sys.stderr)
+        return 1
 
 
 def printed(log, name, folder):

@@ -9,11 +9,11 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from analysis.search import choose_code, measure_imbalance, zero_crossing_code
-from analysis.twotone import MeasurementError, format_figures, measure_twotone, read_record
-from analysis.model_fit import FitError
+from analysis.twotone import format_figures, measure_twotone, read_record
 from benches.model import fitted
 from benches.modelruns import best_code, twotone_figures
-from benches.runs import BenchError, environment, fixture, printed, simulate, write_typical_header
+from benches.runs import (CONTROL, BenchError, environment, fixture, printed, run_command, simulate,
+                          write_typical_header)
 
 ROOT = os.getcwd()
 UNTRIMMED_CODE = 16
@@ -53,11 +53,7 @@ def search_deck(header, netlist, code):
 .param rf_amp2={SEARCH_AMPLITUDE} rf_freq2={SEARCH_FREQ2:g}
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
 .tran {STEP} {SEARCH_SETTLE + SEARCH_WINDOW:g} 0 {STEP}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{CONTROL}
 save v(outp) v(outn)
 run
 wrdata search.dat v(outp) v(outn)
@@ -114,6 +110,7 @@ def twotone(env, code, settings):
                               **settings)
     figures["switch_share"] = printed(log, "switch_share", folder)
     figures["m1r_delvto_mv"] = printed(log, "m1r_delvto_mv", folder)
+    figures["mlp_delvto_mv"] = printed(log, "mlp_delvto_mv", folder)
     return figures
 
 
@@ -156,8 +153,8 @@ def main(argv=None):
         figures["im2_untrimmed_quadrature_uv"] = untrimmed["im2_quadrature_uv"]
 
         # The blocks' and the search's typical header must give signoff's typical draw
-        same = [abs(draw - trimmed["m1r_delvto_mv"]) < 1e-6
-                for draw in (fit["draws"]["m1r_delvto_mv"], draw_search)]
+        same = [abs(fit["draws"][name] - trimmed[name]) < 1e-6 for name in ("m1r_delvto_mv", "mlp_delvto_mv")]
+        same.append(abs(draw_search - trimmed["m1r_delvto_mv"]) < 1e-6)
         figures["same_draw"] = int(all(same))
     figures["iip2_dbm"] = trimmed["iip2_dbm"]
     figures["iip2_bound"] = trimmed["iip2_bound"]
@@ -173,8 +170,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, FitError, MeasurementError) as err:
-        print(f"trim: error: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command("trim", main))

@@ -48,8 +48,10 @@ let ipair = -mean(i(vdd)[first,last]) - iboost - ilo - ibias
 let share = ipair/(ipair + iboost)
 echo "switch_share = $&share"
 
-* M1 replica's mismatch draw, to compare headers
+* M1 replica's and an LO pair device's mismatch draws, to compare headers
 let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
 echo "m1r_delvto_mv = $&delvto"
+let delvto = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]
+echo "mlp_delvto_mv = $&delvto"
 .endc
 .end

@@ -12,9 +12,10 @@ meilo-mixer plan review table
 The plan was reviewed before any circuit existed by readers who had only the
 specification and the plan (R1 to R6). A second review read the first
 transistor-level design and the plan for the layout and the model (R7 to
-R12). Each finding below was shown with a failing case and fixed before the
-work it concerns. The table gives the case, its severity, the fix and the
-bench or run that now covers it.
+R12). R13 was found in the trim records of the drawn core, before the model
+was built. Each finding below was shown with a failing case and fixed before
+the work it concerns. The table gives the case, its severity, the fix and
+the bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +146,11 @@ bench or run that now covers it.
      - Schematic and extracted cores are compared with no mismatch. The
        per-sample figures of the extracted core stand in a table of their
        own, which says that the draws differ.
-     - The README's comparison of the two cores with no mismatch, and its
-       per-sample table of the extracted core, which says that the draws
-       differ from the schematic's.
+     - The datasheet's comparison of the two cores with no mismatch, and its
+       per-sample tables of the extracted core, which say that the draws
+       differ from the schematic's. The model's block benches are the
+       fixture with pins brought out, so they keep the sample's draw, and
+       the model, trim and band benches print same_draw.
    * - R11
      - The kit's KLayout deck appeared to allow the slotted 0.19 by 2.0 um
        head contacts of a poly resistor only under RPM, and res_xhigh_po
@@ -163,10 +166,24 @@ bench or run that now covers it.
      - Serious
      - CI keeps 1 us windows. The model's 32-code search must cost about a
        minute a trim point. Long records are make targets.
-     - The CPU times and CI wall time recorded in the README. A whole
-       ``.ci/run`` on a clean clone of commit 65dfaa2, with the extracted
-       core, took 33.5 minutes and 230 CPU minutes, and a second, of commit
-       9556dfc with the same circuits and benches, 28.6 minutes and 194 CPU
-       minutes, so the 30-minute aim holds with no margin. It stands in the
-       pending list. The recount with the model's
-       expected load comes to about 345 CPU minutes.
+     - The CPU times and CI wall time recorded in the README. The model's
+       32-code search takes about 30 s and its block benches about a minute
+       a trim point, and one model two-tone run costs 1.47 s of CPU against
+       693 s for the transistors. A whole ``.ci/run`` on a clean clone of
+       commit b340e93, with the model, band and model-fault benches, took
+       35.4 minutes and about 250 CPU minutes, against 33.5 and 28.6 minutes
+       before the model. The 30-minute aim is not met and stands in the
+       pending list.
+   * - R13
+     - On mismatch sample 1 at tt (schematic, seed 1), codes 20, 21, 22 and
+       23 read 50.0, 53.2, 57.7 and 58.6 dBm, and the 940 and 950 MHz
+       search chose 21. The search nulls a real projection of an IM2 at
+       10 MHz, while the rows judge the IM2 at 1 MHz, whose phasor passes
+       nearest zero 1.5 to 2 codes away.
+     - Moderate
+     - The model runs the judged 904 and 905 MHz record at all 32 codes and
+       takes the code of least IM2 magnitude, and the transistors confirm
+       that code. The transistor search still runs at tt for comparison.
+     - The trim bench prints code, code_search and code_difference at tt.
+       ``make model-curve`` runs the transistors around the model's code on
+       samples 1 and 2 of the extracted core.

@@ -248,7 +248,7 @@ def plot_spectrum(path, out, settle, window):
 # ----------------------------------------------------------------------------
 
 def read_log(path):
-    """Return gain_db and iip3_dbm of one run.log; the last line counts."""
+    """Return gain_db and iip3_dbm of one post.log, the last line counting."""
     path = os.fspath(path)
     try:
         with open(path, errors="replace") as handle:
@@ -274,7 +274,10 @@ def read_log(path):
 
 
 def read_corners(folder):
-    """Return {corner: {gain_db, iip3_dbm}} in the order tt, slow, fast."""
+    """Return {corner: {gain_db, iip3_dbm}} in the order tt, slow, fast.
+
+    The twotone bench's figures are printed by its post script, into post.log.
+    """
     folder = Path(folder)
     if not folder.is_dir():
         raise PlotError(f"{folder}: no such folder")
@@ -282,7 +285,7 @@ def read_corners(folder):
     for corner in CORNERS:
         if not (folder / corner).is_dir():
             raise PlotError(f"{folder}: no folder for corner {corner}")
-        values[corner] = read_log(folder / corner / "run.log")
+        values[corner] = read_log(folder / corner / "post.log")
     return values
 
 

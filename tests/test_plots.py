@@ -196,7 +196,7 @@ def test_trim_empty_file(tmp_path):
 def write_corners(folder, figures):
     for corner, lines in figures.items():
         (folder / corner).mkdir(parents=True)
-        (folder / corner / "run.log").write_text(
+        (folder / corner / "post.log").write_text(
             "Circuit: twotone\n" + "".join(line + "\n" for line in lines))
     return folder
 

@@ -54,4 +54,248 @@ The top-level subcircuit `mixer` has the ports below.
 | iref | input | vdd - 0.9 V at tt | 20 uA sunk by an nfet mirror |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) | one supply for every block |
 
-@@ELECTRICAL@@
+## 3. Electrical characteristics
+
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage expressed in 50 ohm, and gain runs from the gate to the differential output. The tones are at 904 and 905 MHz, driven from a 200 ohm source into 0.5 pF per output. Unless a table says otherwise, every figure in this section comes from the `signoff run` of `signoff/mixer.toml` in the whole `.ci/run` of commit b340e93 on a clean clone with an empty HOME (the CI run), with the extracted core.
+
+### 3.1 At each corner
+
+The table gives each bench's figures with no mismatch and code 16. Bounds are marked with a greater-than sign.
+
+| Figure | Bench | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| conversion gain (dB) | conv | 16.59 | 18.18 | 15.16 | at least 10 |
+| conversion gain (dB) | twotone | 16.51 | 18.07 | 15.10 | at least 10 |
+| IIP3 (dBm) | twotone | -0.32 | -0.29 | 0.65 | at least -5 |
+| IIP2, no mismatch (dBm) | twotone | 53.6 | 61.1 | 54.2 | none |
+| two-tone floor (dBc) | twotone | -107.9 | -106.2 | -112.8 | none |
+| DC offset (mV) | twotone | 1.09 | 1.22 | 1.08 | none |
+| tail minimum (V) | conv | 0.71 | 0.45 | 0.99 | none |
+| switch share of M1 current | conv | 0.400 | 0.386 | 0.424 | none |
+| iref pin (V) | conv | 0.89 | 0.58 | 1.20 | none |
+| supply current (mA) | supply | 3.02 | | | at most 4, tt only |
+| DSB noise figure, estimate (dB) | noise | 4.40 | 3.63 | 4.94 | at most 12, stretch |
+| model conversion gain (dB) | model | 16.60 | 18.26 | 15.13 | none |
+| model against transistor gain (dB) | model | 0.009 | 0.077 | 0.034 | at most 0.5 |
+
+signoff's own table marks these rows "met on the schematic", because the boost, the LO buffer and the bias have no layout. Each run's netlist holds the extracted core with its 198 wiring capacitors.
+
+### 3.2 Over the mismatch samples
+
+Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow and fast. The table gives the minimum, the median and the maximum over the five samples of the trim bench's two-tone figures at the trimmed code.
+
+| Figure | Corner | Minimum | Median | Maximum | Limit |
+|---|---|---|---|---|---|
+| conversion gain (dB) | tt | 16.39 | 16.52 | 16.56 | at least 10 |
+| | slow | 17.93 | 18.08 | 18.12 | at least 10 |
+| | fast | 15.02 | 15.11 | 15.15 | at least 10 |
+| IIP3 (dBm) | tt | -0.56 | -0.38 | -0.30 | at least -5 |
+| | slow | -0.45 | -0.29 | -0.22 | at least -5 |
+| | fast | 0.10 | 0.52 | 0.66 | at least -5 |
+| IIP2 (dBm) | tt, trimmed | 53.2 | 56.6 | > 62.4 | at least 45 |
+| | slow, held | 48.4 | 49.9 | 54.0 | at least 35 |
+| | fast, held | 48.8 | 59.2 | 62.8 | at least 35 |
+| DC offset after trim (mV) | tt | -9.05 | -0.90 | 12.73 | none |
+| | slow | -8.53 | -1.10 | 12.75 | none |
+| | fast | -9.14 | -0.56 | 12.52 | none |
+| switch share | tt | 0.386 | 0.395 | 0.402 | none |
+| | slow | 0.369 | 0.380 | 0.388 | none |
+| | fast | 0.411 | 0.419 | 0.426 | none |
+
+### 3.3 Corner crossings
+
+`make crossings` runs conv and supply once at each crossing that the specification's ranges allow, on the extracted core (commit 97ce763). Every case keeps the gain at 10 dB or more, the switch share at 0.25 or more, the tail above M1's Vdsat plus 0.1 V (about 0.35 V) and the iref pin above the reference sink's 0.3 V of compliance. The same cases on the schematic (commit d67c584) gave gains within 0.06 dB, tails within 5 mV, shares within 0.006 and supply currents within 0.03 mA of these.
+
+| Case | Process | R and C | vdd (V) | Temperature (C) | Gain (dB) | Tail minimum (V) | Switch share | iref pin (V) | Supply current (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow and cold | ss | high | 1.62 | -40 | 18.18 | 0.449 | 0.386 | 0.580 | 2.912 |
+| fast and hot, low supply | ff | low | 1.62 | 85 | 14.64 | 0.669 | 0.399 | 0.847 | 2.975 |
+| passives low, transistors slow | ss | low | 1.62 | -40 | 15.89 | 0.531 | 0.390 | 0.580 | 2.913 |
+| passives low, transistors slow | ss | low | 1.98 | -40 | 16.35 | 0.846 | 0.405 | 0.935 | 3.072 |
+| passives high, transistors fast | ff | high | 1.62 | 85 | 16.92 | 0.576 | 0.394 | 0.847 | 2.970 |
+| passives high, transistors fast | ff | high | 1.98 | 85 | 17.47 | 0.886 | 0.419 | 1.202 | 3.146 |
+
+## 4. IIP2 trim
+
+### 4.1 Code choice
+
+Each sample's code is chosen by the behavioural model (section 8) on the sample's typical header, the kit's tt_mm section with the sample's seed at 27 C and 1.8 V. The model runs the judged two-tone record (904 and 905 MHz, 1 us window) at all 32 codes and takes the code of least IM2. The transistors then confirm that code through the two-tone runs at tt, slow and fast, which hold it. For comparison the trim bench also runs the earlier transistor search at codes 0 and 31, in which two tones at 940 and 950 MHz put their IM2 at 10 MHz and the zero crossing of the differential IM2, signed against the common mode, gives the code.
+
+### 4.2 Results
+
+The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The model's IIP2 is the model's own figure at its code.
+
+| Sample | Model's code | Search's code | IIP2 at code 16 (dBm) | Model's IIP2 at 16 (dBm) | IIP2 trimmed (dBm) | Model's IIP2 at its code (dBm) | Held, slow (dBm) | Held, fast (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 20 | 20 | 45.1 | 44.7 | 55.8 | 65.4 | 54.0 | 51.2 |
+| 2 | 11 | 11 | 42.7 | 41.6 | 56.6 | 56.3 | 50.6 | 48.8 |
+| 3 | 19 | 20 | 44.8 | 46.1 | 53.2 | 66.5 | 48.4 | 59.2 |
+| 4 | 19 | 19 | 48.1 | 45.3 | > 58.7 | 61.1 | 49.2 | 61.4 |
+| 5 | 16 | 17 | > 62.4 | 60.6 | > 62.4 | 60.6 | 49.9 | 62.8 |
+
+The DC offset before and after trim is given below at tt, with the best code that a line through the transistors' IM2 phasors at code 16 and at the model's code gives. Sample 5 keeps code 16, so its two runs are one and give no line. Its IM2 at code 16 is 3.3 uV, well under one code's step of about 8 uV. Every sample prints same_draw = 1.
+
+| Sample | Offset before (mV) | Offset after (mV) | IM2 at code 16 (uV, in phase and quadrature) | IM2 at the model's code (uV) | Best code from the phasors |
+|---|---|---|---|---|---|
+| 1 | 3.26 | 12.73 | -39.1, -3.0 | -8.4, -7.7 | 20.9 |
+| 2 | 2.20 | -9.05 | 50.9, -4.6 | 10.2, 0.6 | 9.8 |
+| 3 | 2.54 | 9.04 | -39.6, -3.3 | -13.5, -6.7 | 20.4 |
+| 4 | -7.88 | -0.90 | -27.4, -0.3 | -4.0, -4.2 | 19.4 |
+| 5 | -1.88 | -1.88 | -1.6, -2.9 | the same run | none |
+
+The model's code is the best code on samples 4 and 5 and one code away on samples 1, 2 and 3. The transistor search's code is one code away on samples 1, 2 and 5.
+
+The trim nulls the IM2, not the DC offset. The offset is the pair's DC current times the load imbalance. The IM2 is the low-frequency current that the transconductor makes from the tones times the same imbalance, plus the pair's own IM2 and the switches' drain feedback, which have no counterpart in the offset. The code that cancels the IM2 therefore leaves the imbalance that cancels those terms, and its offset can exceed the untrimmed one (12.7 mV against 3.3 mV on sample 1).
+
+### 4.3 Model code against the transistors' best code
+
+`make model-curve` runs the model at every code and the transistors at the model's code, at 16 and at one and three codes either side, for samples 1 and 2 at tt (commit c153ea0, extracted core). The transistors' IM2 phasor moves along a line with the code, so a line through two of their phasors gives their best code.
+
+| Sample | Model's code | Transistor search's code | Best code of the transistor runs | Best code from the phasors at 16 and at the model's code | IIP2 at the model's code (dBm) | IIP2 at the best code run (dBm) |
+|---|---|---|---|---|---|---|
+| 1 | 20 | 20 | 21 | 20.9 | 55.8 | 58.2 |
+| 2 | 11 | 11 | 10 | 9.8 | 56.6 | > 62.4 |
+
+The figure shows sample 1. The model follows the transistors to within 0.4 dB at codes 16 and 17, and both find their null near code 20 to 21. Near the null the model reads higher, because its IM2 phasor passes closer to zero than the transistors', whose IM2 keeps a quadrature part of 7 to 9 uV there.
+
+![IIP2 against the trim code, sample 1](trim_curve.png)
+
+The transistors' IM2 moves about 7.8 uV a code on sample 1 and the model's about 11 uV, so the model lands one code short of the transistors' best code on both samples (section 9).
+
+## 5. Linearity
+
+IIP3 is P_in + (P_fund - P_IM3)/2 with the larger of the products at 3 and 6 MHz, and IIP2 is P_in + P_fund - P_IM2 at 1 MHz, from coherent two-tone transients at -25 dBm a tone at the gate (`analysis/twotone.py`). Section 3 gives both at every corner. The figure shows the differential output of sample 1 trimmed to code 20 at tt (`make model-curve`, commit c153ea0, extracted core). The largest products besides IM3 sit at 12 to 15 MHz, which the third LO harmonic mixes from the tones' third-order products.
+
+![Two-tone output spectrum, sample 1 at code 20](twotone_spectrum.png)
+
+The gain and IIP3 at the three corners are drawn below from the CI run's twotone bench.
+
+![Gain and IIP3 at the corners](corners.png)
+
+IM2 of a trimmed mixer lies 80 to 100 dB under the tones, so the two-tone decks use reltol 1e-5, vntol 1e-9, abstol 1e-14 and a T_LO/80 step. In CI the floor is read in the 36 to 40 MHz bins, which hold no product of order seven or less, and a product less than 20 dB above the floor is printed as a bound. `make resolution` repeats the trim at tt on 2 us records, whose half-MHz bins hold no product at all. There the floor reads -99 to -103 dBc, 4 to 10 dB above the 1 us floor beyond the output pole, and every 2 us figure agrees with its 1 us figure (commit 65dfaa2, extracted core, with the transistor search's codes). A trimmed IIP2 above about 55 to 58 dBm can therefore only be shown as a bound.
+
+## 6. Noise
+
+ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise figure is an estimate. The noise bench freezes the switches with one side fully on and runs .noise at 904 MHz, where the tail's white noise is what the switches convert. The 200 ohm source is noiseless in the run, and its 290 K noise is added to the input-referred noise, because ngspice gives a resistor with its own instance temperature the noise of 317 K at every corner. The single-sideband figure of the frozen circuit is then taken to DSB by 10 log10(pi^2/8). The estimate leaves out the switches' noise at the crossings, the LO buffer's noise and the noise of the res_xhigh_po units, which ngspice's model does not make (section 9).
+
+| Corner | DSB noise figure, estimate (dB) | Limit (stretch) |
+|---|---|---|
+| tt | 4.40 | at most 12 |
+| slow | 3.63 | at most 12 |
+| fast | 4.94 | at most 12 |
+
+## 7. Layout
+
+`layout/core.py` draws the core with gdstk into `build/gds/mixer_core.gds` (`make gds`). The picture is written from that GDS by `layout/plot.py` through KLayout.
+
+![mixer_core layout](layout.png)
+
+The resistor array fills the middle. Its 62 trim units (0.35 um by 40 um, 1 um pitch) stand either side of the axis. The two bit-0 units sit at the centre, and each side carries the same 30 units of bits 1 to 4 in a ruler order (4, 3, 4, 2, 4, 3, 4, 1, ...), alternating load_p and load_n, so that every bit of each load is mirrored about the axis. Two dummy units with both heads on vss close each end. Each R_L is two series halves on a cross-quad at the centre (load_p upper left and lower right), so that linear gradients in both directions cancel. The units' supply ends reach ten horizontal met2 buses under the switch row, and their output ends reach the outp and outn buses at the bottom.
+
+The ten supply-end PMOS switches and the ten bit inverters share one n-well with its vdd tap. Below the array, the switching pair is interdigitated in finger pairs ABBA ABBA with a dummy of its own diffusion at each end, and M1 (ten 5 um fingers) is centred under it. A p-tap ring labelled vss surrounds both. The two MIM capacitors are mirrored either side of the NMOS block.
+
+The table gives the figures of the drawn core from `signoff run signoff/core.toml` in the CI run.
+
+| Figure | Value | Check |
+|---|---|---|
+| core area | 15256 um2 | signoff lvs |
+| wiring capacitance | 424.9 fF | signoff pex, C only |
+| DRC | no violation in KLayout (sky130A_mr.drc) or Magic (drc full) | signoff drc |
+| LVS | 101 devices and 13 ports match; 4 dummy units and 2 dummy nfets are dropped | signoff lvs |
+| conversion gain of the core alone, 3 corners | at least 10 dB | signoff spec |
+
+Sample k of the extracted core is a new mismatch draw of every device, because ngspice draws mismatch in the order the instances are expanded and the extracted core lists its devices in another order. Schematic and extracted core are therefore compared with no mismatch, at tt and code 16 (`signoff sim`, with and without `--schematic`, commit d67c584).
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| conversion gain, conv (dB) | 16.62 | 16.59 |
+| IIP3 (dBm) | -0.38 | -0.32 |
+| IIP2 at code 16 (dBm) | > 52.9 (the IM2 bin alone gives 61.8) | 53.6 |
+| DC offset (mV) | 1.17 | 1.09 |
+| supply current (mA) | 3.022 | 3.022 |
+| switch share | 0.400 | 0.400 |
+
+The extracted core's IM2 at code 16 is about 9 dB higher than the schematic's. Its wiring is not exactly symmetric (103 fF on outp against 98 fF on outn), which is one likely cause. No run has isolated it, and the trim takes it up like any other imbalance.
+
+## 8. Behavioural model
+
+### 8.1 Equations
+
+`model/mixer.va` is a Verilog-A module, `mixer_model`, with the mixer core's pins (rf, gp, gn, outp, outn, trim4 to trim0, vdd, vss) and one internal state for the tail. OpenVAF compiles it in the build (`make osdi`), and `signoff/mixer.toml` loads it through `[spice] osdi`. It is continuous in time and uses no event function.
+
+With v the gate voltage less its bias vg0, and u the switching argument,
+
+    u      = (V(gp, gn) - vos + kdrain (V(outp, outn) - vdrain0)) / vsw
+    i_gm   = (gm v + a2 v^2 + a3 v^3) (1 - gdip sech^2 u)
+    i_tail + tau_tail d(i_tail)/dt = i_gm
+    i_pair = ipair0 + i_tail
+    i_p    = i_pair (1 + tanh u) / 2 + kpair (i_pair - ipair0)^2 / 2
+    i_n    = i_pair (1 - tanh u) / 2 - kpair (i_pair - ipair0)^2 / 2
+
+i_p and i_n are drawn from outp and outn. Each output has its load to vdd and its capacitance to vss, with the trim bits w_k = V(trim_k)/V(vdd),
+
+    G_p = gload_p + sum over k of w_k gbit_k_p
+    G_n = gload_n + sum over k of (1 - w_k) gbit_k_n
+
+The gates are driven by sources that rebuild each gate's own waveform from its DC level and first three harmonics. The terms stand for the following.
+
+| Term | Stands for |
+|---|---|
+| gm, a2, a3 | M1's current into the pair against its gate, with the tail where the LO holds it |
+| gdip | M1's loss of transconductance where the tail dips at each LO crossing |
+| tau_tail | the tail's pole, which takes part of the RF current at the LO frequency |
+| vsw, vos | the pair's switching voltage, and the offset that gives its duty-cycle error |
+| kdrain, vdrain0 | the crossing's shift with the switches' drain difference, so the IF at the outputs feeds back into the steering |
+| kpair | the pair's own IM2, from the square of the tail's RF current |
+| gload, gbit, cload | each load, each trim bit and each output's capacitance |
+
+### 8.2 Parameters from block benches
+
+`benches/blocks.py` measures the parameters on each sample's own netlist at each corner, in three ngspice sessions. Every session is the bench fixture itself with the tail and the LO gates brought out as pins and with sources added, so ngspice expands the same instances in the same order and draws the same mismatch as in the mixer benches. Each session prints the delvto of M1R (in bias) and of the LO pair device MLP, and the model and trim benches check them against their own transistor runs (same_draw).
+
+| Session | Bench | Gives |
+|---|---|---|
+| running LO | 45 LO periods to settle and 10 to measure, code 16, no RF | each gate's harmonics, vg0, the outputs' running levels and so the pair's mean split |
+| held | op of the loads at their running levels with the pair off, at codes 0, 31, each single bit and each single bit cleared | gload, gbit |
+| held | AC of the free outputs at 30 MHz | cload |
+| held | DC sweep of the gate, outputs held, gp at the LO's high level and at the crossing | gm, a2, a3, gdip |
+| held | AC from the gate to the tail at 1 MHz and at 904 MHz | tau_tail |
+| held | DC sweeps of the gate difference at two pair currents and with the drains 100 mV apart | vsw, kdrain |
+| tail tones | two tones of current into the tail 40 and 50 MHz above the LO, M1's gate held, 0.1 us window | kpair |
+
+vos is then solved so that the model's mean split under the measured gate waveform equals the running LO's. No parameter comes from the mixer's own gain or IIP2.
+
+### 8.3 Agreement
+
+The model bench runs the block benches, the model's conversion gain and the transistors' conv bench at each corner with no mismatch, and prints the magnitude of the difference (the model_gain row, at most 0.5 dB). The figures are from the CI run.
+
+| Corner | Model gain (dB) | Transistor gain, conv (dB) | Difference (dB) | Limit (dB) |
+|---|---|---|---|---|
+| tt | 16.602 | 16.593 | 0.009 | at most 0.5 |
+| slow | 18.255 | 18.178 | 0.077 | at most 0.5 |
+| fast | 15.127 | 15.160 | 0.034 | at most 0.5 |
+
+The parameters at tt, no mismatch, were gm 12.02 mS, a2 12.4 mA/V^2, a3 -32.8 mA/V^3, gdip 2.3%, pair current 0.810 mA, vsw 124.7 mV, vos 0.09 mV, kdrain 69 mV/V, kpair -0.21 per A, tau_tail 27.4 ps, loads 943 and 946 ohm at code 16 and 6.12 pF.
+
+On the judged two-tone record the model gives, for samples 1 and 2 at tt, the IIP2 curves of section 4.3, which match the transistors to within 0.4 dB at codes 16 and 17 and find the null within one code of theirs. The band row is the model's worst IIP2 after trim from 880 to 940 MHz, with each LO frequency's own gate waveform from the running-LO session and the code held from 900 MHz. `make model-band` compares it with the transistors at the band edges for samples 1 and 2 (commit c153ea0, extracted core, LO at 880 and 940 MHz with the tones 4 and 5 MHz above it).
+
+| Sample | Code | Model, 880 MHz (dBm) | Transistors, 880 MHz (dBm) | Model, 900 MHz (dBm) | Transistors, 900 MHz (dBm) | Model, 940 MHz (dBm) | Transistors, 940 MHz (dBm) |
+|---|---|---|---|---|---|---|---|
+| 1 | 20 | 62.7 | 57.2 | 65.4 | 55.8 | 66.3 | 54.9 |
+| 2 | 11 | 59.2 | 57.2 | 56.3 | 56.6 | 57.9 | 57.5 |
+
+Across the band the transistors hold 54.9 dBm or more on both samples, so the row's 40 dBm stands with margin. The model reads up to 11.4 dB high near its null, where a few microvolts of the transistors' quadrature IM2 set their figure, so its band figure is an optimistic estimate of the same trend.
+
+One model two-tone run of 1.25 us took 1.47 s of CPU against 693 s for the transistor run on the extracted core at the same code, side by side in the same record run (sample 1, `make model-curve`), a ratio of 470. A 32-code search with its three block sessions takes about a minute and a half of CPU on its own.
+
+## 9. Known limitations
+
+ngspice drops the temperature coefficient of res_xhigh_po (about -2.5e-3 per K in the kit, against +0.5e-3 per K for res_high_po), so no corner run shows the trim span's move with temperature. `make tempco` applies the kit's coefficient to a copy of the trim units in the run's own netlist (schematic, commit d67c584). The span then moves from 9.90% at 27 C to 8.10% at slow and 11.61% at fast, and the five samples, each holding its tt code, keep 55.7 dBm or more at slow and fast against the 35 dBm limit. Those codes came from the transistor search and the samples are schematic draws, unrelated to the extracted draws of section 4.
+
+ngspice's res_xhigh_po body is a behavioural resistor that makes no noise in .noise, so the noise estimate misses about 5% of the load noise.
+
+IIP2 after trim is resolved to about 55 to 58 dBm on the 1 us CI records and their 2 us repeats (section 5), so the trimmed figures above that level are bounds.
+
+The model's IM2 moves about 11 uV a code where the transistors' moves about 7.8 uV (samples 1 and 2), so the model's code lies about one code short of the transistors' best code when that code is four or more codes from 16. A slow tone of tail current showed that the pair's incremental split accounts for only about 1 uV a code of the difference (design note 12). The codes found by the model are still confirmed by the transistors on every sample in CI.
+
+The model's third-order terms come from a DC sweep of M1, so its IIP3 reads about 6 dB above the transistors' (5.8 against -0.3 dBm on sample 1 at tt). The model is for the trim code and the conversion gain, not for IIP3.
