@@ -171,8 +171,9 @@ the bench or run that now covers it.
        a trim point, and one model two-tone run costs 1.47 s of CPU against
        693 s for the transistors. A whole ``.ci/run`` on a clean clone of
        commit b340e93, with the model, band and model-fault benches, took
-       35.4 minutes and about 250 CPU minutes, against 33.5 and 28.6 minutes
-       before the model. The 30-minute aim is not met and stands in the
+       35.4 minutes and about 250 CPU minutes, and one of commit 092315b
+       32.9 minutes and about 225, against 33.5 and 28.6 minutes before the
+       model. The 30-minute aim is not met and stands in the
        pending list.
    * - R13
      - On mismatch sample 1 at tt (schematic, seed 1), codes 20, 21, 22 and

@@ -37,7 +37,7 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 | band | command | block benches, the model's code at 900 MHz, the model at 880 to 940 MHz | iip2_min_dbm |
 | trim | command | block benches and the model's 32-code search on the sample's typical header, the transistor search at tt, two-tone runs at this corner | code, iip2_dbm, iip2_untrimmed_dbm, offsets, the IM2 phasors, code_search |
 
-The command benches write their own decks. They leave out every schematic cell that signoff's netlist supplies, so the drawn core is never replaced by its schematic, and they load the model through a `.spiceinit` of their own. The block benches are the bench fixture with the core's tail and gates brought out as pins, so each sample keeps its own mismatch draw. The model, trim and band benches print same_draw = 1 when M1R's draw in the block benches equals the one in their transistor runs.
+The command benches write their own decks. They leave out every schematic cell that signoff's netlist supplies, so the drawn core is never replaced by its schematic, and they load the model through a `.spiceinit` of their own. The block benches are the bench fixture with the core's tail and gates brought out as pins, so each sample keeps its own mismatch draw. The model and trim benches print same_draw = 1 when the draws of M1R (in bias) and of the LO pair device MLP in the block benches equal those of their transistor runs, and the band bench stops if one of its later LO sessions draws otherwise.
 
 Three faults are planted, each as a patch applied to a copy. switch_gates_one_phase ties both switch gates to one LO phase and is caught by function_tt. tail_wire_load_2p types the tail's wire load as 2 pF in place of 20 fF, which moves the model's tail pole from 27 to about 206 ps and its gain with it, and is caught by model_gain, because the model's gain then parts from the transistors' by 0.6 to 1.0 dB. trim_unit_wrong_output, in `signoff/core.toml`, puts one unit's output on the wrong load and is caught by LVS.
 
@@ -54,8 +54,10 @@ The CPU times below were measured on this machine with one ngspice thread a run.
 | the model bench at one corner, alone | about 2 min |
 | core drc, lvs and pex together | 5 s |
 
-The whole `.ci/run` of commit b340e93 on a clean clone with an empty HOME took 35.4 minutes of wall time on 8 cores, of which signoff's rows took 30.8 minutes and its faults 2.5 minutes, and the machine was busy for about 250 CPU minutes over the run (read from /proc/stat, with no other simulation running). The two CI runs before the model, of commits 65dfaa2 and 9556dfc, took 33.5 and 28.6 minutes (230 and 194 CPU minutes). The model's benches added block benches and a 32-code model search at each of the 15 trim points, the model bench at three corners, the band bench on five samples and the model fault at three corners, and took the transistor search out of the slow and fast trim points. The 30-minute aim is not met, and it stands in `signoff/pending`. The longest points are the trim samples at tt, each with block benches, the model search, the transistor search and two two-tone runs, about 20 minutes of wall time in CI.
+The whole `.ci/run` of commit b340e93 on a clean clone with an empty HOME took 35.4 minutes of wall time on 8 cores, of which signoff's rows took 30.8 minutes and its faults 2.5 minutes, and the machine was busy for about 250 CPU minutes over the run (read from /proc/stat, with no other simulation running). The two CI runs before the model, of commits 65dfaa2 and 9556dfc, took 33.5 and 28.6 minutes (230 and 194 CPU minutes). The model's benches added block benches and a 32-code model search at each of the 15 trim points, the model bench at three corners, the band bench on five samples and the model fault at three corners, and took the transistor search out of the slow and fast trim points. A second clean-clone run, of commit 092315b (the datasheet, shared run helpers, the MLP draw check and the model source test added), took 32.9 minutes and about 225 CPU minutes, and gave every figure of the first. The 30-minute aim is not met, and it stands in `signoff/pending`. The longest points are the trim samples at tt, each with block benches, the model search, the transistor search and two two-tone runs, about 20 minutes of wall time in CI.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run, and the one open item is CI's wall time against its 30-minute aim.
+
+Not run so far: the tempco run on the extracted core or with the model's codes (it ran on the schematic with the transistor search's codes), the crossings with mismatch or with the two-tone, trim or model benches, the band edges on the transistors for samples 3 to 5, and a search for what makes the model's trim line steeper than the transistors' (datasheet section 9). The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.

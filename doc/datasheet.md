@@ -4,7 +4,7 @@ I-channel single-balanced downconversion mixer with IIP2 trim, SKY130, 900 MHz L
 
 ## 1. Description
 
-meilo-mixer is the I-channel downconversion mixer of a sub-GHz direct-conversion receiver. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C, converts a 900 MHz band to baseband with a voltage gain of about 16.6 dB, and reaches an IIP2 of 55 dBm or more after trim. Its IIP2 trim parallels each RC load with a 5-bit binary-weighted array of switched res_xhigh_po units, so that a deliberate load imbalance cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
+meilo-mixer is the I-channel downconversion mixer of a sub-GHz direct-conversion receiver. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C, converts a 900 MHz band to baseband with a voltage gain of about 16.6 dB, and reaches an IIP2 of 53 dBm or more after trim on five fixed-seed mismatch samples, against 45 dBm required. Its IIP2 trim parallels each RC load with a 5-bit binary-weighted array of switched res_xhigh_po units, so that a deliberate load imbalance cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
 
 A common-source NMOS transconductor (M1, 2 mA) drives an NMOS switching pair through the tail node t. A long-channel PMOS current-boost source takes 1.2 mA of M1's current at the tail, so the switches and loads carry 0.8 mA and the loads can be large for their headroom. Each load is a res_high_po resistor of about 980 ohm, drawn as two series halves, with a cap_mim_m3_1 capacitor of 5.4 pF, which with the 0.5 pF next-stage load places the output pole near 27 MHz. A resistively loaded differential buffer drives the switch gates with 0.5 V peak differential at a high level of vdd - 0.1 V. A PMOS mirror fed from an external 20 uA reference biases every block, and M1's gate comes from a one-tenth replica of M1 under a replica of the on switch.
 
@@ -277,7 +277,7 @@ The model bench runs the block benches, the model's conversion gain and the tran
 
 The parameters at tt, no mismatch, were gm 12.02 mS, a2 12.4 mA/V^2, a3 -32.8 mA/V^3, gdip 2.3%, pair current 0.810 mA, vsw 124.7 mV, vos 0.09 mV, kdrain 69 mV/V, kpair -0.21 per A, tau_tail 27.4 ps, loads 943 and 946 ohm at code 16 and 6.12 pF.
 
-On the judged two-tone record the model gives, for samples 1 and 2 at tt, the IIP2 curves of section 4.3, which match the transistors to within 0.4 dB at codes 16 and 17 and find the null within one code of theirs. The band row is the model's worst IIP2 after trim from 880 to 940 MHz, with each LO frequency's own gate waveform from the running-LO session and the code held from 900 MHz. `make model-band` compares it with the transistors at the band edges for samples 1 and 2 (commit c153ea0, extracted core, LO at 880 and 940 MHz with the tones 4 and 5 MHz above it).
+On the judged two-tone record the model gives, for samples 1 and 2 at tt, the IIP2 curves of section 4.3, which match the transistors to within 0.4 dB at codes 16 and 17 on sample 1 and 1.1 dB at code 16 on sample 2, and find the null within one code of theirs. The band row is the model's worst IIP2 after trim from 880 to 940 MHz, with each LO frequency's own gate waveform from the running-LO session and the code held from 900 MHz. `make model-band` compares it with the transistors at the band edges for samples 1 and 2 (commit c153ea0, extracted core, LO at 880 and 940 MHz with the tones 4 and 5 MHz above it).
 
 | Sample | Code | Model, 880 MHz (dBm) | Transistors, 880 MHz (dBm) | Model, 900 MHz (dBm) | Transistors, 900 MHz (dBm) | Model, 940 MHz (dBm) | Transistors, 940 MHz (dBm) |
 |---|---|---|---|---|---|---|---|
