@@ -11,6 +11,11 @@ class FitError(ValueError):
     """Measurements that cannot give a trustworthy parameter."""
 
 
+# Harmonics that rebuild each LO gate, about 5 mV from the simulated gate at
+# worst (three left 30 mV)
+LO_HARMONICS = 7
+
+
 # ----------------------------------------------------------------------------
 # Loads
 # ----------------------------------------------------------------------------
@@ -46,7 +51,7 @@ def load_conductance(params, side, code):
 # LO waveform
 # ----------------------------------------------------------------------------
 
-def harmonics(time, values, freq, count=3):
+def harmonics(time, values, freq, count=LO_HARMONICS):
     """DC and the first harmonics, each as amplitude and sine phase in degrees.
 
     values = dc + sum of amplitude * sin(k w t + phase), over whole periods.
@@ -218,8 +223,10 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
 
     # Offset that gives the running duty error with this LO
     lo = measured["lo"]
+    # The offset is solved on the rebuilt gate waveforms, which the model sees
     series = {side: harmonics(lo["time"], lo[f"g{side}"], measured["lo_freq"]) for side in ("p", "n")}
-    drive = lo["gp"] - lo["gn"]
+    drive = (waveform(series["p"], measured["lo_freq"], lo["time"])
+             - waveform(series["n"], measured["lo_freq"], lo["time"]))
     vos = solve_offset(drive, vsw, duty)
 
     params = {

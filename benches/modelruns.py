@@ -37,11 +37,12 @@ def model_card(params):
 
 
 def lo_sources(series, lo_freq):
-    """Each LO gate as its DC level and three harmonics in series."""
+    """Each LO gate as its DC level and its harmonics in series."""
     lines = []
     for side in ("p", "n"):
         wave = series[side]
-        nodes = [f"g{side}", f"g{side}_2", f"g{side}_3", "0"]
+        count = len(wave["terms"])
+        nodes = [f"g{side}"] + [f"g{side}_{k}" for k in range(2, count + 1)] + ["0"]
         for k, (amplitude, phase) in enumerate(wave["terms"], start=1):
             dc = wave["dc"] if k == 1 else 0
             lines.append(f"Vg{side}{k} {nodes[k - 1]} {nodes[k]} "

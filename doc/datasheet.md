@@ -98,7 +98,7 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 | DC offset after trim (mV) | tt | -9.05 | -0.90 | 12.73 | none |
 | | slow | -8.53 | -1.10 | 12.75 | none |
 | | fast | -9.14 | -0.56 | 12.52 | none |
-| switch share | tt | 0.386 | 0.395 | 0.402 | none |
+| switch share | tt | 0.385 | 0.395 | 0.402 | none |
 | | slow | 0.369 | 0.380 | 0.388 | none |
 | | fast | 0.411 | 0.419 | 0.426 | none |
 
@@ -149,7 +149,7 @@ The trim nulls the IM2, not the DC offset. The offset is the pair's DC current t
 
 ### 4.3 Model code against the transistors' best code
 
-`make model-curve` runs the model at every code and the transistors at the model's code, at 16 and at one and three codes either side, for samples 1 and 2 at tt (commit c153ea0, extracted core). The transistors' IM2 phasor moves along a line with the code, so a line through two of their phasors gives their best code.
+`make model-curve` runs the model at every code and the transistors at the model's code, at 16 and at one and three codes either side, for samples 1 and 2 at tt (commit c153ea0, extracted core). That run's model rebuilt the LO gates from three harmonics (design note 13), and the record was not repeated with seven. The transistors' IM2 phasor moves along a line with the code, so a line through two of their phasors gives their best code.
 
 | Sample | Model's code | Transistor search's code | Best code of the transistor runs | Best code from the phasors at 16 and at the model's code | IIP2 at the model's code (dBm) | IIP2 at the best code run (dBm) |
 |---|---|---|---|---|---|---|
@@ -237,7 +237,7 @@ i_p and i_n are drawn from outp and outn. Each output has its load to vdd and it
     G_p = gload_p + sum over k of w_k gbit_k_p
     G_n = gload_n + sum over k of (1 - w_k) gbit_k_n
 
-The gates are driven by sources that rebuild each gate's own waveform from its DC level and first three harmonics. The terms stand for the following.
+The gates are driven by sources that rebuild each gate's own waveform from its DC level and first seven harmonics. The terms stand for the following.
 
 | Term | Stands for |
 |---|---|
@@ -277,7 +277,7 @@ The model bench runs the block benches, the model's conversion gain and the tran
 
 The parameters at tt, no mismatch, were gm 12.02 mS, a2 12.4 mA/V^2, a3 -32.8 mA/V^3, gdip 2.3%, pair current 0.810 mA, vsw 124.7 mV, vos 0.09 mV, kdrain 69 mV/V, kpair -0.21 per A, tau_tail 27.4 ps, loads 943 and 946 ohm at code 16 and 6.12 pF.
 
-On the judged two-tone record the model gives, for samples 1 and 2 at tt, the IIP2 curves of section 4.3, which match the transistors to within 0.4 dB at codes 16 and 17 on sample 1 and 1.1 dB at code 16 on sample 2, and find the null within one code of theirs. The band row is the model's worst IIP2 after trim from 880 to 940 MHz, with each LO frequency's own gate waveform from the running-LO session and the code held from 900 MHz. `make model-band` compares it with the transistors at the band edges for samples 1 and 2 (commit c153ea0, extracted core, LO at 880 and 940 MHz with the tones 4 and 5 MHz above it).
+On the judged two-tone record the model gives, for samples 1 and 2 at tt, the IIP2 curves of section 4.3, which match the transistors to within 0.4 dB at codes 16 and 17 on sample 1 and 1.1 dB at code 16 on sample 2, and find the null within one code of theirs. The band row is the model's worst IIP2 after trim from 880 to 940 MHz, with each LO frequency's own gate waveform from the running-LO session and the code held from 900 MHz. `make model-band` compares it with the transistors at the band edges for samples 1 and 2 (commit c153ea0, with the three-harmonic gates of design note 13, extracted core, LO at 880 and 940 MHz with the tones 4 and 5 MHz above it).
 
 | Sample | Code | Model, 880 MHz (dBm) | Transistors, 880 MHz (dBm) | Model, 900 MHz (dBm) | Transistors, 900 MHz (dBm) | Model, 940 MHz (dBm) | Transistors, 940 MHz (dBm) |
 |---|---|---|---|---|---|---|---|

@@ -77,3 +77,9 @@ The quasi-static steering law overstates what the pair does at 904 MHz. The pair
 Two further changes were tried on sample 1. The switches' drains move the crossing (68 mV of offset a volt of drain difference, from a pair sweep with the outputs held 100 mV apart), so the IF at the outputs feeds back into the steering. With that term the model reads -41.1 uV at code 16 and chooses code 20, and its conversion gain fell from 16.93 to 16.63 dB against 16.56 dB on the transistors, so it was kept. Measuring the pair's IM2 with the outputs held still, to keep the drain term out of it, gave a coefficient with a quadrature part as large as its real part and moved the choice to code 18, so it was not kept.
 
 The transistors' IM2 still moves about 7.9 uV a code and the model's about 11 uV. A slow tone of tail current (5 and 15 MHz) at codes 0 and 31 showed the incremental split moving only about 1 uV a code, so the rest of the difference is not yet found. It limits how far from code 16 the model's code can be trusted (datasheet section 8).
+
+## 13. Model gates rebuilt from too few harmonics
+
+The model's gate sources rebuilt each LO gate from its DC level and three harmonics, while the offset vos was solved on the simulated gate difference itself. On sample 3 of the CI run of 092315b the rebuilt gate was up to 29 mV (12 mV rms) from the simulated one, and the offset solved on the rebuilt difference came out 2.4 mV from the one the model used (1.0 mV on sample 1), so the model's mean split was not the measured one.
+
+The gates are now rebuilt from seven harmonics (4.9 mV from the simulated gate at worst), and the offset is solved on the rebuilt difference that the model sees. The model bench at tt then gives 16.646 dB against 16.593 dB on the transistors, where it gave 16.602 dB before.
