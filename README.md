@@ -54,7 +54,7 @@ The CPU times below were measured on this machine with one ngspice thread a run.
 | the model bench at one corner, alone | about 2 min |
 | core drc, lvs and pex together | 5 s |
 
-The whole `.ci/run` of commit b340e93 on a clean clone with an empty HOME took 35.4 minutes of wall time on 8 cores, of which signoff's rows took 30.8 minutes and its faults 2.5 minutes, and the machine was busy for about 250 CPU minutes over the run (read from /proc/stat, with no other simulation running). The two CI runs before the model, of commits 65dfaa2 and 9556dfc, took 33.5 and 28.6 minutes (230 and 194 CPU minutes). The model's benches added block benches and a 32-code model search at each of the 15 trim points, the model bench at three corners, the band bench on five samples and the model fault at three corners, and took the transistor search out of the slow and fast trim points. A second clean-clone run, of commit 092315b (the datasheet, shared run helpers, the MLP draw check and the model source test added), took 32.9 minutes and about 225 CPU minutes, and gave every figure of the first. The 30-minute aim is not met, and it stands in `signoff/pending`. The longest points are the trim samples at tt, each with block benches, the model search, the transistor search and two two-tone runs, about 20 minutes of wall time in CI.
+The whole `.ci/run` of commit b340e93 on a clean clone with an empty HOME took 35.4 minutes of wall time on 8 cores, of which signoff's rows took 30.8 minutes and its faults 2.5 minutes, and the machine was busy for about 250 CPU minutes over the run (read from /proc/stat, with no other simulation running). The two CI runs before the model, of commits 65dfaa2 and 9556dfc, took 33.5 and 28.6 minutes (230 and 194 CPU minutes). The model's benches added block benches and a 32-code model search at each of the 15 trim points, the model bench at three corners, the band bench on five samples and the model fault at three corners, and took the transistor search out of the slow and fast trim points. A second clean-clone run, of commit 092315b (the datasheet, shared run helpers, the MLP draw check and the model source test added), took 32.9 minutes and about 225 CPU minutes, and gave every figure of the first. A third, of commit 5680696 (the model's gates from seven harmonics), took 28.4 minutes. The 30-minute aim is met in one of three runs, and it stands in `signoff/pending`. The longest points are the trim samples at tt, each with block benches, the model search, the transistor search and two two-tone runs, about 20 minutes of wall time in CI.
 
 ## 3. Open items
 

@@ -162,6 +162,20 @@ The figure shows sample 1. The model follows the transistors to within 0.4 dB at
 
 The transistors' IM2 moves about 7.8 uV a code on sample 1 and the model's about 11 uV, so the model lands one code short of the transistors' best code on both samples (section 9).
 
+### 4.4 Trim with the seven-harmonic gates
+
+The tables above come from the CI run of b340e93, whose model rebuilt the LO gates from three harmonics. The CI run of 5680696 (seven harmonics, offset solved on the rebuilt gates, design note 13) chose other codes on samples 1, 3 and 4. Every row is still met, but the new codes sit further from the transistors' best codes on samples 1 and 3.
+
+| Sample | Model's code | Search's code | IIP2 trimmed (dBm) | Held, slow (dBm) | Held, fast (dBm) | Band, model (dBm) |
+|---|---|---|---|---|---|---|
+| 1 | 19 | 20 | 52.1 | 51.2 | 49.3 | 60.9 |
+| 2 | 11 | 11 | 56.6 | 50.6 | 48.8 | 59.3 |
+| 3 | 18 | 20 | 49.7 | 45.5 | 54.2 | 60.6 |
+| 4 | 20 | 19 | 61.2 | 53.0 | 66.9 | 61.7 |
+| 5 | 16 | 17 | > 62.4 | 49.9 | 62.8 | 60.3 |
+
+The model bench in that run gave 16.646 / 16.593 dB at tt, 18.297 / 18.178 dB at slow and 15.196 / 15.160 dB at fast (model / transistors, at most 0.12 dB apart).
+
 ## 5. Linearity
 
 IIP3 is P_in + (P_fund - P_IM3)/2 with the larger of the products at 3 and 6 MHz, and IIP2 is P_in + P_fund - P_IM2 at 1 MHz, from coherent two-tone transients at -25 dBm a tone at the gate (`analysis/twotone.py`). Section 3 gives both at every corner. The figure shows the differential output of sample 1 trimmed to code 20 at tt (`make model-curve`, commit c153ea0, extracted core). The largest products besides IM3 sit at 12 to 15 MHz, which the third LO harmonic mixes from the tones' third-order products.

@@ -76,6 +76,8 @@ The quasi-static steering law overstates what the pair does at 904 MHz. The pair
 
 Two further changes were tried on sample 1. The switches' drains move the crossing (68 mV of offset a volt of drain difference, from a pair sweep with the outputs held 100 mV apart), so the IF at the outputs feeds back into the steering. With that term the model reads -41.1 uV at code 16 and chooses code 20, and its conversion gain fell from 16.93 to 16.63 dB against 16.56 dB on the transistors, so it was kept. Measuring the pair's IM2 with the outputs held still, to keep the drain term out of it, gave a coefficient with a quadrature part as large as its real part and moved the choice to code 18, so it was not kept.
 
+The kept coefficient is measured with the outputs free, so it also holds part of the drain term, at the 40 and 50 MHz IF of that bench. A first slow tone at 70 MHz, added to the same record, moved the coefficient by 30%, because the product 2 f1 - 2 f_LO - 70 MHz of that record falls on the 10 MHz beat, and the slow tone was moved off the 10 MHz grid before it was dropped.
+
 The transistors' IM2 still moves about 7.9 uV a code and the model's about 11 uV. A slow tone of tail current (5 and 15 MHz) at codes 0 and 31 showed the incremental split moving only about 1 uV a code, so the rest of the difference is not yet found. It limits how far from code 16 the model's code can be trusted (datasheet section 8).
 
 ## 13. Model gates rebuilt from too few harmonics
