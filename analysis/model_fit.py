@@ -138,6 +138,93 @@ def solve_offset(drive, vsw, duty, low=-0.5, high=0.5):
 
 
 # ----------------------------------------------------------------------------
+# Gate IM3
+# ----------------------------------------------------------------------------
+
+# Gate tones must reach the gate within this fraction of their amplitude
+GATE_TOLERANCE = 0.02
+
+# Fundamentals at the two IF tones may differ by this much
+FUNDAMENTAL_SPREAD_DB = 3.0
+
+
+def tone_phasors(time, values, freqs):
+    """Phasor p of each tone, values = sum of |p| cos(w t + angle(p)).
+
+    The record must be uniform and hold a whole number of periods of every
+    tone, which keeps the single-bin sums free of leakage.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or len(time) < 16:
+        raise FitError("a tone record needs one value a time point and at least 16 points")
+    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(time)):
+        raise FitError("a tone record holds NaN or inf")
+    steps = np.diff(time)
+    step = float(np.mean(steps))
+    if not step > 0 or np.max(np.abs(steps - step)) > 1e-6 * step:
+        raise FitError("a tone record's time grid is not uniform")
+    span = step * len(time)
+    phasors = {}
+    for freq in freqs:
+        periods = freq * span
+        if freq <= 0 or freq * step >= 0.5 or abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+            raise FitError(f"{freq:g} Hz does not fit the record's {span:g} s window")
+        phasors[freq] = complex(2 * np.mean(values * np.exp(-2j * math.pi * freq * time)))
+    return phasors
+
+
+def cubic_coefficient(measured, gm):
+    """Cubic coefficient a3 in A/V^3 that gives the measured IM3 ratio.
+
+    With i = gm v + a3 v^3 and two tones of amplitude A, each IF tone
+    carries gm A + 9/4 a3 A^3 and each IM3 product 3/4 a3 A^3, in phase
+    with it, so the ratio r gives a3 = r gm / (A^2 (3/4 - 9/4 r)).
+    The larger product is taken, as the two-tone figure does, and the sign
+    of r is that of its in-phase part.
+    """
+    f1, f2 = measured["tones"]
+    amplitude = measured["amplitude"]
+    current = measured["current"]
+    if not amplitude > 0 or not gm > 0:
+        raise FitError("the gate tones need a positive amplitude and transconductance")
+    for freq, phasor in measured["gate"].items():
+        if abs(abs(phasor) / amplitude - 1) > GATE_TOLERANCE:
+            raise FitError(f"the gate tone at {freq:g} Hz is {abs(phasor) * 1e3:.3f} mV, "
+                           f"not {amplitude * 1e3:.3f} mV")
+    if len(measured["gate"]) != 2:
+        raise FitError("the gate record holds other than two tones")
+    missing = [freq for freq in (f1, f2, 2 * f1 - f2, 2 * f2 - f1) if freq not in current]
+    if missing:
+        raise FitError("no current phasor at " + ", ".join(f"{freq:g} Hz" for freq in missing))
+
+    low, high = abs(current[f1]), abs(current[f2])
+    if not low > 0 or not high > 0:
+        raise FitError("no current at an IF tone")
+    spread = 20 * math.log10(low / high)
+    if abs(spread) > FUNDAMENTAL_SPREAD_DB:
+        raise FitError(f"the IF tones differ by {spread:.2f} dB")
+    ratios = {2 * f1 - f2: current[2 * f1 - f2] / current[f1],
+              2 * f2 - f1: current[2 * f2 - f1] / current[f2]}
+    product = max(ratios, key=lambda freq: abs(ratios[freq]))
+    ratio = ratios[product]
+    if not 0 < abs(ratio) < 0.1:
+        raise FitError(f"IM3 ratio {abs(ratio):.3g} is not a small-signal one")
+    signed = math.copysign(abs(ratio), ratio.real)
+    a3 = signed * gm / (amplitude ** 2 * (0.75 - 2.25 * signed))
+    return {
+        "a3": a3,
+        "checks": {
+            "gate_im3_dbc": 20 * math.log10(abs(ratio)),
+            "gate_im3_phase_deg": math.degrees(math.atan2(ratio.imag, ratio.real)),
+            "gate_im3_product_mhz": product / 1e6,
+            "gate_im3_spread_db": 20 * math.log10(abs(ratios[2 * f1 - f2]) / abs(ratios[2 * f2 - f1])),
+            "held_conversion_ms": (low + high) / 2 / amplitude * 1e3,
+        },
+    }
+
+
+# ----------------------------------------------------------------------------
 # Whole parameter set
 # ----------------------------------------------------------------------------
 
@@ -220,6 +307,8 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
     # Pair IM2
     pair = pair_im2(measured["pair_im2"], loads, measured["cload"], base_code)
     checks.update(pair["checks"])
+    cubic = cubic_coefficient(measured["gate_im3"], poly["gm"])
+    checks.update(cubic["checks"])
 
     # Offset that gives the running duty error with this LO
     lo = measured["lo"]
@@ -235,7 +324,7 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
         "gm": poly["gm"],
         "gdip": gdip,
         "a2": poly["a2"],
-        "a3": poly["a3"],
+        "a3": cubic["a3"],
         "tau_tail": tau,
         "vsw": vsw,
         "vos": vos,

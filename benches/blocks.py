@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from analysis.model_fit import fit_polynomial, load_conductance, load_parameters, pair_currents
+from analysis.model_fit import fit_polynomial, load_conductance, load_parameters, pair_currents, tone_phasors
 from analysis.twotone import read_record
 from benches.runs import CONTROL, BenchError, fixture, printed, simulate
 
@@ -36,6 +36,11 @@ PAIR_TONES = (40e6, 50e6)
 PAIR_SETTLE = 0.05e-6
 PAIR_WINDOW = 0.1e-6
 GATE_AMPLITUDE = 18.2e-3
+
+# Gate IM3: the same tones at M1's gate with the outputs held, so the IF
+# tones fall at 40 and 50 MHz and the IM3 products at 30 and 60 MHz
+GATE_TONES = PAIR_TONES
+GATE_PRODUCTS = (2 * GATE_TONES[0] - GATE_TONES[1], 2 * GATE_TONES[1] - GATE_TONES[0])
 
 FORCING = """
 * Forcing sources, open until the control script closes them
@@ -218,6 +223,35 @@ wrdata pair_im2.dat v(outp) v(outn)
 """
 
 
+def gate_im3_control(levels, lo_freq):
+    step = 1 / lo_freq / LO_STEPS
+    stop = PAIR_SETTLE + PAIR_WINDOW
+    return f"""
+* Gate tones around vg0
+* Rgf stays open. The tones come from their own sources, because Vgf
+* carries no transient function.
+Vga ga 0 sin({levels["vg0"]:.9g} {GATE_AMPLITUDE:.9g} {lo_freq + GATE_TONES[0]:.12g} 0 0 0)
+Vgb gb ga sin(0 {GATE_AMPLITUDE:.9g} {lo_freq + GATE_TONES[1]:.12g} 0 0 0)
+Rga gb rf {CLOSED}
+
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
+{CONTROL}
+save v(rf) i(vxp) i(vxn)
+
+* Outputs held at their running levels
+alter vxp = {levels["vop_p"]:.9g}
+alter vxn = {levels["vop_n"]:.9g}
+alter rxp = {CLOSED}
+alter rxn = {CLOSED}
+{set_code(BASE_CODE, levels["vsupply"])}
+tran {step:.12g} {stop:.12g} 0 {step:.12g}
+let idiff = i(vxp) - i(vxn)
+wrdata gate_im3.dat v(rf) idiff
+.endc
+.end
+"""
+
+
 def deck(header, netlist, lo_freq, control):
     return (f"meilo-mixer model block benches\n.include {header}\n.include {netlist}\n"
             f"{exposed_fixture(netlist)}\n.param lo_freq={lo_freq:.12g}\n{FORCING}\n{control}")
@@ -292,7 +326,23 @@ def run_blocks(folder, header, netlist, lo_freq=900e6):
         "beat": PAIR_TONES[1] - PAIR_TONES[0],
         "phasor": beat_phasor(os.path.join(tones, "pair_im2.dat")),
     }
+    measured["gate_im3"] = run_gate_im3(os.path.join(folder, "gate_im3"), header, netlist, levels, lo_freq)
     return measured
+
+
+def run_gate_im3(folder, header, netlist, levels, lo_freq):
+    """Held-output current at the IF tones and IM3 products of two gate tones."""
+    simulate(folder, deck(header, netlist, lo_freq, gate_im3_control(levels, lo_freq)))
+    record = read_record(os.path.join(folder, "gate_im3.dat"), ("rf", "idiff"))
+    count = round(PAIR_WINDOW / record.step)
+    span = slice(len(record) - count - 1, len(record) - 1)
+    time = record.columns["time"][span]
+    return {
+        "amplitude": GATE_AMPLITUDE,
+        "tones": GATE_TONES,
+        "gate": tone_phasors(time, record.columns["rf"][span], [lo_freq + tone for tone in GATE_TONES]),
+        "current": tone_phasors(time, record.columns["idiff"][span], GATE_TONES + GATE_PRODUCTS),
+    }
 
 
 def transconductance(measured):

@@ -43,6 +43,8 @@ def parameter_figures(fit):
         "gm_dip_pct": params["gdip"] * 100,
         "a2_ma_per_v2": params["a2"] * 1e3,
         "a3_ma_per_v3": params["a3"] * 1e3,
+        "gate_im3_dbc": fit["checks"]["gate_im3_dbc"],
+        "gate_im3_phase_deg": fit["checks"]["gate_im3_phase_deg"],
         "ipair_ma": params["ipair0"] * 1e3,
         "vsw_mv": params["vsw"] * 1e3,
         "vos_mv": params["vos"] * 1e3,

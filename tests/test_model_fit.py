@@ -12,8 +12,9 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from analysis.model_fit import (  # noqa: E402
-    FitError, fit_polynomial, fit_switching, harmonics, load_conductance,
-    load_parameters, pair_im2, solve_offset, tail_tau, waveform,
+    FitError, cubic_coefficient, fit_polynomial, fit_switching, harmonics,
+    load_conductance, load_parameters, pair_im2, solve_offset, tail_tau,
+    tone_phasors, waveform,
 )
 from benches.modelruns import band_worst, best_code  # noqa: E402
 from benches.runs import BenchError  # noqa: E402
@@ -175,6 +176,97 @@ def test_pair_im2_known_coefficient():
     fit = pair_im2({"amplitude": amplitude, "beat": 10e6, "phasor": phasor}, loads, cload)
     assert fit["kpair"] == pytest.approx(1.3, rel=1e-6)
     assert fit["checks"]["kpair_quadrature"] == pytest.approx(0.0, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Gate IM3
+# ----------------------------------------------------------------------------
+
+TONES = (40e6, 50e6)
+PRODUCTS = (30e6, 60e6)
+GATE = 18.2e-3
+
+
+def held_record(gm, a2, a3, amplitude=GATE, delay=40e-12):
+    """Gate tones through a polynomial, then a cosine LO, on the bench's grid."""
+    step = 1 / LO / 80
+    time = 0.05e-6 + np.arange(7200) * step
+    gate = sum(amplitude * np.sin(2 * math.pi * (LO + tone) * time) for tone in TONES)
+    late = sum(amplitude * np.sin(2 * math.pi * (LO + tone) * (time - delay)) for tone in TONES)
+    current = (gm * late + a2 * late ** 2 + a3 * late ** 3) * np.cos(2 * math.pi * LO * time)
+    return time, gate, current
+
+
+def held_measurement(time, gate, current, amplitude=GATE):
+    return {
+        "amplitude": amplitude,
+        "tones": TONES,
+        "gate": tone_phasors(time, gate, [LO + tone for tone in TONES]),
+        "current": tone_phasors(time, current, TONES + PRODUCTS),
+    }
+
+
+def test_tone_phasors_known_tones():
+    time = np.arange(1000) * 1e-10
+    values = 0.3 * np.cos(2 * math.pi * 40e6 * time + 0.7) - 0.02 * np.sin(2 * math.pi * 30e6 * time)
+    phasors = tone_phasors(time, values, (40e6, 30e6, 60e6))
+    assert phasors[40e6] == pytest.approx(0.3 * np.exp(0.7j), abs=1e-12)
+    assert phasors[30e6] == pytest.approx(0.02j, abs=1e-12)
+    assert abs(phasors[60e6]) < 1e-12
+
+
+@pytest.mark.parametrize("a3", [-0.21, 0.09])
+def test_cubic_coefficient_recovered(a3):
+    measured = held_measurement(*held_record(12e-3, 15e-3, a3))
+    fit = cubic_coefficient(measured, 12e-3)
+    assert fit["a3"] == pytest.approx(a3, rel=1e-6)
+    assert abs(fit["checks"]["gate_im3_phase_deg"]) == pytest.approx(0 if a3 > 0 else 180, abs=0.5)
+    assert fit["checks"]["held_conversion_ms"] == pytest.approx(6 * (1 + 2.25 * a3 / 12e-3 * GATE ** 2), rel=1e-6)
+
+
+def test_cubic_coefficient_scales_with_drive():
+    measured = held_measurement(*held_record(12e-3, 0, -0.21, amplitude=2 * GATE), amplitude=2 * GATE)
+    assert cubic_coefficient(measured, 12e-3)["a3"] == pytest.approx(-0.21, rel=1e-6)
+
+
+def test_cubic_coefficient_missing_product_is_refused():
+    measured = held_measurement(*held_record(12e-3, 0, -0.21))
+    del measured["current"][60e6]
+    with pytest.raises(FitError):
+        cubic_coefficient(measured, 12e-3)
+
+
+def test_cubic_coefficient_dead_gate_is_refused():
+    time, gate, current = held_record(12e-3, 0, -0.21)
+    with pytest.raises(FitError):
+        cubic_coefficient(held_measurement(time, gate / 2, current), 12e-3)
+
+
+def test_cubic_coefficient_no_current_is_refused():
+    time, gate, current = held_record(12e-3, 0, -0.21)
+    with pytest.raises(FitError):
+        cubic_coefficient(held_measurement(time, gate, 0 * current), 12e-3)
+
+
+def test_tone_phasors_part_window_is_refused():
+    time, gate, current = held_record(12e-3, 0, -0.21)
+    with pytest.raises(FitError):
+        tone_phasors(time[:-9], current[:-9], TONES + PRODUCTS)
+
+
+def test_tone_phasors_nan_is_refused():
+    time, gate, current = held_record(12e-3, 0, -0.21)
+    current[100] = np.nan
+    with pytest.raises(FitError):
+        tone_phasors(time, current, TONES)
+
+
+def test_tone_phasors_garbled_record_is_refused():
+    time, gate, current = held_record(12e-3, 0, -0.21)
+    with pytest.raises(FitError):
+        tone_phasors(time[::-1], current, TONES)
+    with pytest.raises(FitError):
+        tone_phasors(time[:-1], current, TONES)
 
 
 # ----------------------------------------------------------------------------

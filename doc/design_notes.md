@@ -85,3 +85,15 @@ The transistors' IM2 still moves about 7.9 uV a code and the model's about 11 uV
 The model's gate sources rebuilt each LO gate from its DC level and three harmonics, while the offset vos was solved on the simulated gate difference itself. On sample 3 of the CI run of 092315b the rebuilt gate was up to 29 mV (12 mV rms) from the simulated one, and the offset solved on the rebuilt difference came out 2.4 mV from the one the model used (1.0 mV on sample 1), so the model's mean split was not the measured one.
 
 The gates are now rebuilt from seven harmonics (4.9 mV from the simulated gate at worst), and the offset is solved on the rebuilt difference that the model sees. The model bench at tt then gives 16.646 dB against 16.593 dB on the transistors, where it gave 16.602 dB before.
+
+## 14. Model IIP3 from a DC sweep of M1
+
+The model took its cubic term a3 from the DC sweep of M1's current against its gate with the outputs held (-32.6 and -34.9 mA/V^3 on samples 1 and 2). At code 16 the model's IIP3 read 5.78 and 5.44 dBm on the judged two-tone record, against -0.30 and -0.51 dBm on the transistors (tt, extracted core, the model from the block benches of this change with the DC a3 put back, the transistors from the twotone bench with `--samples 2`).
+
+Most of the third-order product at the outputs is made in the running circuit, where the tail swings at RF and the pair commutates. Two gate tones with the LO running and the outputs held give an IM3 product 48.0 dB under the fundamental on both samples, at -115 degrees from it, where M1's DC cubic alone gives about 61 dB.
+
+A fourth block session now measures that ratio. Two tones of 18.2 mV at 40 and 50 MHz above the LO drive M1's gate around vg0 at code 16, with the outputs held at their running levels, and the differential current in the holding sources is taken at the IF tones (40 and 50 MHz) and the IM3 products (30 and 60 MHz) over a 0.1 us window after 0.05 us of settling. The larger product's ratio r to its neighbouring tone gives a3 = r gm / (A^2 (3/4 - 9/4 r)), with the sign of r's in-phase part, because the model's cubic can only be in phase with the fundamental. On samples 1 and 2 this gives a3 of -190 and -189 mA/V^3 and a model IIP3 of -1.04 and -1.07 dBm, 0.74 and 0.56 dB below the transistors. The conversion gain moved by 0.01 dB or less.
+
+The session costs 40 s of CPU a sample on the extracted core, as much as the pair IM2 session. With 30 ns of settling the ratio moved by up to 0.13 dB and with 20 ns by 0.5 dB. A 20 MHz grid (tones 40 and 60 MHz, 0.05 us window, 26 s) moved by 0.3 to 0.7 dB with the window's start, so it was not kept.
+
+The model reads low for two reasons, found on sample 1. With the outputs free the same tones give -49.1 dBc, once the load impedance at each frequency is divided out, within 0.1 dB of the transistors' two-tone record (-49.0 dBc), so the IF swing at the drains takes about 1 dB off the held product. The tone spacing is not the cause, because tones 5 MHz apart gave -48.0 and -48.1 dBc held. The model itself, run with its outputs held on the same tones, gives 0.2 to 0.3 dB more IM3 than the ratio it was fitted to, because its tail pole, gm dip and pair IM2 mix the tones further (with tau_tail set to zero it returns the ratio to 0.01 dB). Both errors make the model's IIP3 pessimistic.
