@@ -92,7 +92,7 @@ The model took its cubic term a3 from the DC sweep of M1's current against its g
 
 Most of the third-order product at the outputs is made in the running circuit, where the tail swings at RF and the pair commutates. Two gate tones with the LO running and the outputs held give an IM3 product 48.0 dB under the fundamental on both samples, at -115 degrees from it, where M1's DC cubic alone gives about 61 dB.
 
-A fourth block session now measures that ratio. Two tones of 18.2 mV at 40 and 50 MHz above the LO drive M1's gate around vg0 at code 16, with the outputs held at their running levels, and the differential current in the holding sources is taken at the IF tones (40 and 50 MHz) and the IM3 products (30 and 60 MHz) over a 0.1 us window after 0.05 us of settling. The larger product's ratio r to its neighbouring tone gives a3 = r gm / (A^2 (3/4 - 9/4 r)), with the sign of r's in-phase part, because the model's cubic can only be in phase with the fundamental. On samples 1 and 2 this gives a3 of -190 and -189 mA/V^3 and a model IIP3 of -1.04 and -1.07 dBm, 0.74 and 0.56 dB below the transistors. The conversion gain moved by 0.01 dB or less.
+A fourth block session now measures that ratio. Two tones of 18.2 mV at 40 and 50 MHz above the LO drive M1's gate around vg0 at code 16, with the outputs held at their running levels, and the differential current in the holding sources is taken at the IF tones (40 and 50 MHz) and the IM3 products (30 and 60 MHz) over a 0.1 us window after 0.05 us of settling. The larger product's ratio r to its neighbouring tone gives a3 = r gm / (A^2 (3/4 - 9/4 r)), with the sign of r's in-phase part, because the model's cubic can only be in phase with the fundamental. On samples 1 and 2 this gives a3 of -190 and -189 mA/V^3 and a model IIP3 of -1.04 and -1.07 dBm, 0.74 and 0.56 dB below the transistors. The model bench with `--samples 2` then gives gain errors of 0.04 to 0.07 dB at tt, 0.09 to 0.12 dB at slow and 0.02 to 0.03 dB at fast (no mismatch and samples 1 and 2, extracted core). The model's gain moved by 0.013 dB or less, and at slow with no mismatch the DC a3 gave 0.119 dB on the same parameters against 0.110 dB now, so the slow corner's larger error predates this change.
 
 The session costs 40 s of CPU a sample on the extracted core, as much as the pair IM2 session. With 30 ns of settling the ratio moved by up to 0.13 dB and with 20 ns by 0.5 dB. A 20 MHz grid (tones 40 and 60 MHz, 0.05 us window, 26 s) moved by 0.3 to 0.7 dB with the window's start, so it was not kept.
 
