@@ -5,16 +5,34 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := conv supply twotone noise
+TOOLS   := ngspice openvaf magic netgen klayout signoff
+STAMP   := build/requirements.stamp
+LOGS    := build/logs
 
-.PHONY: all tables gds osdi rebuild typical trim resolution crossings tempco model-curve model-band plots test pytest signoff clean
+.PHONY: all tables gds osdi rebuild tools typical trim resolution crossings tempco model-curve model-band plots test pytest signoff clean
 
 all: tables gds osdi
 
-tables:
+# Python packages, installed once into $(PYTHON)
+$(STAMP): requirements.txt
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
+
+# Tools and kit that the benches and signoff need
+tools:
+	@status=0; \
+	for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool (not on PATH)" >&2; status=1; }; \
+	done; \
+	if [ -z "$$PDK_ROOT" ]; then echo "missing kit: sky130A (PDK_ROOT is not set)" >&2; status=1; \
+	elif [ ! -d "$$PDK_ROOT/sky130A" ]; then echo "missing kit: sky130A (not in PDK_ROOT=$$PDK_ROOT)" >&2; status=1; fi; \
+	exit $$status
+
+tables: $(STAMP)
 	$(MAKE) -C gmid tables PYTHON=$(PYTHON)
 
 # Core layout
-gds:
+gds: $(STAMP)
 	$(PYTHON) layout/core.py build/gds/mixer_core.gds
 
 # Verilog-A mixer model
@@ -23,61 +41,81 @@ osdi:
 	openvaf model/mixer.va -o build/model/mixer.osdi
 
 # Everything from source, whatever the timestamps
-rebuild:
+rebuild: $(STAMP)
 	$(MAKE) -C gmid -B tables PYTHON=$(PYTHON)
 
 # Mixer at the typical corner
-typical: all
+typical: tools all
 	@for bench in $(TYPICAL); do \
 	  signoff sim signoff/mixer.toml $$bench --corner tt --out build/typical/$$bench || exit 1; \
 	done
 
 # Trim of the five mismatch samples at typical
-trim: all
+trim: tools all
 	signoff sim signoff/mixer.toml trim --corner tt --samples 5 --out build/trim
 
 # Trimmed samples on 2 us records, for the resolution of the IIP2 figures
-resolution: all
+resolution: tools all
 	signoff sim signoff/records/resolution.toml trim --corner tt --samples 5 -j 5 --out build/resolution
 
 # Conv and supply at the corner crossings, outside CI
-crossings:
+crossings: tools $(STAMP)
 	mkdir -p build/crossings
 	$(PYTHON) benches/crossings.py
 
 # Held-code IIP2 with the res_xhigh_po temperature coefficient, outside CI
-tempco:
+tempco: tools $(STAMP)
 	signoff sim signoff/records/tempco.toml span --corner tt --at temp=-40,27,85 -j 3 --out build/tempco/span_tt
 	signoff sim signoff/records/tempco.toml span --corner slow,fast -j 2 --out build/tempco/span_corners
 	signoff sim signoff/records/tempco.toml tempco --corner slow,fast --samples 5 -j 3 --out build/tempco/held
 
 # Model against transistors: IIP2 over the codes, and at the band edges
-model-curve: all
+model-curve: tools all
 	signoff sim signoff/records/model.toml curve --corner tt --samples 2 -j 2 --out build/model_records/curve
 
-model-band: all
+model-band: tools all
 	signoff sim signoff/records/model.toml band --corner tt --samples 2 -j 2 --out build/model_records/band
 
 # Datasheet plots from recorded runs (RUN is a signoff run of signoff/mixer.toml)
 RUN      ?= build/signoff/mixer
 CURVE    ?= build/model_records/curve/spec/curve/tt_sample_1
 SPECTRUM ?= $(CURVE)/twotone_900_20/twotone.dat
-plots:
+plots: $(STAMP)
 	$(PYTHON) doc/plots.py trim $(CURVE)/curve.csv doc/trim_curve.png
 	$(PYTHON) doc/plots.py spectrum $(SPECTRUM) doc/twotone_spectrum.png
 	$(PYTHON) doc/plots.py corners $(RUN)/spec/twotone doc/corners.png
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with klayout} layout/plot.py build/gds/mixer_core.gds doc/layout.png
 
 # Unit tests, then every signoff configuration
-test: rebuild gds osdi pytest signoff
+test: tools rebuild gds osdi pytest signoff
 
-pytest:
+pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@for config in $(CONFIGS); do \
-	  signoff run $$config || exit 1; \
-	done
+# Configurations side by side, each to $(LOGS)/NAME.log, then the logs in turn
+signoff: tools $(STAMP)
+	@mkdir -p $(LOGS)
+	@pids=""; \
+	for config in $(CONFIGS); do \
+	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config > $$log"; \
+	  signoff run $$config >$$log 2>&1 </dev/null & pids="$$pids $$!"; \
+	done; \
+	codes=""; failed=""; \
+	for pid in $$pids; do wait $$pid; codes="$$codes $$?"; done; \
+	set -- $$codes; \
+	for config in $(CONFIGS); do \
+	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	  echo; \
+	  echo "# ----------------------------------------------------------------------------"; \
+	  echo "# $$config  exit $$1  ($$log)"; \
+	  echo "# ----------------------------------------------------------------------------"; \
+	  cat $$log; \
+	  [ $$1 -eq 0 ] || failed="$$failed $$config"; \
+	  shift; \
+	done; \
+	echo; \
+	[ -z "$$failed" ] || { echo "signoff run failed:$$failed"; exit 1; }
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

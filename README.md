@@ -10,9 +10,9 @@ The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the sky130A kit u
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables, the core's GDS (`make gds`) and the model (`make osdi`, OpenVAF into `build/model/mixer.osdi`) |
-| `make typical` | runs conv, supply, twotone and noise at tt and prints their figures |
-| `make test` | rebuilds, runs the pytest cases and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make` | installs the Python packages of `requirements.txt` into the first `python3` on the path, once (stamped in `build/requirements.stamp`, as for every command below), then builds the gm/ID tables, the core's GDS (`make gds`) and the model (`make osdi`, OpenVAF into `build/model/mixer.osdi`) |
+| `make typical` | checks the tools and the sky130A kit under `PDK_ROOT` (`make tools`, as `make test` and the bench commands below do) and stops at once naming any that is missing, then runs conv, supply, twotone and noise at tt and prints their figures |
+| `make test` | checks the tools, rebuilds, runs the pytest cases, then `signoff run` on every configuration in `signoff/` side by side, each into `build/logs/NAME.log`; it prints the logs one after another, fails if any run failed, then prints `signoff/pending` |
 | `make trim` | the trim bench on the five mismatch samples at tt |
 | `make resolution` | the trim of the five samples at tt on 2 us records |
 | `make crossings` | conv and supply at the six corner crossings |
