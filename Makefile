@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := conv supply twotone noise
 
-.PHONY: all tables gds osdi rebuild typical trim resolution crossings tempco model-curve model-band plots test pytest signoff clean
+.PHONY: all tables gds osdi rebuild typical trim trim-record trim30 resolution crossings tempco model-curve model-band plots test pytest signoff clean
 
 all: tables gds osdi
 
@@ -35,6 +35,18 @@ typical: all
 # Trim of the five mismatch samples at typical
 trim: all
 	signoff sim signoff/mixer.toml trim --corner tt --samples 5 --out build/trim
+
+# Trim record of the five samples at tt: transistor search, code 16 and the trim line
+trim-record: all
+	signoff sim signoff/records/trimrecord.toml trim --corner tt --samples 5 -j 5 --out build/trim_record
+	$(PYTHON) -m analysis.trimsummary record build/trim_record signoff/records/trim_record.md --command "make trim-record"
+
+# CI trim of 30 fixed-seed samples at tt, its summary and IIP2 histogram
+TRIM30_SAMPLES ?= 30
+trim30: all
+	signoff sim signoff/records/trim30.toml trim --corner tt --samples $(TRIM30_SAMPLES) -j 8 --out build/trim30
+	$(PYTHON) -m analysis.trimsummary samples build/trim30 signoff/records/trim30.md --command "make trim30"
+	$(PYTHON) doc/plots.py hist build/trim30 signoff/records/trim30_iip2.png
 
 # Trimmed samples on 2 us records, for the resolution of the IIP2 figures
 resolution: all

@@ -9,6 +9,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from analysis.search import choose_code, measure_imbalance, zero_crossing_code
+from analysis.trimline import line_best_code, nearest_code
 from analysis.twotone import format_figures, measure_twotone, read_record
 from benches.model import fitted
 from benches.modelruns import best_code, twotone_figures
@@ -114,57 +115,128 @@ def twotone(env, code, settings):
     return figures
 
 
+def trimmed_figures(run):
+    return {
+        "iip2_dbm": run["iip2_dbm"],
+        "iip2_bound": run["iip2_bound"],
+        "iip3_dbm": run["iip3_dbm"],
+        "gain_db": run["gain_db"],
+        "offset_after_mv": run["offset_mv"],
+        "floor_dbc": run["floor_dbc"],
+        "switch_share": run["switch_share"],
+        "im2_inphase_uv": run["im2_inphase_uv"],
+        "im2_quadrature_uv": run["im2_quadrature_uv"],
+    }
+
+
+def model_figures(model, code):
+    return {
+        "model_iip2_dbm": model[code]["iip2_model_dbm"],
+        "model_offset_mv": model[code]["offset_mv"],
+        "model_iip2_untrimmed_dbm": model[UNTRIMMED_CODE]["iip2_model_dbm"],
+        "model_offset_untrimmed_mv": model[UNTRIMMED_CODE]["offset_mv"],
+    }
+
+
+def same_draw(fit, run, search_draw=None):
+    """1 when the blocks (and the search) drew M1R and MLP as the two-tone run did."""
+    same = [abs(fit["draws"][name] - run[name]) < 1e-6 for name in ("m1r_delvto_mv", "mlp_delvto_mv")]
+    if search_draw is not None:
+        same.append(abs(search_draw - run["m1r_delvto_mv"]) < 1e-6)
+    return int(all(same))
+
+
+def phasor(run):
+    return complex(run["im2_inphase_uv"], run["im2_quadrature_uv"])
+
+
+# ----------------------------------------------------------------------------
+# CI mode
+# ----------------------------------------------------------------------------
+
+def ci_figures(env, header):
+    code, fit, model = model_search(env, header)
+    trimmed = twotone(env, code, TWOTONE)
+    figures = {"code": code}
+    figures.update(trimmed_figures(trimmed))
+    figures.update(model_figures(model, code))
+    if env["SIGNOFF_CORNER"] == "tt":
+        figures["same_draw"] = same_draw(fit, trimmed)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Record mode
+# ----------------------------------------------------------------------------
+
+def record_figures(env, header, settings, line_run=True):
+    # The search and the draw check hold on the typical header only
+    if env["SIGNOFF_CORNER"] != "tt":
+        raise BenchError(f"the trim record runs at tt only, not at {env['SIGNOFF_CORNER']}")
+
+    code, fit, model = model_search(env, header)
+    searched, crossing, imbalance, draw_search = search(env, header)
+
+    runs = {}
+
+    def run_at(run_code):
+        if run_code not in runs:
+            runs[run_code] = twotone(env, run_code, settings)
+        return runs[run_code]
+
+    trimmed = run_at(code)
+    untrimmed = run_at(UNTRIMMED_CODE)
+
+    # Trim line through code 16 and the model's code
+    # At a model code of 16 the line takes code 17 as its second point.
+    second = code if code != UNTRIMMED_CODE else UNTRIMMED_CODE + 1
+    best = line_best_code(UNTRIMMED_CODE, phasor(untrimmed), second, phasor(run_at(second)))
+    line_code = nearest_code(best)
+
+    figures = {
+        "code": code,
+        "code_search": searched,
+        "code_difference": code - searched,
+        "code_crossing": crossing,
+        "imbalance_code0": imbalance[SEARCH_CODES[0]],
+        "imbalance_code31": imbalance[SEARCH_CODES[1]],
+    }
+    figures.update(trimmed_figures(trimmed))
+    figures.update({
+        "iip2_untrimmed_dbm": untrimmed["iip2_dbm"],
+        "iip2_untrimmed_bound": untrimmed["iip2_bound"],
+        "offset_before_mv": untrimmed["offset_mv"],
+        "im2_untrimmed_inphase_uv": untrimmed["im2_inphase_uv"],
+        "im2_untrimmed_quadrature_uv": untrimmed["im2_quadrature_uv"],
+        "line_second_code": second,
+        "line_best_code": best,
+        "line_code": line_code,
+    })
+    if line_run and line_code != code:
+        figures["iip2_line_code_dbm"] = run_at(line_code)["iip2_dbm"]
+        figures["iip2_line_code_bound"] = run_at(line_code)["iip2_bound"]
+    figures.update(model_figures(model, code))
+    figures["same_draw"] = same_draw(fit, trimmed, draw_search)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trim.py")
+    parser.add_argument("--record", action="store_true",
+                        help="add the transistor search, code 16 and the trim line, at tt")
     parser.add_argument("--resolution", action="store_true",
-                        help="2 us two-tone records with the floor in half-MHz bins")
-    settings = RESOLUTION if parser.parse_args(argv).resolution else TWOTONE
+                        help="the record on 2 us two-tone records with the floor in half-MHz bins")
+    args = parser.parse_args(argv)
     env = environment()
     header = write_typical_header(env)
 
-    # Model's code on the typical header
-    code, fit, model = model_search(env, header)
-    figures = {
-        "code": code,
-        "model_iip2_dbm": model[code]["iip2_model_dbm"],
-        "model_iip2_untrimmed_dbm": model[UNTRIMMED_CODE]["iip2_model_dbm"],
-        "model_offset_mv": model[code]["offset_mv"],
-    }
-
-    # Transistor search at codes 0 and 31, for comparison
-    if env["SIGNOFF_CORNER"] == "tt":
-        searched, crossing, imbalance, draw_search = search(env, header)
-        figures.update({
-            "code_search": searched,
-            "code_difference": code - searched,
-            "code_crossing": crossing,
-            "imbalance_code0": imbalance[SEARCH_CODES[0]],
-            "imbalance_code31": imbalance[SEARCH_CODES[1]],
-        })
-
-    # Two-tone figures at this corner
-    trimmed = twotone(env, code, settings)
-    if env["SIGNOFF_CORNER"] == "tt":
-        untrimmed = trimmed if code == UNTRIMMED_CODE else twotone(env, UNTRIMMED_CODE, settings)
-        figures["iip2_untrimmed_dbm"] = untrimmed["iip2_dbm"]
-        figures["iip2_untrimmed_bound"] = untrimmed["iip2_bound"]
-        figures["offset_before_mv"] = untrimmed["offset_mv"]
-        figures["im2_untrimmed_inphase_uv"] = untrimmed["im2_inphase_uv"]
-        figures["im2_untrimmed_quadrature_uv"] = untrimmed["im2_quadrature_uv"]
-
-        # The blocks' and the search's typical header must give signoff's typical draw
-        same = [abs(fit["draws"][name] - trimmed[name]) < 1e-6 for name in ("m1r_delvto_mv", "mlp_delvto_mv")]
-        same.append(abs(draw_search - trimmed["m1r_delvto_mv"]) < 1e-6)
-        figures["same_draw"] = int(all(same))
-    figures["iip2_dbm"] = trimmed["iip2_dbm"]
-    figures["iip2_bound"] = trimmed["iip2_bound"]
-    figures["iip3_dbm"] = trimmed["iip3_dbm"]
-    figures["gain_db"] = trimmed["gain_db"]
-    figures["offset_after_mv"] = trimmed["offset_mv"]
-    figures["floor_dbc"] = trimmed["floor_dbc"]
-    figures["switch_share"] = trimmed["switch_share"]
-    figures["im2_inphase_uv"] = trimmed["im2_inphase_uv"]
-    figures["im2_quadrature_uv"] = trimmed["im2_quadrature_uv"]
+    # The 2 us record leaves out the run at the line's code to stay within its 40 minutes
+    if args.resolution:
+        figures = record_figures(env, header, RESOLUTION, line_run=False)
+    elif args.record:
+        figures = record_figures(env, header, TWOTONE)
+    else:
+        figures = ci_figures(env, header)
     print("\n".join(format_figures(figures)))
     return 0
 

@@ -21,6 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import MultipleLocator  # noqa: E402
 import numpy as np  # noqa: E402
 
+from analysis.trimsummary import SummaryError, read_run  # noqa: E402
 from analysis.twotone import (  # noqa: E402
     MeasurementError, read_record, spectrum, tone_bin, window_bounds,
 )
@@ -53,6 +54,9 @@ MARKS = (
 )
 # An empty bin is drawn at this level instead of minus infinity.
 FLOOR_DBC = -200.0
+
+# Histogram
+HIST_BIN_DB = 2.0
 
 # Corners
 CORNERS = ("tt", "slow", "fast")
@@ -319,6 +323,41 @@ def plot_corners(folder, out):
 
 
 # ----------------------------------------------------------------------------
+# Histogram
+# ----------------------------------------------------------------------------
+
+def read_hist(folder):
+    """Return the trimmed IIP2 of every sample of a trim run and its bound flags."""
+    samples = read_run(folder)
+    iip2 = np.array([figures["iip2_dbm"] for figures in samples.values()])
+    bound = np.array([figures["iip2_bound"] == 1 for figures in samples.values()])
+    return iip2, bound
+
+
+def plot_hist(folder, out):
+    iip2, bound = read_hist(folder)
+    low = HIST_BIN_DB * math.floor(min(iip2.min(), IIP2_MIN_DBM) / HIST_BIN_DB) - HIST_BIN_DB
+    high = HIST_BIN_DB * math.ceil(iip2.max() / HIST_BIN_DB) + HIST_BIN_DB
+    edges = np.arange(low, high + HIST_BIN_DB / 2, HIST_BIN_DB)
+
+    figure, axes = _figure()
+    axes.hist([iip2[~bound], iip2[bound]], bins=edges, stacked=True,
+              color=["tab:blue", "tab:red"],
+              label=["measured", "lower bound"])
+    axes.axvline(IIP2_MIN_DBM, color="black", linestyle="--", linewidth=1,
+                 label="limit")
+
+    axes.yaxis.set_major_locator(MultipleLocator(1))
+    axes.set_xlabel("IIP2 after trim (dBm)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"Trimmed IIP2 of {len(iip2)} mismatch samples at tt",
+                   fontsize=10)
+    axes.grid(True, alpha=0.4)
+    axes.legend(fontsize=8, loc="best")
+    _save(figure, out)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -346,6 +385,11 @@ def _parser():
     corners.add_argument("folder", help="signoff run folder of the twotone "
                                         "bench")
     corners.add_argument("out", help="PNG to write")
+
+    hist = commands.add_parser("hist", help="histogram of trimmed IIP2")
+    hist.add_argument("folder", help="signoff run folder of the trim bench "
+                                     "(--out of signoff sim)")
+    hist.add_argument("out", help="PNG to write")
     return parser
 
 
@@ -356,9 +400,11 @@ def main(argv=None):
             plot_trim(args.csv, args.out)
         elif args.command == "spectrum":
             plot_spectrum(args.record, args.out, args.settle, args.window)
+        elif args.command == "hist":
+            plot_hist(args.folder, args.out)
         else:
             plot_corners(args.folder, args.out)
-    except (PlotError, MeasurementError) as err:
+    except (PlotError, MeasurementError, SummaryError) as err:
         message = " ".join(str(err).split())
         print(f"plots: error: {message}", file=sys.stderr)
         return 1

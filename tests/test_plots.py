@@ -235,7 +235,40 @@ def test_corners_refused(tmp_path, change, message):
     assert_failed(run_cli("corners", folder, out), out, message)
 
 
-@pytest.mark.parametrize("command", ["trim", "spectrum", "corners"])
+# ----------------------------------------------------------------------------
+# Histogram
+# ----------------------------------------------------------------------------
+
+TRIM_RUN = REPO / "tests" / "cases" / "trim_samples"
+TRIM_LOGS = REPO / "tests" / "cases" / "trim_logs"
+
+
+def test_hist_of_known_samples(tmp_path):
+    iip2, bound = plots.read_hist(TRIM_RUN)
+    assert iip2.tolist() == [61.2, 42.3, 58.0]
+    assert bound.tolist() == [False, False, True]
+
+    out = tmp_path / "hist.png"
+    assert_png(run_cli("hist", TRIM_RUN, out), out)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_figure.log", "no offset_after_mv"),
+    ("unparsed_value.log", "is not a number"),
+])
+def test_hist_refused(tmp_path, name, message):
+    folder = tmp_path / "run" / "spec" / "trim"
+    (folder / "tt_sample_1").mkdir(parents=True)
+    (folder / "tt_sample_2").mkdir()
+    (folder / "tt_sample_1" / "command.log").write_text(
+        (TRIM_RUN / "spec/trim/tt_sample_1/command.log").read_text())
+    (folder / "tt_sample_2" / "command.log").write_text(
+        (TRIM_LOGS / name).read_text())
+    out = tmp_path / "hist.png"
+    assert_failed(run_cli("hist", tmp_path / "run", out), out, message)
+
+
+@pytest.mark.parametrize("command", ["trim", "spectrum", "corners", "hist"])
 def test_missing_input(tmp_path, command):
     out = tmp_path / "plot.png"
     assert_failed(run_cli(command, tmp_path / "absent", out), out, "no such")

@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------------
+# test_trim.py  Trim line and trim run summaries
+# ----------------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from analysis import trimline, trimsummary  # noqa: E402
+from analysis.twotone import MeasurementError  # noqa: E402
+from records import assert_refused  # noqa: E402
+
+CASES = REPO / "tests" / "cases"
+RECORD = CASES / "trim_record"
+SAMPLES = CASES / "trim_samples"
+LOGS = CASES / "trim_logs"
+
+
+def line(code, best=20.4, slope=3 + 4j, offset=-4 + 3j):
+    """Phasor on a line whose least magnitude (|offset|) lies at ``best``."""
+    return slope * (code - best) + offset
+
+
+def run_cli(*args):
+    env = dict(os.environ, PYTHONPATH=str(REPO))
+    return subprocess.run([sys.executable, "-m", "analysis.trimsummary", *map(str, args)],
+                          cwd=REPO, env=env, capture_output=True, text=True, timeout=60)
+
+
+def run_folder(tmp_path, logs):
+    """A run folder holding the given command.log files, one a sample."""
+    for sample, log in enumerate(logs, start=1):
+        folder = tmp_path / "run" / "spec" / "trim" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        shutil.copy(log, folder / "command.log")
+    return tmp_path / "run"
+
+
+# ----------------------------------------------------------------------------
+# Trim line
+# ----------------------------------------------------------------------------
+
+def test_known_line():
+    best = trimline.line_best_code(16, line(16), 23, line(23))
+    assert best == pytest.approx(20.4, abs=1e-9)
+    assert trimline.nearest_code(best) == 20
+
+
+def test_both_orders():
+    assert trimline.line_best_code(23, line(23), 16, line(16)) == pytest.approx(20.4, abs=1e-9)
+
+
+def test_conjugate_phasors_give_the_same_code():
+    best = trimline.line_best_code(16, line(16).conjugate(), 17, line(17).conjugate())
+    assert best == pytest.approx(20.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("best, nearest", [(-3.0, 0), (40.6, 31)])
+def test_least_point_outside_the_codes(best, nearest):
+    # The real code is returned as it is, and only the nearest code is clipped
+    found = trimline.line_best_code(16, line(16, best), 19, line(19, best))
+    assert found == pytest.approx(best, abs=1e-9)
+    assert trimline.nearest_code(found) == nearest
+
+
+def test_halves_round_up():
+    assert trimline.nearest_code(14.5) == 15
+    assert trimline.nearest_code(14.49) == 14
+
+
+@pytest.mark.parametrize("code_a, code_b, message", [
+    (16, 16, "needs two codes"),
+    (None, 19, "first code"),
+    (16, None, "second code"),
+])
+def test_missing_or_equal_code(code_a, code_b, message):
+    with pytest.raises(MeasurementError, match=message):
+        trimline.line_best_code(code_a, line(16), code_b, line(19))
+
+
+def test_equal_phasors():
+    with pytest.raises(MeasurementError, match="equal IM2 phasors"):
+        trimline.line_best_code(16, 2 + 1j, 19, 2 + 1j)
+
+
+def test_missing_phasor():
+    with pytest.raises(MeasurementError, match="IM2 phasor"):
+        trimline.line_best_code(16, None, 19, 2 + 1j)
+
+
+# ----------------------------------------------------------------------------
+# Logs
+# ----------------------------------------------------------------------------
+
+def test_record_logs():
+    samples = trimsummary.read_record_run(RECORD)
+    assert list(samples) == [1, 2]
+    assert samples[1]["code"] == 19 and samples[1]["line_code"] == 19
+    assert samples[2]["iip2_line_code_dbm"] == pytest.approx(57.9)
+    assert samples[2]["iip2_line_code_bound"] == 1
+    assert samples[1]["offset_after_mv"] == pytest.approx(-0.412)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_figure.log", "no offset_after_mv"),
+    ("unparsed_value.log", "'6l.2' is not a number"),
+    ("nan_value.log", "not a finite number"),
+    ("unparsed_line.log", "unparsed line"),
+    ("fractional_code.log", "not a whole number"),
+])
+def test_bad_log(name, message):
+    with pytest.raises(trimsummary.SummaryError, match=message):
+        trimsummary.read_log(LOGS / name, trimsummary.CI_FIGURES)
+
+
+def test_record_without_line_code_run(tmp_path):
+    folder = run_folder(tmp_path, [LOGS / "no_line_code_run.log"])
+    with pytest.raises(trimsummary.SummaryError, match="no iip2_line_code_dbm"):
+        trimsummary.read_record_run(folder)
+
+
+def test_ci_log_is_not_a_record():
+    with pytest.raises(trimsummary.SummaryError, match="no code_search"):
+        trimsummary.read_record_run(SAMPLES)
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda root: root, "no spec/trim folder"),
+    (lambda root: (root / "spec" / "trim").mkdir(parents=True) or root, "no sample folders"),
+])
+def test_bad_run_folder(tmp_path, make, message):
+    folder = make(tmp_path)
+    with pytest.raises(trimsummary.SummaryError, match=message):
+        trimsummary.read_run(folder)
+
+
+# ----------------------------------------------------------------------------
+# Summaries
+# ----------------------------------------------------------------------------
+
+def test_samples_summary(tmp_path):
+    out = tmp_path / "trim30.md"
+    done = run_cli("samples", SAMPLES, out, "--command", "make trim30")
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    head = text.splitlines()[:4]
+    assert head[0].startswith("# Trim of 3 mismatch samples")
+    assert "Generated by `make trim30`" in head[2]
+    assert f"`{SAMPLES}`" in head[2] and "at commit" in head[2] and "tree" in head[2]
+
+    assert "| minimum IIP2 (dBm) | 42.3 |" in text
+    assert "| median IIP2 (dBm) | 58.0 |" in text
+    assert "| maximum IIP2 (dBm) | 61.2 |" in text
+    assert "| samples at 45 dBm or more | 2 of 3 |" in text
+    assert "| samples at 55 dBm or more | 2 of 3 |" in text
+    assert "| minimum DC offset after trim (mV) | 0.08 |" in text
+    assert "| median DC offset after trim (mV) | 0.41 |" in text
+    assert "| maximum DC offset after trim (mV) | 2.35 |" in text
+    assert "| 11 | 1 |" in text and "| 19 | 2 |" in text
+    assert "Misses under 45 dBm: sample 2 (42.3 dBm)." in text
+    assert "| 2 | 11 | 42.3 |" in text and text.count("| miss |") == 1
+    assert "| 3 | 19 | ≥ 58.0 |" in text
+
+
+def test_record_summary(tmp_path):
+    out = tmp_path / "trim_record.md"
+    done = run_cli("record", RECORD, out, "--command", "make trim-record")
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "Generated by `make trim-record`" in text.splitlines()[2]
+    assert "| 1 | 19 | 20 | 61.2 | 44.8 | 6.71 | -0.41 | 25.10, 3.70 | 1.31, -0.84 | 19.27 | 19 | same code |  | 1 |" in text
+    assert "| 2 | 16 | 15 | 52.4 | 52.4 |" in text and "| 14.72 | 15 | ≥ 57.9 | -5.5 | 1 |" in text
+    assert "differs from the model's code on 1 of 2 samples" in text
+    assert "on 0 of those 1" in text
+
+
+def test_summary_refuses_a_bad_log(tmp_path):
+    folder = run_folder(tmp_path, [SAMPLES / "spec/trim/tt_sample_1/command.log", LOGS / "unparsed_value.log"])
+    out = tmp_path / "trim30.md"
+    done = run_cli("samples", folder, out, "--command", "make trim30")
+    assert_refused(done, "trimsummary", "is not a number")
+    assert not out.exists()
+
+
+def test_summary_refuses_a_missing_folder(tmp_path):
+    out = tmp_path / "trim30.md"
+    done = run_cli("samples", tmp_path / "absent", out, "--command", "make trim30")
+    assert_refused(done, "trimsummary", "no such folder")
+    assert not out.exists()

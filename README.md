@@ -14,6 +14,8 @@ The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the sky130A kit u
 | `make typical` | runs conv, supply, twotone and noise at tt and prints their figures |
 | `make test` | rebuilds, runs the pytest cases and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make trim` | the trim bench on the five mismatch samples at tt |
+| `make trim-record` | the trim record of the five samples at tt, with the transistor search, code 16 and the trim line, summarized in `signoff/records/trim_record.md` |
+| `make trim30` | the CI trim of 30 fixed-seed samples at tt, summarized in `signoff/records/trim30.md` with an IIP2 histogram |
 | `make resolution` | the trim of the five samples at tt on 2 us records |
 | `make crossings` | conv and supply at the six corner crossings |
 | `make tempco` | held-code IIP2 at slow and fast with the kit's res_xhigh_po coefficient |
