@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import numbers
 
 from analysis.twotone import MeasurementError
 
@@ -18,7 +19,7 @@ def line_best_code(code_a, phasor_a, code_b, phasor_b):
     clipped, so it may lie outside 0 .. 31.
     """
     for name, code in (("first", code_a), ("second", code_b)):
-        if code is None or isinstance(code, bool) or not isinstance(code, (int, float)):
+        if isinstance(code, bool) or not isinstance(code, numbers.Real):
             raise MeasurementError(f"the {name} code of the trim line is {code!r}")
         if not math.isfinite(code):
             raise MeasurementError(f"the {name} code of the trim line is {code!r}")

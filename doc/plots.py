@@ -341,9 +341,12 @@ def plot_hist(folder, out):
     edges = np.arange(low, high + HIST_BIN_DB / 2, HIST_BIN_DB)
 
     figure, axes = _figure()
-    axes.hist([iip2[~bound], iip2[bound]], bins=edges, stacked=True,
-              color=["tab:blue", "tab:red"],
-              label=["measured", "lower bound"])
+    if bound.any():
+        axes.hist([iip2[~bound], iip2[bound]], bins=edges, stacked=True,
+                  color=["tab:blue", "tab:red"],
+                  label=["measured", "lower bound"])
+    else:
+        axes.hist(iip2, bins=edges, color="tab:blue", label="measured")
     axes.axvline(IIP2_MIN_DBM, color="black", linestyle="--", linewidth=1,
                  label="limit")
 

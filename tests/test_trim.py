@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
@@ -67,6 +68,11 @@ def test_least_point_outside_the_codes(best, nearest):
     found = trimline.line_best_code(16, line(16, best), 19, line(19, best))
     assert found == pytest.approx(best, abs=1e-9)
     assert trimline.nearest_code(found) == nearest
+
+
+def test_numpy_codes():
+    best = trimline.line_best_code(np.int64(16), line(16), np.int64(23), line(23))
+    assert best == pytest.approx(20.4, abs=1e-9)
 
 
 def test_halves_round_up():
