@@ -224,6 +224,13 @@ def cubic_coefficient(measured, gm):
     }
 
 
+def drain_gain(drive, vsw, vos, duty, apart):
+    """Offset moved per volt of drain difference, from the duty that it gives."""
+    if abs(apart) < 1e-4:
+        raise FitError(f"the drains moved only {apart * 1e3:.3f} mV apart")
+    return (vos - solve_offset(drive, vsw, duty)) / apart
+
+
 # ----------------------------------------------------------------------------
 # Whole parameter set
 # ----------------------------------------------------------------------------
@@ -237,17 +244,30 @@ def pair_currents(sweep, load_currents):
     return load_currents["p"] - sweep["ixp"], load_currents["n"] - sweep["ixn"]
 
 
-def pair_im2(measured, loads, cload, code=16):
-    """Pair IM2 coefficient in A^-1, from the beat of two tail tones.
+def pair_im2(measured, loads, cload):
+    """Pair IM2 coefficient in A^-1 and its slope against G_p - G_n.
 
-    The differential output at the beat is the loads' mean impedance times
-    the IM2 current, which pulls outp down and outn up.
+    At each code the pair's differential current at the beat of two tail
+    tones is taken from both outputs through their own loads, because the
+    pair pulls each output down through its load.
     """
     omega = 2 * math.pi * measured["beat"]
-    impedance = sum(1 / (load_conductance(loads, side, code) + 1j * omega * cload[side])
-                    for side in ("p", "n")) / 2
-    coefficient = -measured["phasor"] / (impedance * measured["amplitude"] ** 2)
-    return {"kpair": coefficient.real, "checks": {"kpair_quadrature": coefficient.imag}}
+    coefficient = {}
+    difference = {}
+    for code, phasors in measured["phasors"].items():
+        current = {side: -phasors[side] * (load_conductance(loads, side, code) + 1j * omega * cload[side])
+                   for side in ("p", "n")}
+        coefficient[code] = (current["p"] - current["n"]) / measured["amplitude"] ** 2
+        difference[code] = load_conductance(loads, "p", code) - load_conductance(loads, "n", code)
+    if len(coefficient) != 2:
+        raise FitError(f"the pair IM2 bench ran {len(coefficient)} codes, not two")
+    low, high = sorted(coefficient)
+    if difference[high] == difference[low]:
+        raise FitError("the pair IM2 codes give the same load difference")
+    slope = (coefficient[high].real - coefficient[low].real) / (difference[high] - difference[low])
+    checks = {f"kpair_code{code}": value.real for code, value in coefficient.items()}
+    checks.update({f"kpair_quadrature_code{code}": value.imag for code, value in coefficient.items()})
+    return {"kpair": coefficient[low].real - slope * difference[low], "kpair_g": slope, "checks": checks}
 
 
 def model_parameters(measured, base_code=16, switch_limit=0.8):
@@ -305,7 +325,7 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
     kdrain = -(shifted["vos"] - fits[0]["vos"]) / step
 
     # Pair IM2
-    pair = pair_im2(measured["pair_im2"], loads, measured["cload"], base_code)
+    pair = pair_im2(measured["pair_im2"], loads, measured["cload"])
     checks.update(pair["checks"])
     cubic = cubic_coefficient(measured["gate_im3"], poly["gm"])
     checks.update(cubic["checks"])
@@ -318,6 +338,18 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
              - waveform(series["n"], measured["lo_freq"], lo["time"]))
     vos = solve_offset(drive, vsw, duty)
 
+    # Drain term from the running pair at the switched code
+    # The static sweep at the crossing gives about three quarters of what the
+    # running pair shows, so the term is solved on the running duty at code 31.
+    code = levels["switched_code"]
+    switched = {side: load_conductance(loads, side, code) * (supply - levels[f"vop_{side}_switched"])
+                for side in ("p", "n")}
+    duty_switched = (switched["p"] - switched["n"]) / (switched["p"] + switched["n"])
+    apart = (levels["vop_p_switched"] - levels["vop_n_switched"]) - (levels["vop_p"] - levels["vop_n"])
+    running_drain = drain_gain(drive, vsw, vos, duty_switched, apart)
+    checks["kdrain_static_mv_per_v"] = kdrain * 1e3
+    checks["duty_switched_pct"] = duty_switched * 100
+
     params = {
         "vg0": levels["vg0"],
         "ipair0": running,
@@ -329,7 +361,8 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
         "vsw": vsw,
         "vos": vos,
         "kpair": pair["kpair"],
-        "kdrain": kdrain,
+        "kpair_g": pair["kpair_g"],
+        "kdrain": running_drain,
         "vdrain0": levels["vop_p"] - levels["vop_n"],
         "cload_p": measured["cload"]["p"],
         "cload_n": measured["cload"]["n"],

@@ -196,6 +196,19 @@ def record_markdown(samples, command, folder, commit):
         "A figure marked ≥ makes its difference a bound as well.",
         "",
     ]
+    slopes = ("line_slope_uv", "model_line_slope_uv", "slope_ratio")
+    if all(all(name in figures for name in slopes) for figures in samples.values()):
+        lines += [
+            "## 3. Slopes",
+            "",
+            "The table below gives each line's slope in uV a code, taken through the same two codes on the "
+            "transistors and in the model's search.",
+            "",
+        ]
+        lines += table(("sample", "transistors", "model", "model / transistors"),
+                       [(sample, f"{figures['line_slope_uv']:.2f}", f"{figures['model_line_slope_uv']:.2f}",
+                         f"{figures['slope_ratio']:.3f}") for sample, figures in samples.items()])
+        lines.append("")
     return "\n".join(lines)
 
 

@@ -17,10 +17,13 @@ from benches.runs import CONTROL, BenchError, fixture, printed, simulate
 LOAD_CODES = (0, 31, 1, 2, 4, 8, 16, 30, 29, 27, 23, 15)
 BASE_CODE = 16
 
-# Running LO: settling, then ten LO periods on a T_LO/80 grid
+# Running LO: settling, then ten LO periods on a T_LO/80 grid. The code
+# then moves to 31, and ten more periods follow the outputs' settling.
 LO_SETTLE_PERIODS = 45
 LO_WINDOW_PERIODS = 10
 LO_STEPS = 80
+SWITCH_CODE = 31
+SWITCH_SETTLE_PERIODS = 36
 
 # DC sweeps
 GATE_SPAN = 0.05
@@ -30,9 +33,10 @@ PAIR_STEP = 0.01
 PAIR_GATE_OFFSET = 0.04
 DRAIN_STEP = 0.1
 
-# Pair IM2: two tones of current into the tail at code 16, M1's gate held
-# still. Their 10 MHz beat fits a 0.1 us coherent window.
+# Pair IM2: two tones of current into the tail, M1's gate held still, one
+# run at each code. Their 10 MHz beat fits a 0.1 us coherent window.
 PAIR_TONES = (40e6, 50e6)
+PAIR_CODES = (0, 31)
 PAIR_SETTLE = 0.05e-6
 PAIR_WINDOW = 0.1e-6
 GATE_AMPLITUDE = 18.2e-3
@@ -62,19 +66,37 @@ CLOSED = "1e-3"
 OPEN = "1e12"
 
 
-def exposed_fixture(netlist):
+def exposed_fixture(netlist, steps=None):
     """The fixture with the mixer's tail and LO gates brought out as pins.
 
     Only the port lists change, so ngspice expands the same instances in the
-    same order and draws the same mismatch as in the fixture itself.
+    same order and draws the same mismatch as in the fixture itself. steps,
+    a list of (time, code), turns the trim sources into steps of the code.
     """
     text = fixture(netlist)
+    if steps:
+        text = stepped_code(text, steps)
     text, subckts = re.subn(r"^(\.subckt mixer rf lop lon outp outn trim4 trim3 trim2 trim1 trim0 iref vdd vss)$",
                             r"\1 t gp gn", text, flags=re.M)
     text, instances = re.subn(r"^(XDUT rf lop lon outp outn t4 t3 t2 t1 t0 iref vdd 0) mixer$",
                               r"\1 t gp gn mixer", text, flags=re.M)
     if subckts != 1 or instances != 1:
         raise BenchError("the fixture's mixer line or XDUT line has changed")
+    return text
+
+
+def stepped_code(text, steps):
+    """Trim sources as piecewise-linear steps from one code to the next."""
+    edge = 20e-12
+    for bit in range(5):
+        points = [f"0 {{vdd*{(steps[0][1] >> bit) & 1}}}"]
+        for (time, code), (_, before) in zip(steps[1:], steps):
+            points.append(f"{time:.9e} {{vdd*{(before >> bit) & 1}}}")
+            points.append(f"{time + edge:.9e} {{vdd*{(code >> bit) & 1}}}")
+        text, count = re.subn(rf"^Vt{bit} t{bit} 0 \{{.*\}}$", f"Vt{bit} t{bit} 0 pwl({' '.join(points)})",
+                              text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"the fixture's Vt{bit} line has changed")
     return text
 
 
@@ -86,10 +108,15 @@ def set_code(code, vsupply):
     return "\n".join(f"alter {name} = {level * vsupply:.6g}" for name, level in code_levels(code).items())
 
 
-def lo_control(lo_freq):
+def lo_periods(switched):
+    periods = LO_SETTLE_PERIODS + LO_WINDOW_PERIODS
+    return periods + (SWITCH_SETTLE_PERIODS + LO_WINDOW_PERIODS if switched else 0)
+
+
+def lo_control(lo_freq, switched=False):
     period = 1 / lo_freq
     step = period / LO_STEPS
-    stop = (LO_SETTLE_PERIODS + LO_WINDOW_PERIODS) * period
+    stop = lo_periods(switched) * period
     return f"""
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
 {CONTROL}
@@ -205,6 +232,9 @@ def pair_im2_control(levels, lo_freq, gm):
     step = 1 / lo_freq / LO_STEPS
     stop = PAIR_SETTLE + PAIR_WINDOW
     amplitude = gm * GATE_AMPLITUDE
+    runs = "\n".join(f"""{set_code(code, levels["vsupply"])}
+tran {step:.12g} {stop:.12g} 0 {step:.12g}
+wrdata pair_im2_{code}.dat v(outp) v(outn)""" for code in PAIR_CODES)
     return f"""
 * Tail tones
 Iinj1 0 t sin(0 {amplitude:.9g} {lo_freq + PAIR_TONES[0]:.12g} 0 0 0)
@@ -215,9 +245,7 @@ Iinj2 0 t sin(0 {amplitude:.9g} {lo_freq + PAIR_TONES[1]:.12g} 0 0 0)
 save v(outp) v(outn)
 alter vgf = {levels["vg0"]:.9g}
 alter rgf = {CLOSED}
-{set_code(BASE_CODE, levels["vsupply"])}
-tran {step:.12g} {stop:.12g} 0 {step:.12g}
-wrdata pair_im2.dat v(outp) v(outn)
+{runs}
 .endc
 .end
 """
@@ -252,17 +280,18 @@ wrdata gate_im3.dat v(rf) idiff
 """
 
 
-def deck(header, netlist, lo_freq, control):
+def deck(header, netlist, lo_freq, control, steps=None):
     return (f"meilo-mixer model block benches\n.include {header}\n.include {netlist}\n"
-            f"{exposed_fixture(netlist)}\n.param lo_freq={lo_freq:.12g}\n{FORCING}\n{control}")
+            f"{exposed_fixture(netlist, steps)}\n.param lo_freq={lo_freq:.12g}\n{FORCING}\n{control}")
 
 
-def window(record, lo_freq):
-    """Last LO_WINDOW_PERIODS periods of a running-LO record."""
+def window(record, lo_freq, end_period=None):
+    """LO_WINDOW_PERIODS periods of a running-LO record, ending at end_period or at its end."""
     count = LO_WINDOW_PERIODS * LO_STEPS
-    if len(record) < count + LO_STEPS:
-        raise BenchError(f"{record.path} holds {len(record)} rows, fewer than its window")
-    return slice(len(record) - count, len(record))
+    end = len(record) if end_period is None else end_period * LO_STEPS + 1
+    if end > len(record) or end < count + LO_STEPS:
+        raise BenchError(f"{record.path} holds {len(record)} rows, too few for its window")
+    return slice(end - count, end)
 
 
 def read_sweep(path):
@@ -273,10 +302,14 @@ def read_sweep(path):
 
 
 def run_blocks(folder, header, netlist, lo_freq=900e6):
-    """Both block sessions at one LO frequency; returns what they measured."""
-    log = simulate(os.path.join(folder, "lo"), deck(header, netlist, lo_freq, lo_control(lo_freq)))
+    """The block sessions at one LO frequency; returns what they measured."""
+    period = 1 / lo_freq
+    switch = (LO_SETTLE_PERIODS + LO_WINDOW_PERIODS) * period
+    log = simulate(os.path.join(folder, "lo"), deck(header, netlist, lo_freq, lo_control(lo_freq, True),
+                                                    [(0, BASE_CODE), (switch, SWITCH_CODE)]))
     record = read_record(os.path.join(folder, "lo", "lo.dat"), ("rf", "gp", "gn", "outp", "outn", "t"))
-    span = window(record, lo_freq)
+    span = window(record, lo_freq, LO_SETTLE_PERIODS + LO_WINDOW_PERIODS)
+    switched = window(record, lo_freq)
     columns = {name: record.columns[name][span] for name in ("time", "rf", "gp", "gn", "outp", "outn", "t")}
     levels = {
         "vsupply": printed(log, "vsupply", folder),
@@ -287,6 +320,9 @@ def run_blocks(folder, header, netlist, lo_freq=900e6):
         "vlow": float(np.min(columns["gp"])),
         "vcross": float(np.mean(columns["gp"] + columns["gn"]) / 2),
         "tail_mean": float(np.mean(columns["t"])),
+        "switched_code": SWITCH_CODE,
+        "vop_p_switched": float(np.mean(record.columns["outp"][switched])),
+        "vop_n_switched": float(np.mean(record.columns["outn"][switched])),
     }
     draws = {name: printed(log, name, folder) for name in ("m1r_delvto_mv", "mlp_delvto_mv")}
 
@@ -324,7 +360,7 @@ def run_blocks(folder, header, netlist, lo_freq=900e6):
     measured["pair_im2"] = {
         "amplitude": gm * GATE_AMPLITUDE,
         "beat": PAIR_TONES[1] - PAIR_TONES[0],
-        "phasor": beat_phasor(os.path.join(tones, "pair_im2.dat")),
+        "phasors": {code: beat_phasors(os.path.join(tones, f"pair_im2_{code}.dat")) for code in PAIR_CODES},
     }
     measured["gate_im3"] = run_gate_im3(os.path.join(folder, "gate_im3"), header, netlist, levels, lo_freq)
     return measured
@@ -354,14 +390,15 @@ def transconductance(measured):
     return fit_polynomial(measured["gate"]["x"] - levels["vg0"], ip + in_)["gm"]
 
 
-def beat_phasor(path):
-    """Differential output at the tail tones' beat, against absolute time."""
+def beat_phasors(path):
+    """Each output at the tail tones' beat, against absolute time."""
     record = read_record(path, ("outp", "outn"))
     count = round(PAIR_WINDOW / record.step)
     span = slice(len(record) - count - 1, len(record) - 1)
-    vd = record.columns["outp"][span] - record.columns["outn"][span]
+    time = record.columns["time"][span]
     beat = PAIR_TONES[1] - PAIR_TONES[0]
-    return complex(2 * np.mean(vd * np.exp(-2j * np.pi * beat * record.columns["time"][span])))
+    return {side: complex(2 * np.mean(record.columns[f"out{side}"][span] * np.exp(-2j * np.pi * beat * time)))
+            for side in ("p", "n")}
 
 
 def run_lo(folder, header, netlist, lo_freq):

@@ -50,6 +50,8 @@ def parameter_figures(fit):
         "vos_mv": params["vos"] * 1e3,
         "duty_error_pct": fit["checks"]["duty_error_pct"],
         "kpair_per_a": params["kpair"],
+        "kpair_g_per_a_s": params["kpair_g"],
+        "kdrain_static_mv_per_v": fit["checks"]["kdrain_static_mv_per_v"],
         "kdrain_mv_per_v": params["kdrain"] * 1e3,
         "tau_tail_ps": params["tau_tail"] * 1e12,
         "rload_p_ohm": 1 / (params["gload_p"] + params["gbit4_p"]),

@@ -212,6 +212,12 @@ def record_figures(env, header, settings, line_run=True):
         "line_best_code": best,
         "line_code": line_code,
     })
+
+    # Slopes of the transistors' and the model's lines through the same two codes
+    span = second - UNTRIMMED_CODE
+    figures["line_slope_uv"] = abs(phasor(run_at(second)) - phasor(untrimmed)) / abs(span)
+    figures["model_line_slope_uv"] = abs(phasor(model[second]) - phasor(model[UNTRIMMED_CODE])) / abs(span)
+    figures["slope_ratio"] = figures["model_line_slope_uv"] / figures["line_slope_uv"]
     if line_run and line_code != code:
         figures["iip2_line_code_dbm"] = run_at(line_code)["iip2_dbm"]
         figures["iip2_line_code_bound"] = run_at(line_code)["iip2_bound"]

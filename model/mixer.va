@@ -22,7 +22,8 @@ module mixer_model(rf, gp, gn, outp, outn, trim4, trim3, trim2, trim1, trim0, vd
     // Switching pair and its own IM2
     parameter real vsw   = 0.1 from (0:inf);
     parameter real vos   = 0;
-    parameter real kpair = 0;
+    parameter real kpair   = 0;
+    parameter real kpair_g = 0;
     parameter real kdrain  = 0;
     parameter real vdrain0 = 0;
 
@@ -62,19 +63,22 @@ module mixer_model(rf, gp, gn, outp, outn, trim4, trim3, trim2, trim1, trim0, vd
         w3 = min(max(V(trim3, vss)/supply, 0), 1);
         w4 = min(max(V(trim4, vss)/supply, 0), 1);
 
+        // Loads
+        gp_total = gload_p + w0*gbit0_p + w1*gbit1_p + w2*gbit2_p + w3*gbit3_p + w4*gbit4_p;
+        gn_total = gload_n + (1 - w0)*gbit0_n + (1 - w1)*gbit1_n + (1 - w2)*gbit2_n
+                   + (1 - w3)*gbit3_n + (1 - w4)*gbit4_n;
+
         // Commutation
-        // The pair's own IM2 squares the tail's RF current.
+        // The pair's own IM2 squares the tail's RF current. It follows the
+        // drains' DC difference, which the loads' imbalance sets.
         steer = tanh(u);
-        ipair_im2 = kpair*(ipair - ipair0)*(ipair - ipair0);
+        ipair_im2 = (kpair + kpair_g*(gp_total - gn_total))*(ipair - ipair0)*(ipair - ipair0);
         ip = 0.5*ipair*(1 + steer) + 0.5*ipair_im2;
         in = 0.5*ipair*(1 - steer) - 0.5*ipair_im2;
         I(outp, vss) <+ ip;
         I(outn, vss) <+ in;
 
-        // Loads
-        gp_total = gload_p + w0*gbit0_p + w1*gbit1_p + w2*gbit2_p + w3*gbit3_p + w4*gbit4_p;
-        gn_total = gload_n + (1 - w0)*gbit0_n + (1 - w1)*gbit1_n + (1 - w2)*gbit2_n
-                   + (1 - w3)*gbit3_n + (1 - w4)*gbit4_n;
+        // Load currents
         I(vdd, outp) <+ gp_total*V(vdd, outp);
         I(vdd, outn) <+ gn_total*V(vdd, outn);
         I(outp, vss) <+ ddt(cload_p*V(outp, vss));

@@ -13,7 +13,7 @@ sys.path.insert(0, str(REPO))
 
 from analysis.model_fit import (  # noqa: E402
     FitError, cubic_coefficient, fit_polynomial, fit_switching, harmonics,
-    load_conductance, load_parameters, pair_im2, solve_offset, tail_tau,
+    drain_gain, load_conductance, load_parameters, pair_im2, solve_offset, tail_tau,
     tone_phasors, waveform,
 )
 from benches.modelruns import band_worst, best_code  # noqa: E402
@@ -165,17 +165,68 @@ def test_offset_beyond_reach_is_refused():
         solve_offset(values - 1.4, 0.12, 1.5)
 
 
-def test_pair_im2_known_coefficient():
-    bits = [1e-6, 2e-6, 4e-6, 8e-6, 16e-6]
-    loads = load_parameters(loads_from_bits(1e-3, 1e-3, bits, bits))
+def pair_phasors(loads, cload, coefficient, common, amplitude, beat=10e6):
+    """Output phasors of a pair drawing coefficient(code) * A^2 apart and common on each side."""
+    omega = 2 * math.pi * beat
+    phasors = {}
+    for code, value in coefficient.items():
+        drawn = {"p": common + value * amplitude ** 2 / 2, "n": common - value * amplitude ** 2 / 2}
+        phasors[code] = {side: -drawn[side] / (load_conductance(loads, side, code) + 1j * omega * cload[side])
+                         for side in ("p", "n")}
+    return {"amplitude": amplitude, "beat": beat, "phasors": phasors}
+
+
+def unequal_loads():
+    return load_parameters(loads_from_bits(1.01e-3, 0.99e-3, [3.1e-6, 6.3e-6, 13.0e-6, 26.9e-6, 54.2e-6],
+                                           [3.5e-6, 6.6e-6, 13.6e-6, 27.4e-6, 53.1e-6]))
+
+
+@pytest.mark.parametrize("codes", [(0, 31), (31, 0)])
+def test_pair_im2_known_line(codes):
+    loads = unequal_loads()
+    cload = {"p": 6.1e-12, "n": 5.9e-12}
+    difference = {code: load_conductance(loads, "p", code) - load_conductance(loads, "n", code) for code in codes}
+    coefficient = {code: 0.8 + 6500.0 * difference[code] for code in codes}
+    measured = pair_phasors(loads, cload, coefficient, common=0.3e-6, amplitude=0.22e-3)
+    fit = pair_im2(measured, loads, cload)
+    assert fit["kpair"] == pytest.approx(0.8, rel=1e-6)
+    assert fit["kpair_g"] == pytest.approx(6500.0, rel=1e-6)
+    for code in codes:
+        assert fit["checks"][f"kpair_code{code}"] == pytest.approx(coefficient[code], rel=1e-6)
+        assert fit["checks"][f"kpair_quadrature_code{code}"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_pair_im2_sign_follows_outputs():
+    loads = unequal_loads()
     cload = {"p": 6e-12, "n": 6e-12}
-    amplitude = 0.2e-3
-    omega = 2 * math.pi * 10e6
-    impedance = sum(1 / (load_conductance(loads, side, 16) + 1j * omega * 6e-12) for side in ("p", "n")) / 2
-    phasor = -1.3 * amplitude ** 2 * impedance
-    fit = pair_im2({"amplitude": amplitude, "beat": 10e6, "phasor": phasor}, loads, cload)
-    assert fit["kpair"] == pytest.approx(1.3, rel=1e-6)
-    assert fit["checks"]["kpair_quadrature"] == pytest.approx(0.0, abs=1e-6)
+    measured = pair_phasors(loads, cload, {0: -1.2, 31: -0.4}, common=0.0, amplitude=0.22e-3)
+    fit = pair_im2(measured, loads, cload)
+    assert fit["checks"]["kpair_code0"] == pytest.approx(-1.2, rel=1e-6)
+    assert fit["kpair_g"] > 0
+
+
+def test_pair_im2_one_code_is_refused():
+    loads = unequal_loads()
+    cload = {"p": 6e-12, "n": 6e-12}
+    measured = pair_phasors(loads, cload, {0: 1.0}, common=0.0, amplitude=0.22e-3)
+    with pytest.raises(FitError):
+        pair_im2(measured, loads, cload)
+
+
+@pytest.mark.parametrize("gain", [0.09, -0.02])
+def test_drain_gain_inverts_the_shifted_duty(gain):
+    time, values = lo_record()
+    drive = values - 1.4
+    vos, apart = 0.003, 0.037
+    duty = float(np.mean(np.tanh((drive - vos + gain * apart) / 0.12)))
+    assert drain_gain(drive, 0.12, vos, duty, apart) == pytest.approx(gain, rel=1e-6)
+    assert drain_gain(drive, 0.12, vos, duty, -apart) == pytest.approx(-gain, rel=1e-6)
+
+
+def test_drain_gain_without_a_step_is_refused():
+    time, values = lo_record()
+    with pytest.raises(FitError):
+        drain_gain(values - 1.4, 0.12, 0.003, 0.01, 0.0)
 
 
 # ----------------------------------------------------------------------------

@@ -97,3 +97,22 @@ A fourth block session now measures that ratio. Two tones of 18.2 mV at 40 and 5
 The session costs 40 s of CPU a sample on the extracted core, as much as the pair IM2 session. With 30 ns of settling the ratio moved by up to 0.13 dB and with 20 ns by 0.5 dB. A 20 MHz grid (tones 40 and 60 MHz, 0.05 us window, 26 s) moved by 0.3 to 0.7 dB with the window's start, so it was not kept.
 
 The model reads low for two reasons, found on sample 1. With the outputs free the same tones give -49.1 dBc, once the load impedance at each frequency is divided out, within 0.1 dB of the transistors' two-tone record (-49.0 dBc), so the IF swing at the drains takes about 1 dB off the held product. The tone spacing is not the cause, because tones 5 MHz apart gave -48.0 and -48.1 dBc held. The model itself, run with its outputs held on the same tones, gives 0.2 to 0.3 dB more IM3 than the ratio it was fitted to, because its tail pole, gm dip and pair IM2 mix the tones further (with tau_tail set to zero it returns the ratio to 0.01 dB). Both errors make the model's IIP3 pessimistic.
+
+## 15. Model trim line steeper than the transistors'
+
+The model held the pair's own IM2 at its code-16 value and took the drain term from a static pair sweep at the LO crossing. On samples 1 and 2 at tt its IM2 phasor moved 11.46 and 11.72 uV a code, against 7.74 and 8.20 uV a code on the transistors (the line through the two-tone runs at code 16 and at the model's code, trim bench of this change's first run, extracted core). The model chose codes 19 and 11 where the transistors' lines put the best code at 20.94 and 9.77, and sample 1 lost 6 dB of IIP2 against a run at code 21.
+
+Five changes were tried on samples 1 and 2, each measured by the model's 32-code search on the same block benches.
+
+| Change | Slope, sample 1 | Slope, sample 2 | Kept |
+|---|---|---|---|
+| none | 11.46 | 11.72 | |
+| pair IM2 bench at codes 0 and 31, the pair's coefficient linear in G_p - G_n | 9.55 | 9.92 | yes |
+| the same, with the model's own drain response subtracted from each code's beat | 9.37 | 9.85 | no, the code-16 IM2 moved 14 to 15 uV off the transistors' |
+| the same bench with tones 10 MHz either side of the LO, so the IF sits near the judged one | 10.61 | 10.97 | no |
+| incremental split of a slow tail current, from current steps with the outputs held at the levels of codes 0, 16 and 31 | 9.89 | | no, it steepens the line |
+| drain term solved on the running duty at code 31 | 9.03 | 9.53 | yes |
+
+The pair's differential current at the 10 MHz beat rises about 2.1 nA a code on both samples, where the model's own terms move it by less than 0.1 nA a code. The kept coefficient is linear in the load conductance difference G_p - G_n, which is what sets the drains' DC difference, so the model needs no low-pass of its outputs for it. The running pair moves its mean split 44 uS a volt of drain difference (held outputs, LO running, sample 1), where the static sweep at the crossing gives the model 33 uS, so the drain term is now solved from the running duty after the LO session steps the code from 16 to 31. Held-output gate tones at the drain levels of codes 0 and 31 gave a pair IM2 slope of opposite sign on the two samples and were not used.
+
+The model's remaining excess of about 16% sits in the load term. With the outputs free the transistors' common-mode IM2 at the outputs is 1.82 mV on sample 1, 6% below the 1.94 mV of the model and below what the held-output current gives, so the loads turn less common-mode IM2 into a differential IM2 in the transistors than in the model. The mechanism that lowers the free common-mode IM2 was not found.
