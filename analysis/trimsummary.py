@@ -197,7 +197,10 @@ def record_markdown(samples, command, folder, commit):
         "",
     ]
     slopes = ("line_slope_uv", "model_line_slope_uv", "slope_ratio")
-    if all(all(name in figures for name in slopes) for figures in samples.values()):
+    present = [sum(name in figures for name in slopes) for figures in samples.values()]
+    if any(present) and not all(count == len(slopes) for count in present):
+        raise SummaryError(f"{folder}: only some samples print the line slopes")
+    if all(present):
         lines += [
             "## 3. Slopes",
             "",

@@ -13,7 +13,8 @@ The plan was reviewed before any circuit existed by readers who had only the
 specification and the plan (R1 to R6). A second review read the first
 transistor-level design and the plan for the layout and the model (R7 to
 R12). R13 was found in the trim records of the drawn core, before the model
-was built. Each finding below was shown with a failing case and fixed before
+was built, and R14 and R15 in the model's trim records once it was. Each
+finding below was shown with a failing case and fixed before
 the work it concerns. The table gives the case, its severity, the fix and
 the bench or run that now covers it.
 
@@ -185,6 +186,32 @@ the bench or run that now covers it.
      - The model runs the judged 904 and 905 MHz record at all 32 codes and
        takes the code of least IM2 magnitude, and the transistors confirm
        that code. The transistor search still runs at tt for comparison.
-     - The trim bench prints code, code_search and code_difference at tt.
-       ``make model-curve`` runs the transistors around the model's code on
-       samples 1 and 2 of the extracted core.
+     - ``make trim-record`` prints code, code_search and code_difference
+       for the five samples at tt. ``make model-curve`` runs the
+       transistors around the model's code on samples 1 and 2 of the
+       extracted core.
+   * - R14
+     - On the five samples at tt (extracted core) the transistors' IM2
+       phasor moves 7.6 to 8.7 uV a code and the model's about 11, because
+       the model holds the pair's own IM2 at its code-16 value. The pair-IM2
+       bench rerun at five codes on sample 1 moves its beat output
+       (-0.42 - 0.18j) uV a code where the loads alone give
+       (+1.39 - 0.71j). The model chose codes 19, 11, 18, 20 and 16, and
+       sample 3 read 49.7 dBm where code 20 gives about 57.6.
+     - Serious
+     - The pair-IM2 bench runs at codes 0 and 31, and the model's pair IM2
+       coefficient is linear in G_p - G_n between them.
+     - ``make trim-record``: the IM2 phasors at code 16 and at the model's
+       code, the best code of the line through them and the IIP2 at that
+       line's nearest code, for every sample. FILL_R14
+   * - R15
+     - With R14's term alone the model's line still falls about 9 uV a
+       code against 7.8 on sample 1, so its null lands at code 20 where
+       the transistors' best is 21.
+     - Moderate
+     - The drain term is solved on the running pair at code 31. The pair's
+       incremental split of a slow tail current, measured with the outputs
+       held at the levels of codes 0, 16 and 31, steepened the model's line
+       and was left out (design note 15).
+     - ``make model-curve`` and ``make trim-record``: each sample's slope
+       against the model's. FILL_R15

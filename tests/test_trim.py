@@ -199,3 +199,30 @@ def test_summary_refuses_a_missing_folder(tmp_path):
     done = run_cli("samples", tmp_path / "absent", out, "--command", "make trim30")
     assert_refused(done, "trimsummary", "no such folder")
     assert not out.exists()
+
+
+def test_record_summary_slopes(tmp_path):
+    logs = []
+    for sample, (transistor, model) in enumerate(((7.74, 9.03), (8.20, 7.38)), start=1):
+        text = (RECORD / "spec" / "trim" / f"tt_sample_{sample}" / "command.log").read_text()
+        log = tmp_path / f"sample_{sample}.log"
+        log.write_text(text + f"line_slope_uv = {transistor}\nmodel_line_slope_uv = {model}\n"
+                       f"slope_ratio = {model / transistor}\n")
+        logs.append(log)
+    out = tmp_path / "trim_record.md"
+    done = run_cli("record", run_folder(tmp_path, logs), out, "--command", "make trim-record")
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "| 1 | 7.74 | 9.03 | 1.167 |" in text
+    assert "| 2 | 8.20 | 7.38 | 0.900 |" in text
+
+
+def test_record_summary_refuses_partial_slopes(tmp_path):
+    text = (RECORD / "spec" / "trim" / "tt_sample_1" / "command.log").read_text()
+    log = tmp_path / "sample_1.log"
+    log.write_text(text + "line_slope_uv = 7.74\n")
+    out = tmp_path / "trim_record.md"
+    done = run_cli("record", run_folder(tmp_path, [log, RECORD / "spec/trim/tt_sample_2/command.log"]), out,
+                   "--command", "make trim-record")
+    assert_refused(done, "trimsummary", "only some samples print the line slopes")
+    assert not out.exists()

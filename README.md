@@ -1,6 +1,37 @@
 # meilo-mixer
 
-meilo-mixer is the I-channel single-balanced downconversion mixer of a sub-GHz direct-conversion receiver on SKY130, for a 900 MHz LO, a 1.62 to 1.98 V supply and -40 to 85 C. Its main figure is IIP2 after trim. Each RC load is paralleled by a 5-bit binary-weighted array of switched res_xhigh_po units, and the trim code sets a deliberate load imbalance that cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
+meilo-mixer is the I-channel single-balanced downconversion mixer of a sub-GHz direct-conversion receiver on SKY130, for a 900 MHz LO, a 1.62 to 1.98 V supply and -40 to 85 C. Its main figure is IIP2 after trim. Each RC load is paralleled by a 5-bit binary-weighted array of switched res_xhigh_po units, and the trim code sets a deliberate load imbalance that cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III). A Verilog-A model, fitted to block benches on each sample's own netlist, picks the code, and the transistors confirm it.
+
+```
+                          vdd
+        ┌──────────────────┼──────────────────┬──────────────────┐
+     load_p             load_n            boost MPB          lo_buffer ◄── lop, lon
+  R_L | C_L | c     R_L | C_L | 31-c       (long L)              │
+        │ outp             │ outn             │              gp  │  gn
+       MSP ◄── gp         MSN ◄── gn          │
+        └────────┬─────────┘                  │
+                 t ◄──────────────────────────┘
+                 │
+  rf ──────────► M1 (gm_stage)
+                 │
+                vss
+
+  iref ──► bias ──► vbp (boost, mirrors), rf through R_B, vbn and vcm (lo_buffer)
+  trim4..trim0 ──► load_p (c units on), load_n (31 - c units on)
+```
+
+The core (M1, the switching pair and both trimmed loads) is drawn in common centroid and simulated from its extraction. The boost, the LO buffer and the bias stay schematic, with estimated wire loads.
+
+FILL_RESULTS
+
+![mixer_core layout](doc/layout.png)
+
+The two commands below do their own set-up: they install the Python packages once and stop at once, naming it, if a tool or the kit is missing.
+
+```
+make typical    # conv, supply, twotone and noise at tt
+make test       # build, pytest, then signoff run on every configuration
+```
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), describes the circuit, its ports and its figures at every corner, the IIP2 trim, the layout, the Verilog-A model and the known limitations. This file covers how the project is built, run and signed off.
 
@@ -23,7 +54,7 @@ The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the sky130A kit u
 | `make model-band` | model against transistors at LO 880 and 940 MHz, samples 1 and 2 at tt |
 | `make plots` | the datasheet's PNGs from a CI run (`RUN=`) and the model-curve record, and the layout picture (needs `PYTHON_EXE` with klayout) |
 
-CI runs `.ci/run`, which installs the Python packages, checks that the tools are on the path and calls `make test`.
+CI runs `.ci/run`, which installs make and pip from the distribution if either is missing and calls `make test`, so the packages and the tool check come from the Makefile alone.
 
 ## 2. Verification
 
@@ -37,7 +68,7 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 | noise | deck | .noise at 904 MHz with the switches frozen, an estimate | nf_dsb_db |
 | model | command | block benches, then the model's and the transistors' conversion gain | gain_error_db with both gains, the model's parameters |
 | band | command | block benches, the model's code at 900 MHz, the model at 880 to 940 MHz | iip2_min_dbm |
-| trim | command | block benches and the model's 32-code search on the sample's typical header, the transistor search at tt, two-tone runs at this corner | code, iip2_dbm, iip2_untrimmed_dbm, offsets, the IM2 phasors, code_search |
+| trim | command | block benches and the model's 32-code search on the sample's typical header, one two-tone run at this corner with the model's code | code, iip2_dbm, offset_after_mv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16 |
 
 The command benches write their own decks. They leave out every schematic cell that signoff's netlist supplies, so the drawn core is never replaced by its schematic, and they load the model through a `.spiceinit` of their own. The block benches are the bench fixture with the core's tail and gates brought out as pins, so each sample keeps its own mismatch draw. The model and trim benches print same_draw = 1 when the draws of M1R (in bias) and of the LO pair device MLP in the block benches equal those of their transistor runs, and the band bench stops if one of its later LO sessions draws otherwise.
 

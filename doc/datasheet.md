@@ -119,7 +119,9 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 
 ### 4.1 Code choice
 
-Each sample's code is chosen by the behavioural model (section 8) on the sample's typical header, the kit's tt_mm section with the sample's seed at 27 C and 1.8 V. The model runs the judged two-tone record (904 and 905 MHz, 1 us window) at all 32 codes and takes the code of least IM2. The transistors then confirm that code through the two-tone runs at tt, slow and fast, which hold it. For comparison the trim bench also runs the earlier transistor search at codes 0 and 31, in which two tones at 940 and 950 MHz put their IM2 at 10 MHz and the zero crossing of the differential IM2, signed against the common mode, gives the code.
+Each sample's code is chosen by the behavioural model (section 8) on the sample's typical header, the kit's tt_mm section with the sample's seed at 27 C and 1.8 V. The model runs the judged two-tone record (904 and 905 MHz, 1 us window) at all 32 codes and takes the code of least IM2. The transistors then confirm that code through one two-tone run at tt, slow and fast, which hold it. The trim bench also prints the model's own IIP2 and DC offset at its code and at code 16.
+
+`make trim-record` repeats the trim at tt with the figures that CI leaves out: a transistor two-tone run at code 16, the earlier transistor search at codes 0 and 31 (two tones at 940 and 950 MHz put their IM2 at 10 MHz, and the zero crossing of the differential IM2, signed against the common mode, gives the code), and the line through the transistors' IM2 phasors at code 16 and at the model's code. The line's least magnitude gives the transistors' best code, and where its nearest integer differs from the model's code the record runs that code too. `analysis/trimsummary.py` writes the record's table into `signoff/records/trim_record.md`.
 
 ### 4.2 Results
 
@@ -243,8 +245,9 @@ With v the gate voltage less its bias vg0, and u the switching argument,
     i_gm   = (gm v + a2 v^2 + a3 v^3) (1 - gdip sech^2 u)
     i_tail + tau_tail d(i_tail)/dt = i_gm
     i_pair = ipair0 + i_tail
-    i_p    = i_pair (1 + tanh u) / 2 + kpair (i_pair - ipair0)^2 / 2
-    i_n    = i_pair (1 - tanh u) / 2 - kpair (i_pair - ipair0)^2 / 2
+    k      = kpair + kpair_g (G_p - G_n)
+    i_p    = i_pair (1 + tanh u) / 2 + k (i_pair - ipair0)^2 / 2
+    i_n    = i_pair (1 - tanh u) / 2 - k (i_pair - ipair0)^2 / 2
 
 i_p and i_n are drawn from outp and outn. Each output has its load to vdd and its capacitance to vss, with the trim bits w_k = V(trim_k)/V(vdd),
 
@@ -255,29 +258,31 @@ The gates are driven by sources that rebuild each gate's own waveform from its D
 
 | Term | Stands for |
 |---|---|
-| gm, a2, a3 | M1's current into the pair against its gate, with the tail where the LO holds it |
+| gm, a2 | M1's current into the pair against its gate, with the tail where the LO holds it |
+| a3 | the third-order current of M1 and the commutating pair together, under gate tones with the LO running |
 | gdip | M1's loss of transconductance where the tail dips at each LO crossing |
 | tau_tail | the tail's pole, which takes part of the RF current at the LO frequency |
 | vsw, vos | the pair's switching voltage, and the offset that gives its duty-cycle error |
 | kdrain, vdrain0 | the crossing's shift with the switches' drain difference, so the IF at the outputs feeds back into the steering |
-| kpair | the pair's own IM2, from the square of the tail's RF current |
+| kpair, kpair_g | the pair's own IM2, from the square of the tail's RF current, and its change with the drains' DC difference, which the load imbalance G_p - G_n sets |
 | gload, gbit, cload | each load, each trim bit and each output's capacitance |
 
 ### 8.2 Parameters from block benches
 
-`benches/blocks.py` measures the parameters on each sample's own netlist at each corner, in three ngspice sessions. Every session is the bench fixture itself with the tail and the LO gates brought out as pins and with sources added, so ngspice expands the same instances in the same order and draws the same mismatch as in the mixer benches. Each session prints the delvto of M1R (in bias) and of the LO pair device MLP, and the model and trim benches check them against their own transistor runs (same_draw).
+`benches/blocks.py` measures the parameters on each sample's own netlist at each corner, in four ngspice sessions. Every session is the bench fixture itself with the tail and the LO gates brought out as pins and with sources added, so ngspice expands the same instances in the same order and draws the same mismatch as in the mixer benches. The running-LO and held sessions print the delvto of M1R (in bias) and of the LO pair device MLP, and the model and trim benches check them against their own transistor runs (same_draw).
 
 | Session | Bench | Gives |
 |---|---|---|
-| running LO | 45 LO periods to settle and 10 to measure, code 16, no RF | each gate's harmonics, vg0, the outputs' running levels and so the pair's mean split |
+| running LO | 45 LO periods to settle and 10 to measure at code 16, no RF, then the code steps to 31 and 10 more periods follow 36 of settling | each gate's harmonics, vg0, the outputs' running levels and so the pair's mean split at both codes, kdrain |
 | held | op of the loads at their running levels with the pair off, at codes 0, 31, each single bit and each single bit cleared | gload, gbit |
 | held | AC of the free outputs at 30 MHz | cload |
-| held | DC sweep of the gate, outputs held, gp at the LO's high level and at the crossing | gm, a2, a3, gdip |
+| held | DC sweep of the gate, outputs held, gp at the LO's high level and at the crossing | gm, a2, gdip |
 | held | AC from the gate to the tail at 1 MHz and at 904 MHz | tau_tail |
-| held | DC sweeps of the gate difference at two pair currents and with the drains 100 mV apart | vsw, kdrain |
-| tail tones | two tones of current into the tail 40 and 50 MHz above the LO, M1's gate held, 0.1 us window | kpair |
+| held | DC sweeps of the gate difference at two pair currents and with the drains 100 mV apart | vsw, and a static drain term kept as a check |
+| tail tones | two tones of current into the tail 40 and 50 MHz above the LO, M1's gate held, one 0.1 us window at code 0 and one at code 31 | kpair, kpair_g |
+| gate tones | two 18.2 mV tones at M1's gate 40 and 50 MHz above the LO, LO running, outputs held at their running levels, 0.1 us window | a3 |
 
-vos is then solved so that the model's mean split under the measured gate waveform equals the running LO's. No parameter comes from the mixer's own gain or IIP2.
+vos is then solved so that the model's mean split under the measured gate waveform equals the running LO's at code 16, and kdrain so that it equals the running LO's at code 31 as well. kpair at each code is the pair's differential current at the 10 MHz beat, taken from each output's phasor through that output's own load, over the square of the tone current. a3 follows from the larger IM3 product against its neighbouring tone, a3 = r gm / (A^2 (3/4 - 9/4 r)), with the sign of r's in-phase part. No parameter comes from the mixer's own gain or IIP2.
 
 ### 8.3 Agreement
 
