@@ -105,6 +105,8 @@ def main(argv=None):
             figures[f"transistor_code{each}_im2_inphase_uv"] = run["im2_inphase_uv"]
             figures[f"transistor_code{each}_im2_quadrature_uv"] = run["im2_quadrature_uv"]
         figures["transistor_best_code"] = max(runs, key=lambda c: (runs[c]["iip2_dbm"], -abs(c - code)))
+        figures["model_iip3_code16_dbm"] = model[16]["iip3_dbm"]
+        figures["transistor_iip3_code16_dbm"] = runs[16]["iip3_dbm"]
         model_seconds = timing.result()
         transistor_seconds = runs[code]["cpu_s"]
         figures["model_cpu_s"] = model_seconds

@@ -315,6 +315,6 @@ ngspice's res_xhigh_po body is a behavioural resistor that makes no noise in .no
 
 IIP2 after trim is resolved to about 55 to 58 dBm on the 1 us CI records and their 2 us repeats (section 5), so the trimmed figures above that level are bounds.
 
-The model's IM2 moves about 11 uV a code where the transistors' moves about 7.8 uV (samples 1 and 2), so the model's code lies about one code short of the transistors' best code when that code is four or more codes from 16. A slow tone of tail current showed that the pair's incremental split accounts for only about 1 uV a code of the difference (design note 12). The codes found by the model are still confirmed by the transistors on every sample in CI.
+The model's trim line is still steeper than the transistors'. FILL_SLOPE The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's, and its mechanism was not found (design note 15). The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
 
-The model's third-order terms come from a DC sweep of M1, so its IIP3 reads about 6 dB above the transistors' (5.8 against -0.3 dBm on sample 1 at tt). The model is for the trim code and the conversion gain, not for IIP3.
+The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB against free outputs, so the model's IIP3 reads 0.6 to 0.7 dB below the transistors' (design note 14). FILL_IIP3
