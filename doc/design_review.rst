@@ -167,15 +167,12 @@ the bench or run that now covers it.
      - Serious
      - CI keeps 1 us windows. The model's 32-code search must cost about a
        minute a trim point. Long records are make targets.
-     - The CPU times and CI wall time recorded in the README. The model's
-       32-code search takes about 30 s and its block benches about a minute
-       a trim point, and one model two-tone run costs 1.47 s of CPU against
-       693 s for the transistors. A whole ``.ci/run`` on a clean clone of
-       commit b340e93, with the model, band and model-fault benches, took
-       35.4 minutes and about 250 CPU minutes, and one of commit 092315b
-       32.9 minutes and about 225, against 33.5 and 28.6 minutes before the
-       model. The 30-minute aim is not met and stands in the
-       pending list.
+     - The CPU times and CI wall time recorded in the README. One model
+       two-tone run costs 1.45 s of CPU against 385 s for the transistors
+       (``make model-curve``, commit ad34cc0). The clean-clone ``.ci/run`` of
+       commit CIREF took CIWALL minutes and CICPU CPU minutes, with the four
+       block sessions at about 150 s a trim point, so the 30-minute aim is
+       not met and stands in the pending list as ci_time.
    * - R13
      - On mismatch sample 1 at tt (schematic, seed 1), codes 20, 21, 22 and
        23 read 50.0, 53.2, 57.7 and 58.6 dBm, and the 940 and 950 MHz
@@ -203,7 +200,12 @@ the bench or run that now covers it.
        coefficient is linear in G_p - G_n between them.
      - ``make trim-record``: the IM2 phasors at code 16 and at the model's
        code, the best code of the line through them and the IIP2 at that
-       line's nearest code, for every sample. FILL_R14
+       line's nearest code, for every sample. In the record of commit ad34cc0
+       the model chose codes 21, 11, 19, 21 and 17, the line's nearest
+       codes were 21, 10, 20, 20 and 16, and the model's code read 58.2,
+       56.6, 53.2, 55.2 and 59.7 dBm, 2.7 to 6.1 dB under the runs at the
+       line's code on samples 2 to 5. The finding stays open in the
+       pending list as model_trim_line.
    * - R15
      - With R14's term alone the model's line still falls about 9 uV a
        code against 7.8 on sample 1, so its null lands at code 20 where
@@ -214,4 +216,7 @@ the bench or run that now covers it.
        held at the levels of codes 0, 16 and 31, steepened the model's line
        and was left out (design note 15).
      - ``make model-curve`` and ``make trim-record``: each sample's slope
-       against the model's. FILL_R15
+       against the model's. The transistors' lines move 7.7 to 8.8 uV a code
+       and the model's 8.9 to 10.5 (ratios 1.12 to 1.35), and ``make
+       model-curve`` fits 7.81 and 8.25 against the model's 9.00 and 9.67 on
+       samples 1 and 2 (commit ad34cc0).

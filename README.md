@@ -22,7 +22,26 @@ meilo-mixer is the I-channel single-balanced downconversion mixer of a sub-GHz d
 
 The core (M1, the switching pair and both trimmed loads) is drawn in common centroid and simulated from its extraction. The boost, the LO buffer and the bias stay schematic, with estimated wire loads.
 
-FILL_RESULTS
+## Results
+
+Every row of the specification is met in the whole `.ci/run` of commit CIREF on a clean clone with an empty HOME (the CI run), where `signoff run` closed with SIGNOFF PASS on both configurations. The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic".
+
+| Row | Figure | Limit | Worst | Where | From |
+|---|---|---|---|---|---|
+| function_tt | conversion gain, conv | at least 10 dB | 16.59 dB | tt | extracted core |
+| function | conversion gain, conv | at least 10 dB | 15.16 dB | fast | extracted core |
+| gain | conversion gain, twotone | at least 10 dB | 15.10 dB | fast | extracted core |
+| iip3 | IIP3, twotone | at least -5 dBm | -0.32 dBm | tt | extracted core |
+| iip2_trimmed | IIP2 after trim, five samples | at least 45 dBm | 53.2 dBm | tt, sample 3 | extracted core, code from the model |
+| iip2_held | IIP2 with the tt code held, five samples | at least 35 dBm | 48.4 dBm | slow, sample 3 | extracted core, code from the model |
+| supply_current | supply current, LO running | at most 4 mA | 3.02 mA | tt | extracted core |
+| model_gain | model against transistor conversion gain | at most 0.5 dB | 0.068 dB | fast | model and extracted core |
+| iip2_band (stretch) | IIP2 after trim, 880 to 940 MHz | at least 40 dBm | 57.6 dBm | tt, sample 5 | model |
+| noise_figure (stretch) | DSB noise figure from 200 ohm, estimate | at most 12 dB | 4.94 dB | fast | .noise with the switches frozen, extracted core |
+| core drc, lvs, pex | `mixer_core` alone | no violation, match | no violation, 101 devices and 13 ports match, 424.9 fF of wiring | | drawn core |
+| core function | conversion gain of the core with schematic surroundings | at least 10 dB | 15.16 dB | fast | extracted core |
+
+The three planted faults are caught: switch_gates_one_phase by function_tt, tail_wire_load_2p by model_gain and trim_unit_wrong_output by LVS.
 
 ![mixer_core layout](doc/layout.png)
 
@@ -72,25 +91,41 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 
 The command benches write their own decks. They leave out every schematic cell that signoff's netlist supplies, so the drawn core is never replaced by its schematic, and they load the model through a `.spiceinit` of their own. The block benches are the bench fixture with the core's tail and gates brought out as pins, so each sample keeps its own mismatch draw. The model and trim benches print same_draw = 1 when the draws of M1R (in bias) and of the LO pair device MLP in the block benches equal those of their transistor runs, and the band bench stops if one of its later LO sessions draws otherwise.
 
-Three faults are planted, each as a patch applied to a copy. switch_gates_one_phase ties both switch gates to one LO phase and is caught by function_tt. tail_wire_load_2p types the tail's wire load as 2 pF in place of 20 fF, which moves the model's tail pole from 27 to about 206 ps and its gain with it, and is caught by model_gain, because the model's gain then parts from the transistors' by 0.6 to 1.0 dB. trim_unit_wrong_output, in `signoff/core.toml`, puts one unit's output on the wrong load and is caught by LVS.
+Three faults are planted, each as a patch applied to a copy. switch_gates_one_phase ties both switch gates to one LO phase and is caught by function_tt. tail_wire_load_2p types the tail's wire load as 2 pF in place of 20 fF, which moves the model's tail pole from 27 to about 206 ps and its gain with it, and is caught by model_gain, because the model's gain then parts from the transistors' by 0.56 to 0.67 dB (the CI run). trim_unit_wrong_output, in `signoff/core.toml`, puts one unit's output on the wrong load and is caught by LVS.
 
 The records outside CI use configurations in `signoff/records/`, which include the locked rows. `make model-band` therefore also prints the iip2_band row as not measured, because that record prints transistor figures and no iip2_min_dbm.
 
-The CPU times below were measured on this machine with one ngspice thread a run. A run alone takes less than one of eight side by side, where a two-tone run on the extracted core takes 8 to 9 CPU minutes.
+The CPU times below were measured on this machine with one ngspice thread a run. A run alone takes less than one of eight side by side, where a two-tone run on the extracted core takes 6 to 9 CPU minutes.
 
 | Run | CPU time |
 |---|---|
 | conv at tt, extracted core, alone | 56 s |
 | one two-tone run at tt (1.25 us), extracted core, alone | 4.7 min |
-| the three block-bench sessions of one sample, extracted core, with one to three other runs on the machine | 57 to 77 s |
-| one model two-tone run (1.25 us), side by side with a transistor run of the same record | 1.47 s, against 693 s (ratio 470) |
-| the model bench at one corner, alone | about 2 min |
-| core drc, lvs and pex together | 5 s |
+| the four block-bench sessions of one sample, extracted core, with one other run on the machine | 153 s (running LO 32 s, held 3 s, tail tones at two codes 80 s, gate tones 39 s) |
+| one model two-tone run (1.25 us), side by side with a transistor run of the same record | 1.45 s, against 385 s (ratio 265) |
+| core drc, lvs and pex together | 9 s |
 
-The whole `.ci/run` of commit b340e93 on a clean clone with an empty HOME took 35.4 minutes of wall time on 8 cores, of which signoff's rows took 30.8 minutes and its faults 2.5 minutes, and the machine was busy for about 250 CPU minutes over the run (read from /proc/stat, with no other simulation running). The two CI runs before the model, of commits 65dfaa2 and 9556dfc, took 33.5 and 28.6 minutes (230 and 194 CPU minutes). The model's benches added block benches and a 32-code model search at each of the 15 trim points, the model bench at three corners, the band bench on five samples and the model fault at three corners, and took the transistor search out of the slow and fast trim points. A second clean-clone run, of commit 092315b (the datasheet, shared run helpers, the MLP draw check and the model source test added), took 32.9 minutes and about 225 CPU minutes, and gave every figure of the first. A third, of commit 5680696 (the model's gates from seven harmonics), took 28.4 minutes. The 30-minute aim is met in one of three runs, and it stands in `signoff/pending`. The longest points are the trim samples at tt, each with block benches, the model search, the transistor search and two two-tone runs, about 20 minutes of wall time in CI.
+The whole `.ci/run` of commit CIREF on a clean clone with an empty HOME took CIWALL minutes of wall time on 8 cores, and the machine was busy for CICPU CPU minutes over the run (read from /proc/stat, with no other simulation running). The build and the pytest cases took the first 1.1 minutes, `signoff/core.toml` finished 1.5 minutes after that, and `signoff/mixer.toml` ran its rows for 28.9 minutes and its faults for 3.8 minutes. The table gives each item's share, summed over its points from the first to the last file that each point's run folder holds. Side by side, these sums count some waiting as well, so they add up to slightly more than the busy time.
+
+| Item | Points | Minutes |
+|---|---|---|
+| trim at tt (block benches, 32-code model search, one two-tone run) | 5 | 47.7 |
+| trim held at slow (the same on the typical header, one two-tone run at slow) | 5 | 50.8 |
+| trim held at fast | 5 | 45.6 |
+| band (block benches, model at 900 MHz and across the band) | 5 | 25.1 |
+| twotone | 3 | 18.3 |
+| model bench | 3 | 11.8 |
+| conv, supply and noise | 7 | 4.6 |
+| core conv | 3 | 4.0 |
+| faults | 3 | 4.9 |
+| build, pytest, core drc, lvs and pex | | about 2 |
+
+The CI run of commit 2a6eba1 took 23.9 minutes and 164 CPU minutes. The code-16 two-tone run and the transistor search have left the tt trim points (about 31 CPU minutes), and the model's new block sessions (the tail tones at a second code, the code step in the running-LO session and the gate tones) added about 90 s to each of the 23 block-bench runs in the trim, band and model benches. Together these account for about 168 CPU minutes, and the rest of the increase, about 50 CPU minutes, was not traced to one item. The run misses the 30-minute aim and the plan's budget of 150 CPU minutes and 22 minutes, so ci_time stands in `signoff/pending`. The block benches at the slow and fast trim points repeat those of the tt point on the same typical header, because benches share no results, and they are the largest item that a change of method could remove.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run, and the one open item is CI's wall time against its 30-minute aim.
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are CI's time against the 30-minute aim and the plan's budget, and the model's trim line, which is 12 to 35% steeper than the transistors' on the five samples against an aim of 10%, so that the model's code is the transistors' best on sample 1 only (`signoff/records/trim_record.md`, datasheet section 4).
 
-Not run so far: the tempco run on the extracted core or with the model's codes (it ran on the schematic with the transistor search's codes), the crossings with mismatch or with the two-tone, trim or model benches, the band edges on the transistors for samples 3 to 5, and a search for what makes the model's trim line steeper than the transistors' (datasheet section 9). The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.
+The records outside CI are recorded here with their commits. `make trim-record` (commit ad34cc0) and `make model-curve` (commit ad34cc0) ran on the present model. `make trim30` (commit TRIM30REF) trimmed 30 samples, summarized in `signoff/records/trim30.md`. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9) and were not repeated with the present model.
+
+Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.

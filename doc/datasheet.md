@@ -4,7 +4,7 @@ I-channel single-balanced downconversion mixer with IIP2 trim, SKY130, 900 MHz L
 
 ## 1. Description
 
-meilo-mixer is the I-channel downconversion mixer of a sub-GHz direct-conversion receiver. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C, converts a 900 MHz band to baseband with a voltage gain of about 16.6 dB, and reaches an IIP2 of 53 dBm or more after trim on five fixed-seed mismatch samples, against 45 dBm required. Its IIP2 trim parallels each RC load with a 5-bit binary-weighted array of switched res_xhigh_po units, so that a deliberate load imbalance cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
+meilo-mixer is the I-channel downconversion mixer of a sub-GHz direct-conversion receiver. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C, converts a 900 MHz band to baseband with a voltage gain of about 16.6 dB, and reaches an IIP2 of 53.2 dBm or more after trim on five fixed-seed mismatch samples at tt, against 45 dBm required, and 48.4 dBm or more when the samples hold their codes at slow and fast, against 35 dBm. Its IIP2 trim parallels each RC load with a 5-bit binary-weighted array of switched res_xhigh_po units, so that a deliberate load imbalance cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
 
 A common-source NMOS transconductor (M1, 2 mA) drives an NMOS switching pair through the tail node t. A long-channel PMOS current-boost source takes 1.2 mA of M1's current at the tail, so the switches and loads carry 0.8 mA and the loads can be large for their headroom. Each load is a res_high_po resistor of about 980 ohm, drawn as two series halves, with a cap_mim_m3_1 capacitor of 5.4 pF, which with the 0.5 pF next-stage load places the output pole near 27 MHz. A resistively loaded differential buffer drives the switch gates with 0.5 V peak differential at a high level of vdd - 0.1 V. A PMOS mirror fed from an external 20 uA reference biases every block, and M1's gate comes from a one-tenth replica of M1 under a replica of the on switch.
 
@@ -56,7 +56,7 @@ The top-level subcircuit `mixer` has the ports below.
 
 ## 3. Electrical characteristics
 
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage expressed in 50 ohm, and gain runs from the gate to the differential output. The tones are at 904 and 905 MHz, driven from a 200 ohm source into 0.5 pF per output. Unless a table says otherwise, every figure in this section comes from the `signoff run` of `signoff/mixer.toml` in the whole `.ci/run` of commit b340e93 on a clean clone with an empty HOME (the CI run), with the extracted core.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage expressed in 50 ohm, and gain runs from the gate to the differential output. The tones are at 904 and 905 MHz, driven from a 200 ohm source into 0.5 pF per output. Unless a table says otherwise, every figure in this section comes from the `signoff run` of `signoff/mixer.toml` in the whole `.ci/run` of commit CIREF on a clean clone with an empty HOME (the CI run), with the extracted core.
 
 ### 3.1 At each corner
 
@@ -75,8 +75,8 @@ The table gives each bench's figures with no mismatch and code 16. Bounds are ma
 | iref pin (V) | conv | 0.89 | 0.58 | 1.20 | none |
 | supply current (mA) | supply | 3.02 | | | at most 4, tt only |
 | DSB noise figure, estimate (dB) | noise | 4.40 | 3.63 | 4.94 | at most 12, stretch |
-| model conversion gain (dB) | model | 16.60 | 18.26 | 15.13 | none |
-| model against transistor gain (dB) | model | 0.009 | 0.077 | 0.034 | at most 0.5 |
+| model conversion gain (dB) | model | 16.53 | 18.14 | 15.09 | none |
+| model against transistor gain (dB) | model | 0.064 | 0.039 | 0.068 | at most 0.5 |
 
 signoff's own table marks these rows "met on the schematic", because the boost, the LO buffer and the bias have no layout. Each run's netlist holds the extracted core with its 198 wiring capacitors.
 
@@ -89,15 +89,15 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 | conversion gain (dB) | tt | 16.39 | 16.52 | 16.56 | at least 10 |
 | | slow | 17.93 | 18.08 | 18.12 | at least 10 |
 | | fast | 15.02 | 15.11 | 15.15 | at least 10 |
-| IIP3 (dBm) | tt | -0.56 | -0.38 | -0.30 | at least -5 |
-| | slow | -0.45 | -0.29 | -0.22 | at least -5 |
-| | fast | 0.10 | 0.52 | 0.66 | at least -5 |
-| IIP2 (dBm) | tt, trimmed | 53.2 | 56.6 | > 62.4 | at least 45 |
-| | slow, held | 48.4 | 49.9 | 54.0 | at least 35 |
-| | fast, held | 48.8 | 59.2 | 62.8 | at least 35 |
-| DC offset after trim (mV) | tt | -9.05 | -0.90 | 12.73 | none |
-| | slow | -8.53 | -1.10 | 12.75 | none |
-| | fast | -9.14 | -0.56 | 12.52 | none |
+| IIP3 (dBm) | tt | -0.56 | -0.39 | -0.30 | at least -5 |
+| | slow | -0.45 | -0.30 | -0.22 | at least -5 |
+| | fast | 0.10 | 0.52 | 0.65 | at least -5 |
+| IIP2 (dBm) | tt, trimmed | 53.2 | 56.6 | 59.7 | at least 45 |
+| | slow, held | 48.4 | 54.5 | 56.1 | at least 35 |
+| | fast, held | 48.8 | 56.7 | 61.5 | at least 35 |
+| DC offset after trim (mV) | tt | -9.05 | 3.76 | 15.08 | none |
+| | slow | -8.53 | 3.51 | 15.08 | none |
+| | fast | -9.14 | 4.15 | 14.90 | none |
 | switch share | tt | 0.385 | 0.395 | 0.402 | none |
 | | slow | 0.369 | 0.380 | 0.388 | none |
 | | fast | 0.411 | 0.419 | 0.426 | none |
@@ -125,64 +125,56 @@ Each sample's code is chosen by the behavioural model (section 8) on the sample'
 
 ### 4.2 Results
 
-The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The model's IIP2 is the model's own figure at its code.
+The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The trimmed and held figures come from the CI run, the figures at code 16 from `make trim-record` (commit ad34cc0, `signoff/records/trim_record.md`), whose runs at the model's code gave the CI run's figures to the printed digit. The model's figures are its own.
 
-| Sample | Model's code | Search's code | IIP2 at code 16 (dBm) | Model's IIP2 at 16 (dBm) | IIP2 trimmed (dBm) | Model's IIP2 at its code (dBm) | Held, slow (dBm) | Held, fast (dBm) |
+| Sample | Model's code | IIP2 at code 16 (dBm) | Model's IIP2 at 16 (dBm) | IIP2 trimmed (dBm) | Model's IIP2 at its code (dBm) | Held, slow (dBm) | Held, fast (dBm) | Band, model (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 20 | 20 | 45.1 | 44.7 | 55.8 | 65.4 | 54.0 | 51.2 |
-| 2 | 11 | 11 | 42.7 | 41.6 | 56.6 | 56.3 | 50.6 | 48.8 |
-| 3 | 19 | 20 | 44.8 | 46.1 | 53.2 | 66.5 | 48.4 | 59.2 |
-| 4 | 19 | 19 | 48.1 | 45.3 | > 58.7 | 61.1 | 49.2 | 61.4 |
-| 5 | 16 | 17 | > 62.4 | 60.6 | > 62.4 | 60.6 | 49.9 | 62.8 |
+| 1 | 21 | 45.1 | 43.9 | 58.2 | 72.4 | 54.7 | 53.7 | 70.8 |
+| 2 | 11 | 42.7 | 42.3 | 56.6 | 62.5 | 50.6 | 48.8 | 59.5 |
+| 3 | 19 | 44.8 | 49.1 | 53.2 | 61.0 | 48.4 | 59.2 | 59.6 |
+| 4 | 21 | 48.1 | 43.0 | 55.2 | 61.3 | 56.1 | 61.5 | 61.3 |
+| 5 | 17 | > 62.4 | 57.8 | 59.7 | 58.2 | 54.5 | 56.7 | 57.6 |
 
-The DC offset before and after trim is given below at tt, with the best code that a line through the transistors' IM2 phasors at code 16 and at the model's code gives. Sample 5 keeps code 16, so its two runs are one and give no line. Its IM2 at code 16 is 3.3 uV, well under one code's step of about 8 uV. Every sample prints same_draw = 1.
+The DC offset before and after trim at tt and the transistors' IM2 phasors come from the same record. The best code is that of the line through the phasors at code 16 and at the model's code. Every sample prints same_draw = 1.
 
-| Sample | Offset before (mV) | Offset after (mV) | IM2 at code 16 (uV, in phase and quadrature) | IM2 at the model's code (uV) | Best code from the phasors |
-|---|---|---|---|---|---|
-| 1 | 3.26 | 12.73 | -39.1, -3.0 | -8.4, -7.7 | 20.9 |
-| 2 | 2.20 | -9.05 | 50.9, -4.6 | 10.2, 0.6 | 9.8 |
-| 3 | 2.54 | 9.04 | -39.6, -3.3 | -13.5, -6.7 | 20.4 |
-| 4 | -7.88 | -0.90 | -27.4, -0.3 | -4.0, -4.2 | 19.4 |
-| 5 | -1.88 | -1.88 | -1.6, -2.9 | the same run | none |
-
-The model's code is the best code on samples 4 and 5 and one code away on samples 1, 2 and 3. The transistor search's code is one code away on samples 1, 2 and 5.
-
-The trim nulls the IM2, not the DC offset. The offset is the pair's DC current times the load imbalance. The IM2 is the low-frequency current that the transconductor makes from the tones times the same imbalance, plus the pair's own IM2 and the switches' drain feedback, which have no counterpart in the offset. The code that cancels the IM2 therefore leaves the imbalance that cancels those terms, and its offset can exceed the untrimmed one (12.7 mV against 3.3 mV on sample 1).
-
-### 4.3 Model code against the transistors' best code
-
-`make model-curve` runs the model at every code and the transistors at the model's code, at 16 and at one and three codes either side, for samples 1 and 2 at tt (commit c153ea0, extracted core). That run's model rebuilt the LO gates from three harmonics (design note 13), and the record was not repeated with seven. The transistors' IM2 phasor moves along a line with the code, so a line through two of their phasors gives their best code.
-
-| Sample | Model's code | Transistor search's code | Best code of the transistor runs | Best code from the phasors at 16 and at the model's code | IIP2 at the model's code (dBm) | IIP2 at the best code run (dBm) |
+| Sample | Offset before (mV) | Offset after (mV) | IM2 at code 16 (uV, in phase and quadrature) | IM2 at the model's code (uV) | Best code of the line | IIP2 at its nearest code (dBm) |
 |---|---|---|---|---|---|---|
-| 1 | 20 | 20 | 21 | 20.9 | 55.8 | 58.2 |
-| 2 | 11 | 11 | 10 | 9.8 | 56.6 | > 62.4 |
+| 1 | 3.26 | 15.08 | -39.1, -3.0 | -0.0, -8.7 | 20.85 | the model's code |
+| 2 | 2.20 | -9.05 | 50.9, -4.6 | 10.2, 0.6 | 9.77 | > 62.4 at code 10 |
+| 3 | 2.54 | 9.04 | -39.6, -3.3 | -13.5, -6.7 | 20.42 | 57.6 at code 20 |
+| 4 | -7.88 | 3.76 | -27.4, -0.3 | 10.7, -5.9 | 19.52 | 61.2 at code 20 |
+| 5 | -1.88 | 0.46 | -1.6, -2.9 | 6.1, -4.0 | 16.15 | > 62.4 at code 16 |
 
-The figure shows sample 1. The model follows the transistors to within 0.4 dB at codes 16 and 17, and both find their null near code 20 to 21. Near the null the model reads higher, because its IM2 phasor passes closer to zero than the transistors', whose IM2 keeps a quadrature part of 7 to 9 uV there.
+The model's code is the line's nearest code on sample 1 only. On samples 2 to 5 it lies one code away, and the run at the line's code reads 2.7 to 6.1 dB higher, so the model's code meets the 45 dBm row on every sample but not the transistors' best. The transistor search at codes 0 and 31 chose 20, 11, 20, 19 and 17.
+
+The trim nulls the IM2, not the DC offset. The offset is the pair's DC current times the load imbalance. The IM2 is the low-frequency current that the transconductor makes from the tones times the same imbalance, plus the pair's own IM2 and the switches' drain feedback, which have no counterpart in the offset. The code that cancels the IM2 therefore leaves the imbalance that cancels those terms, and its offset can exceed the untrimmed one (15.1 mV against 3.3 mV on sample 1).
+
+### 4.3 Model against the transistors over the codes
+
+`make model-curve` runs the model at every code and the transistors at the model's code, at 16 and at one and three codes either side, for samples 1 and 2 at tt (commit ad34cc0, extracted core). The transistors' IM2 phasor moves along a line with the code, and the model's line is steeper.
+
+The table below gives, for each sample, the codes, the IIP2 at the model's code and at the transistors' best run, and the slope of a line fitted to the IM2 phasors at the six transistor codes, on the transistors and in the model at the same codes.
+
+| Sample | Model's code | Best code of the transistor runs | IIP2 at the model's code (dBm) | IIP2 at the best run (dBm) | Transistor slope (uV a code) | Model slope (uV a code) | Model / transistors |
+|---|---|---|---|---|---|---|---|
+| 1 | 21 | 21 | 58.2 | 58.2 | 7.81 | 9.00 | 1.15 |
+| 2 | 11 | 10 | 56.6 | > 62.4 | 8.25 | 9.67 | 1.17 |
+
+At code 16 the record gives the model's IIP3 as -1.08 and -1.12 dBm against the transistors' -0.30 and -0.51 dBm, and the model's conversion gain on the two-tone record as 16.47 and 16.38 dB against 16.56 and 16.47 dB.
+
+The figure shows sample 1. The model follows the transistors to within 1.3 dB at codes 16, 18, 22 and 24, and both find their null at code 21. Near the null the model reads higher, because its IM2 phasor passes closer to zero than the transistors', whose IM2 keeps a quadrature part of 8 to 9 uV there.
 
 ![IIP2 against the trim code, sample 1](trim_curve.png)
 
-The transistors' IM2 moves about 7.8 uV a code on sample 1 and the model's about 11 uV, so the model lands one code short of the transistors' best code on both samples (section 9).
+### 4.4 Thirty samples
 
-### 4.4 Trim with the seven-harmonic gates
-
-The tables above come from the CI run of b340e93, whose model rebuilt the LO gates from three harmonics. The CI run of 5680696 (seven harmonics, offset solved on the rebuilt gates, design note 13) chose other codes on samples 1, 3 and 4. Every row is still met, but the new codes sit further from the transistors' best codes on samples 1 and 3.
-
-| Sample | Model's code | Search's code | IIP2 trimmed (dBm) | Held, slow (dBm) | Held, fast (dBm) | Band, model (dBm) |
-|---|---|---|---|---|---|---|
-| 1 | 19 | 20 | 52.1 | 51.2 | 49.3 | 60.9 |
-| 2 | 11 | 11 | 56.6 | 50.6 | 48.8 | 59.3 |
-| 3 | 18 | 20 | 49.7 | 45.5 | 54.2 | 60.6 |
-| 4 | 20 | 19 | 61.2 | 53.0 | 66.9 | 61.7 |
-| 5 | 16 | 17 | > 62.4 | 49.9 | 62.8 | 60.3 |
-
-The model bench in that run gave 16.646 / 16.593 dB at tt, 18.297 / 18.178 dB at slow and 15.196 / 15.160 dB at fast (model / transistors, at most 0.12 dB apart).
+FILL_TRIM30
 
 ## 5. Linearity
 
-IIP3 is P_in + (P_fund - P_IM3)/2 with the larger of the products at 3 and 6 MHz, and IIP2 is P_in + P_fund - P_IM2 at 1 MHz, from coherent two-tone transients at -25 dBm a tone at the gate (`analysis/twotone.py`). Section 3 gives both at every corner. The figure shows the differential output of sample 1 trimmed to code 20 at tt (`make model-curve`, commit c153ea0, extracted core). The largest products besides IM3 sit at 12 to 15 MHz, which the third LO harmonic mixes from the tones' third-order products.
+IIP3 is P_in + (P_fund - P_IM3)/2 with the larger of the products at 3 and 6 MHz, and IIP2 is P_in + P_fund - P_IM2 at 1 MHz, from coherent two-tone transients at -25 dBm a tone at the gate (`analysis/twotone.py`). Section 3 gives both at every corner. The figure shows the differential output of sample 1 trimmed to code 21 at tt (`make model-curve`, commit ad34cc0, extracted core). The largest products besides IM3 sit at 12 to 15 MHz, which the third LO harmonic mixes from the tones' third-order products.
 
-![Two-tone output spectrum, sample 1 at code 20](twotone_spectrum.png)
+![Two-tone output spectrum, sample 1 at code 21](twotone_spectrum.png)
 
 The gain and IIP3 at the three corners are drawn below from the CI run's twotone bench.
 
@@ -290,13 +282,13 @@ The model bench runs the block benches, the model's conversion gain and the tran
 
 | Corner | Model gain (dB) | Transistor gain, conv (dB) | Difference (dB) | Limit (dB) |
 |---|---|---|---|---|
-| tt | 16.602 | 16.593 | 0.009 | at most 0.5 |
-| slow | 18.255 | 18.178 | 0.077 | at most 0.5 |
-| fast | 15.127 | 15.160 | 0.034 | at most 0.5 |
+| tt | 16.530 | 16.593 | 0.064 | at most 0.5 |
+| slow | 18.139 | 18.178 | 0.039 | at most 0.5 |
+| fast | 15.093 | 15.160 | 0.068 | at most 0.5 |
 
-The parameters at tt, no mismatch, were gm 12.02 mS, a2 12.4 mA/V^2, a3 -32.8 mA/V^3, gdip 2.3%, pair current 0.810 mA, vsw 124.7 mV, vos 0.09 mV, kdrain 69 mV/V, kpair -0.21 per A, tau_tail 27.4 ps, loads 943 and 946 ohm at code 16 and 6.12 pF.
+The parameters at tt, no mismatch, were gm 12.02 mS, a2 12.4 mA/V^2, a3 -184 mA/V^3 (the gate tones' IM3 48.3 dB under the fundamental), gdip 2.3%, pair current 0.810 mA, vsw 124.7 mV, vos 0.04 mV, kdrain 98 mV/V (69 mV/V from the static sweep), kpair -0.20 per A with kpair_g 6400 per A and S, tau_tail 27.4 ps, loads 943 and 946 ohm at code 16 and 6.12 pF.
 
-On the judged two-tone record the model gives, for samples 1 and 2 at tt, the IIP2 curves of section 4.3, which match the transistors to within 0.4 dB at codes 16 and 17 on sample 1 and 1.1 dB at code 16 on sample 2, and find the null within one code of theirs. The band row is the model's worst IIP2 after trim from 880 to 940 MHz, with each LO frequency's own gate waveform from the running-LO session and the code held from 900 MHz. `make model-band` compares it with the transistors at the band edges for samples 1 and 2 (commit c153ea0, with the three-harmonic gates of design note 13, extracted core, LO at 880 and 940 MHz with the tones 4 and 5 MHz above it).
+On the judged two-tone record the model gives, for samples 1 and 2 at tt, the IIP2 curves of section 4.3, which match the transistors to within 1.3 dB away from the null on sample 1 and at codes 12 to 16 on sample 2, and find the null at the same code on sample 1 and one code away on sample 2. The band row is the model's worst IIP2 after trim from 880 to 940 MHz, with each LO frequency's own gate waveform from the running-LO session and the code held from 900 MHz. `make model-band` compares it with the transistors at the band edges for samples 1 and 2 (commit c153ea0, with the three-harmonic gates of design note 13 and the earlier model terms, extracted core, LO at 880 and 940 MHz with the tones 4 and 5 MHz above it). That record was not repeated with the present model.
 
 | Sample | Code | Model, 880 MHz (dBm) | Transistors, 880 MHz (dBm) | Model, 900 MHz (dBm) | Transistors, 900 MHz (dBm) | Model, 940 MHz (dBm) | Transistors, 940 MHz (dBm) |
 |---|---|---|---|---|---|---|---|
@@ -305,7 +297,7 @@ On the judged two-tone record the model gives, for samples 1 and 2 at tt, the II
 
 Across the band the transistors hold 54.9 dBm or more on both samples, so the row's 40 dBm stands with margin. The model reads up to 11.4 dB high near its null, where a few microvolts of the transistors' quadrature IM2 set their figure, so its band figure is an optimistic estimate of the same trend.
 
-One model two-tone run of 1.25 us took 1.47 s of CPU against 693 s for the transistor run on the extracted core at the same code, side by side in the same record run (sample 1, `make model-curve`), a ratio of 470. A 32-code search with its three block sessions takes about a minute and a half of CPU on its own.
+One model two-tone run of 1.25 us took 1.45 s of CPU against 385 s for the transistor run on the extracted core at the same code, side by side in the same record run (sample 1, `make model-curve`, commit ad34cc0), a ratio of 265. The four block sessions take about 150 s of CPU on the extracted core on their own, and the 32-code search about 45 s more.
 
 ## 9. Known limitations
 
@@ -315,6 +307,6 @@ ngspice's res_xhigh_po body is a behavioural resistor that makes no noise in .no
 
 IIP2 after trim is resolved to about 55 to 58 dBm on the 1 us CI records and their 2 us repeats (section 5), so the trimmed figures above that level are bounds.
 
-The model's trim line is still steeper than the transistors'. FILL_SLOPE The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's, and its mechanism was not found (design note 15). The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
+The model's trim line is still steeper than the transistors', by 15 and 17% on samples 1 and 2 (`make model-curve`) and by 12 to 35% on the five samples (`make trim-record`, the line through code 16 and the model's code), against an aim of 10%. Its code is therefore the transistors' best code on sample 1 only and one code away on samples 2 to 5, where the run at the better code reads 2.7 to 6.1 dB higher. The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's, and its mechanism was not found (design note 15). The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
 
-The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB against free outputs, so the model's IIP3 reads 0.6 to 0.7 dB below the transistors' (design note 14). FILL_IIP3
+The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB against free outputs, so the model's IIP3 reads 0.6 to 0.7 dB below the transistors' (design note 14). On samples 1 and 2 at tt it reads -1.08 and -1.12 dBm against -0.30 and -0.51 dBm (`make model-curve`), so it meets the aim of 1 dB.

@@ -100,7 +100,7 @@ The model reads low for two reasons, found on sample 1. With the outputs free th
 
 ## 15. Model trim line steeper than the transistors'
 
-The model held the pair's own IM2 at its code-16 value and took the drain term from a static pair sweep at the LO crossing. On samples 1 and 2 at tt its IM2 phasor moved 11.46 and 11.72 uV a code, against 7.74 and 8.20 uV a code on the transistors (the line through the two-tone runs at code 16 and at the model's code, trim bench of this change's first run, extracted core). The model chose codes 19 and 11 where the transistors' lines put the best code at 20.94 and 9.77, and sample 1 lost 6 dB of IIP2 against a run at code 21.
+The model held the pair's own IM2 at its code-16 value and took the drain term from a static pair sweep at the LO crossing. On samples 1 and 2 at tt its IM2 phasor moved 11.46 and 11.72 uV a code, against 7.74 and 8.20 uV a code on the transistors (the line through the two-tone runs at code 16 and at the model's code, the trim bench of commit 2a6eba1 with `--samples 2`, extracted core). The model chose codes 19 and 11 where the transistors' lines put the best code at 20.94 and 9.77, and sample 1 lost 6 dB of IIP2 against a run at code 21.
 
 Five changes were tried on samples 1 and 2, each measured by the model's 32-code search on the same block benches.
 
@@ -116,3 +116,5 @@ Five changes were tried on samples 1 and 2, each measured by the model's 32-code
 The pair's differential current at the 10 MHz beat rises about 2.1 nA a code on both samples, where the model's own terms move it by less than 0.1 nA a code. The kept coefficient is linear in the load conductance difference G_p - G_n, which is what sets the drains' DC difference, so the model needs no low-pass of its outputs for it. The running pair moves its mean split 44 uS a volt of drain difference (held outputs, LO running, sample 1), where the static sweep at the crossing gives the model 33 uS, so the drain term is now solved from the running duty after the LO session steps the code from 16 to 31. Held-output gate tones at the drain levels of codes 0 and 31 gave a pair IM2 slope of opposite sign on the two samples and were not used.
 
 The model's remaining excess of about 16% sits in the load term. With the outputs free the transistors' common-mode IM2 at the outputs is 1.82 mV on sample 1, 6% below the 1.94 mV of the model and below what the held-output current gives, so the loads turn less common-mode IM2 into a differential IM2 in the transistors than in the model. The mechanism that lowers the free common-mode IM2 was not found.
+
+With both kept changes, `make trim-record` (commit ad34cc0) gives line slopes of 7.7 to 8.8 uV a code on the five samples and 8.9 to 10.5 in the model, ratios of 1.12 to 1.35. The model chose codes 21, 11, 19, 21 and 17, and the lines put the transistors' best codes at 20.85, 9.77, 20.42, 19.52 and 16.15. Only sample 1's code is the line's nearest, and the runs at the nearest code on samples 2 to 5 read 2.7 to 6.1 dB higher. The worst trimmed IIP2 rose from 49.7 dBm (codes 19, 11, 18, 20 and 16 before the change) to 53.2 dBm. The slope aim of 10% is not met and stands in the pending list.
