@@ -170,7 +170,7 @@ the bench or run that now covers it.
      - The CPU times and CI wall time recorded in the README. One model
        two-tone run costs 1.45 s of CPU against 385 s for the transistors
        (``make model-curve``, commit ad34cc0). The clean-clone ``.ci/run`` of
-       commit CIREF took CIWALL minutes and CICPU CPU minutes, with the four
+       commit 0f2bfeb took 33.8 minutes and 218 CPU minutes, with the four
        block sessions at about 150 s a trim point, so the 30-minute aim is
        not met and stands in the pending list as ci_time.
    * - R13

@@ -24,7 +24,7 @@ The core (M1, the switching pair and both trimmed loads) is drawn in common cent
 
 ## Results
 
-Every row of the specification is met in the whole `.ci/run` of commit CIREF on a clean clone with an empty HOME (the CI run), where `signoff run` closed with SIGNOFF PASS on both configurations. The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic".
+Every row of the specification is met in the whole `.ci/run` of commit 0f2bfeb on a clean clone with an empty HOME (the CI run), where `signoff run` closed with SIGNOFF PASS on both configurations. The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic".
 
 | Row | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The CPU times below were measured on this machine with one ngspice thread a run.
 | one model two-tone run (1.25 us), side by side with a transistor run of the same record | 1.45 s, against 385 s (ratio 265) |
 | core drc, lvs and pex together | 9 s |
 
-The whole `.ci/run` of commit CIREF on a clean clone with an empty HOME took CIWALL minutes of wall time on 8 cores, and the machine was busy for CICPU CPU minutes over the run (read from /proc/stat, with no other simulation running). The build and the pytest cases took the first 1.1 minutes, `signoff/core.toml` finished 1.5 minutes after that, and `signoff/mixer.toml` ran its rows for 28.9 minutes and its faults for 3.8 minutes. The table gives each item's share, summed over its points from the first to the last file that each point's run folder holds. Side by side, these sums count some waiting as well, so they add up to slightly more than the busy time.
+The whole `.ci/run` of commit 0f2bfeb on a clean clone with an empty HOME took 33.8 minutes of wall time on 8 cores, and the machine was busy for 218 CPU minutes over the run (read from /proc/stat, with no other simulation running). The build and the pytest cases took the first 1.1 minutes, `signoff/core.toml` finished 1.5 minutes after that, and `signoff/mixer.toml` ran its rows for 28.9 minutes and its faults for 3.8 minutes. The table gives each item's share, summed over its points from the first to the last file that each point's run folder holds. Side by side, these sums count some waiting as well, so they add up to slightly more than the busy time.
 
 | Item | Points | Minutes |
 |---|---|---|
@@ -121,6 +121,8 @@ The whole `.ci/run` of commit CIREF on a clean clone with an empty HOME took CIW
 | build, pytest, core drc, lvs and pex | | about 2 |
 
 The CI run of commit 2a6eba1 took 23.9 minutes and 164 CPU minutes. The code-16 two-tone run and the transistor search have left the tt trim points (about 31 CPU minutes), and the model's new block sessions (the tail tones at a second code, the code step in the running-LO session and the gate tones) added about 90 s to each of the 23 block-bench runs in the trim, band and model benches. Together these account for about 168 CPU minutes, and the rest of the increase, about 50 CPU minutes, was not traced to one item. The run misses the 30-minute aim and the plan's budget of 150 CPU minutes and 22 minutes, so ci_time stands in `signoff/pending`. The block benches at the slow and fast trim points repeat those of the tt point on the same typical header, because benches share no results, and they are the largest item that a change of method could remove.
+
+The commits after 0f2bfeb change only the documents, the records, the trim record's summary and the model-curve record's printed figures, with their pytest cases.
 
 ## 3. Open items
 

@@ -56,7 +56,7 @@ The top-level subcircuit `mixer` has the ports below.
 
 ## 3. Electrical characteristics
 
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage expressed in 50 ohm, and gain runs from the gate to the differential output. The tones are at 904 and 905 MHz, driven from a 200 ohm source into 0.5 pF per output. Unless a table says otherwise, every figure in this section comes from the `signoff run` of `signoff/mixer.toml` in the whole `.ci/run` of commit CIREF on a clean clone with an empty HOME (the CI run), with the extracted core.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage expressed in 50 ohm, and gain runs from the gate to the differential output. The tones are at 904 and 905 MHz, driven from a 200 ohm source into 0.5 pF per output. Unless a table says otherwise, every figure in this section comes from the `signoff run` of `signoff/mixer.toml` in the whole `.ci/run` of commit 0f2bfeb on a clean clone with an empty HOME (the CI run), with the extracted core.
 
 ### 3.1 At each corner
 
