@@ -64,7 +64,7 @@ TRIM30_SAMPLES ?= 30
 trim30: tools all
 	signoff sim signoff/records/trim30.toml trim --corner tt --samples $(TRIM30_SAMPLES) -j 8 --out build/trim30
 	$(PYTHON) -m analysis.trimsummary samples build/trim30 signoff/records/trim30.md --command "make trim30"
-	$(PYTHON) doc/plots.py hist build/trim30 signoff/records/trim30_iip2.png
+	$(PYTHON) doc/plots.py hist build/trim30 doc/trim30.png
 
 # Trimmed samples on 2 us records, for the resolution of the IIP2 figures
 resolution: tools all
