@@ -128,6 +128,6 @@ The commits after 0f2bfeb change only the documents, the records, the trim recor
 
 Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are CI's time against the 30-minute aim and the plan's budget, and the model's trim line, which is 12 to 35% steeper than the transistors' on the five samples against an aim of 10%, so that the model's code is the transistors' best on sample 1 only (`signoff/records/trim_record.md`, datasheet section 4).
 
-The records outside CI are recorded here with their commits. `make trim-record` (commit ad34cc0) and `make model-curve` (commit ad34cc0) ran on the present model. `make trim30` (commit TRIM30REF) trimmed 30 samples, summarized in `signoff/records/trim30.md`. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9) and were not repeated with the present model.
+The records outside CI are recorded here with their commits. `make trim-record` (commit ad34cc0) and `make model-curve` (commit ad34cc0) ran on the present model. `make trim30` (the bench code of commit 0f2bfeb, summary at commit 1f8ea69) trimmed 30 samples, all at 45 dBm or more (minimum 46.6, median 56.4 dBm), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9) and were not repeated with the present model.
 
 Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.

@@ -168,7 +168,20 @@ The figure shows sample 1. The model follows the transistors to within 1.3 dB at
 
 ### 4.4 Thirty samples
 
-FILL_TRIM30
+`make trim30` trims 30 fixed-seed mismatch samples at tt with the model's code and confirms each with one two-tone run at that code, as the CI trim bench does (`signoff/records/trim30.md`, run with the bench code of commit 0f2bfeb, extracted core). Samples 1 to 5 are the five of the CI run and give its figures. Every sample reaches the 45 dBm row.
+
+| Figure | Value |
+|---|---|
+| IIP2 after trim, minimum, median and maximum (dBm) | 46.6, 56.4, 62.9 |
+| samples at 45 dBm or more | 30 of 30 |
+| samples at 55 dBm or more | 17 of 30 |
+| DC offset after trim, magnitude, minimum, median and maximum (mV) | 0.17, 7.46, 27.10 |
+| codes chosen | 7 to 30, code 16 on four samples |
+| figures printed as bounds | 5 of 30 |
+
+![Trimmed IIP2 of 30 samples](trim30.png)
+
+The lowest samples are 26 (46.6 dBm at code 7) and 14 and 29 (48.6 dBm at code 18). The record runs one code a sample, so it does not show how far each code lies from the transistors' best. The largest offsets (27 mV at codes 28 and 30) come with codes far from 16, because the trim sets a load imbalance of up to 9% there.
 
 ## 5. Linearity
 
