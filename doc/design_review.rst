@@ -170,7 +170,8 @@ the bench or run that now covers it.
      - The CPU times and CI wall time recorded in the README. One model
        two-tone run costs 1.45 s of CPU against 385 s for the transistors
        (``make model-curve``, commit ad34cc0). The clean-clone ``.ci/run`` of
-       commit 0f2bfeb took 33.8 minutes and 218 CPU minutes, with the four
+       commit 0f2bfeb took 33.8 minutes and 218 CPU minutes (5df30a5: 35.1
+       and 234), with the four
        block sessions at about 150 s a trim point, so the 30-minute aim is
        not met and stands in the pending list as ci_time.
    * - R13
@@ -182,7 +183,8 @@ the bench or run that now covers it.
      - Moderate
      - The model runs the judged 904 and 905 MHz record at all 32 codes and
        takes the code of least IM2 magnitude, and the transistors confirm
-       that code. The transistor search still runs at tt for comparison.
+       that code. ``make trim-record`` still runs the transistor search for
+       comparison.
      - ``make trim-record`` prints code, code_search and code_difference
        for the five samples at tt. ``make model-curve`` runs the
        transistors around the model's code on samples 1 and 2 of the

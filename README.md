@@ -122,7 +122,7 @@ The whole `.ci/run` of commit 0f2bfeb on a clean clone with an empty HOME took 3
 
 The CI run of commit 2a6eba1 took 23.9 minutes and 164 CPU minutes. The code-16 two-tone run and the transistor search have left the tt trim points (about 31 CPU minutes), and the model's new block sessions (the tail tones at a second code, the code step in the running-LO session and the gate tones) added about 90 s to each of the 23 block-bench runs in the trim, band and model benches. Together these account for about 168 CPU minutes, and the rest of the increase, about 50 CPU minutes, was not traced to one item. The run misses the 30-minute aim and the plan's budget of 150 CPU minutes and 22 minutes, so ci_time stands in `signoff/pending`. The block benches at the slow and fast trim points repeat those of the tt point on the same typical header, because benches share no results, and they are the largest item that a change of method could remove.
 
-The commits after 0f2bfeb change only the documents, the records, the trim record's summary and the model-curve record's printed figures, with their pytest cases.
+The commits after 0f2bfeb change only the documents, the records, the trim record's summary and the model-curve record's printed figures, with their pytest cases. A second clean-clone `.ci/run` of commit 5df30a5, run the same way with no other simulation on the machine, also closed with SIGNOFF PASS on both configurations and printed every figure of the first run unchanged. It took 35.1 minutes and 234 CPU minutes. The commit after it changes only two review and design-note lines, and the README's record of this run. pytest and `signoff lock` were run on that commit, but the whole CI was not.
 
 ## 3. Open items
 

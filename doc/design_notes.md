@@ -110,7 +110,7 @@ Five changes were tried on samples 1 and 2, each measured by the model's 32-code
 | pair IM2 bench at codes 0 and 31, the pair's coefficient linear in G_p - G_n | 9.55 | 9.92 | yes |
 | the same, with the model's own drain response subtracted from each code's beat | 9.37 | 9.85 | no, the code-16 IM2 moved 14 to 15 uV off the transistors' |
 | the same bench with tones 10 MHz either side of the LO, so the IF sits near the judged one | 10.61 | 10.97 | no |
-| incremental split of a slow tail current, from current steps with the outputs held at the levels of codes 0, 16 and 31 | 9.89 | | no, it steepens the line |
+| incremental split of a slow tail current, from current steps with the outputs held at the levels of codes 0, 16 and 31 | 9.89 | not run | no, it steepens the line |
 | drain term solved on the running duty at code 31 | 9.03 | 9.53 | yes |
 
 The pair's differential current at the 10 MHz beat rises about 2.1 nA a code on both samples, where the model's own terms move it by less than 0.1 nA a code. The kept coefficient is linear in the load conductance difference G_p - G_n, which is what sets the drains' DC difference, so the model needs no low-pass of its outputs for it. The running pair moves its mean split 44 uS a volt of drain difference (held outputs, LO running, sample 1), where the static sweep at the crossing gives the model 33 uS, so the drain term is now solved from the running duty after the LO session steps the code from 16 to 31. Held-output gate tones at the drain levels of codes 0 and 31 gave a pair IM2 slope of opposite sign on the two samples and were not used.
