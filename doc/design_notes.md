@@ -118,3 +118,5 @@ The pair's differential current at the 10 MHz beat rises about 2.1 nA a code on 
 The model's remaining excess of about 16% sits in the load term. With the outputs free the transistors' common-mode IM2 at the outputs is 1.82 mV on sample 1, 6% below the 1.94 mV of the model and below what the held-output current gives, so the loads turn less common-mode IM2 into a differential IM2 in the transistors than in the model. The mechanism that lowers the free common-mode IM2 was not found.
 
 With both kept changes, `make trim-record` (commit ad34cc0) gives line slopes of 7.7 to 8.8 uV a code on the five samples and 8.9 to 10.5 in the model, ratios of 1.12 to 1.35. The model chose codes 21, 11, 19, 21 and 17, and the lines put the transistors' best codes at 20.85, 9.77, 20.42, 19.52 and 16.15. Only sample 1's code is the line's nearest, and the runs at the nearest code on samples 2 to 5 read 2.7 to 6.1 dB higher. The worst trimmed IIP2 rose from 49.7 dBm (codes 19, 11, 18, 20 and 16 before the change) to 53.2 dBm. The slope aim of 10% is not met and stands in the pending list.
+
+The code step in the running-LO session is not fully settled when its window opens. In the CI run of 5df30a5 (tt, sample 1, extracted core) the differential output after the step reads 37.20 mV in the 17th period, 38.77 mV in the 29th and 38.90 mV in the last, and the common mode still moves by 0.01 mV, so the window's mean lies about 0.3% short of the settled step. Duty and drain difference both lag, and the error that this leaves in kdrain was not measured. A longer settle would cost about 3 s of CPU for every 10 periods.
