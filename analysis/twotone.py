@@ -27,6 +27,8 @@ BOUND_MARGIN_DB = 20.0
 FLOOR_MAX_HZ = 30e6
 FLOOR_GUARD_HZ = 2e6
 PRODUCT_ORDER = 3
+# Averaging span at each end of the drift read across the window.
+DRIFT_SPAN_SECONDS = 50e-9
 
 DEFAULTS = {
     "flo": 900e6,
@@ -327,22 +329,63 @@ def _offgrid_floor(window, tones, clear, kmin, kmax, grid, guard, band):
     return quiet
 
 
+def window_drift(record, start, count, span):
+    """Change of vd across the window, averaged over ``span`` at each end.
+
+    It is the mean over the window's last span less the mean over the span
+    just before the window, in which a part of vd periodic in the window
+    cancels exactly.
+    """
+    _require_positive("drift_span", span)
+    steps = _whole_steps("drift_span", span, record.step)
+    if steps < 1:
+        raise MeasurementError(
+            f"drift_span = {span:.6g} s is shorter than one grid step "
+            f"({record.step:.6e} s)"
+        )
+    if steps > count:
+        raise MeasurementError(
+            f"drift_span = {span:.6g} s is longer than the window "
+            f"({count} steps)"
+        )
+    if steps > start:
+        raise MeasurementError(
+            f"drift_span = {span:.6g} s does not fit before the window: the "
+            f"record holds {start * record.step:.6g} s ({start} steps) "
+            "between its start and settle"
+        )
+
+    def mean_vd(first):
+        part = slice(first, first + steps)
+        return float(np.mean(record.columns["outp"][part]
+                             - record.columns["outn"][part]))
+
+    return mean_vd(start + count - steps) - mean_vd(start - steps)
+
+
 def measure_twotone(record, flo, f1, f2, settle, window,
                     floor_max=FLOOR_MAX_HZ, margin_db=BOUND_MARGIN_DB,
                     floor_order=PRODUCT_ORDER, floor_min=None,
-                    floor_offgrid=None, floor_guard=None):
+                    floor_offgrid=None, floor_guard=None,
+                    drift_span=DRIFT_SPAN_SECONDS):
     """Return the two-tone figures of ``record`` as an ordered dict.
 
-    The floor is the largest bin from floor_min to floor_max that holds no
-    product of floor_order or less. With floor_offgrid (Hz) it is instead
+    The bin floor is the largest bin from floor_min to floor_max that holds
+    no product of floor_order or less. With floor_offgrid (Hz) it is instead
     the largest bin in that band off the floor_offgrid grid and at least
     floor_guard from DC and every measured product.
+
+    The floor that decides the bounds is the larger of the bin floor and the
+    leak of the output's drift into the IM2 bin. The drift is read over
+    drift_span (s) at the window's end and just before its start, so the
+    record must hold drift_span before settle.
 
     The IM2 phasor is referred to the beat of the rf tones, the phase of the
     higher tone less that of the lower, so swapping f1 and f2 leaves it
     unchanged.
     """
     start, count = window_bounds(record, settle, window)
+    drift = window_drift(record, start, count, drift_span)
     span = slice(start, start + count)
     rf = record.columns["rf"][span]
     outp = record.columns["outp"][span]
@@ -417,8 +460,18 @@ def measure_twotone(record, flo, f1, f2, settle, window,
     p_in = float(np.mean([dbm(vin) for _, vin, _ in tones]))
     gain = float(np.mean([db(vout / vin) for _, vin, vout in tones]))
     p_fund = float(np.mean([db(vout) for _, _, vout in tones]))
-    p_floor = max(db(vd_bins[k]) for k in quiet)
+    p_bin_floor = max(db(vd_bins[k]) for k in quiet)
+
+    # A ramp that changes by D across the window puts |D|/(pi k) in bin k
+    # and a decay with the same change puts less, so this bounds what the
+    # output's settling adds to the IM2 bin.
+    p_leak = db(abs(drift) / (math.pi * wanted["IM2"]))
+    p_floor = max(p_bin_floor, p_leak)
     least = p_floor + margin_db
+
+    # The IM3 bins sit higher, so each meets the drift's smaller leak there
+    lowest_im3 = min(wanted["IM3 at 2f1-f2"], wanted["IM3 at 2f2-f1"])
+    least_im3 = max(p_bin_floor, db(abs(drift) / (math.pi * lowest_im3))) + margin_db
 
     # IM2 against the beat
     low_tone, high_tone = sorted((k1, k2))
@@ -429,9 +482,9 @@ def measure_twotone(record, flo, f1, f2, settle, window,
     p_im3 = max(db(vd_bins[wanted["IM3 at 2f1-f2"]]),
                 db(vd_bins[wanted["IM3 at 2f2-f1"]]))
     iip2_bound = int(p_im2 < least)
-    iip3_bound = int(p_im3 < least)
+    iip3_bound = int(p_im3 < least_im3)
     p_im2 = max(p_im2, least)
-    p_im3 = max(p_im3, least)
+    p_im3 = max(p_im3, least_im3)
 
     return {
         "p_in_dbm": p_in,
@@ -443,6 +496,9 @@ def measure_twotone(record, flo, f1, f2, settle, window,
         "im2_dbc": p_im2 - p_fund,
         "im3_dbc": p_im3 - p_fund,
         "floor_dbc": p_floor - p_fund,
+        "bin_floor_dbc": p_bin_floor - p_fund,
+        "drift_uv": drift * 1e6,
+        "drift_leak_dbc": p_leak - p_fund,
         "offset_mv": float(np.mean(vd)) * 1e3,
         "cm_v": float(np.mean((outp + outn) / 2.0)),
         "im2_inphase_uv": float(im2.real),
@@ -509,6 +565,12 @@ def _parser():
         help="with --floor-offgrid, least distance in Hz of a floor bin "
              f"from DC and the measured products (default {FLOOR_GUARD_HZ:g})",
     )
+    parser.add_argument(
+        "--drift-span", type=float, default=DRIFT_SPAN_SECONDS,
+        help="span in s averaged at the end of the window and just before "
+             "its start to read the output's drift "
+             f"(default {DRIFT_SPAN_SECONDS:g})",
+    )
     return parser
 
 
@@ -525,7 +587,8 @@ def _measure_from_args(args):
                            floor_order=args.floor_order,
                            floor_min=args.floor_min,
                            floor_offgrid=args.floor_offgrid,
-                           floor_guard=args.floor_guard)
+                           floor_guard=args.floor_guard,
+                           drift_span=args.drift_span)
 
 
 def main(argv=None):

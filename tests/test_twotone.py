@@ -26,8 +26,9 @@ WINDOW = 1e-6
 COUNT = 72000
 START = 18000
 FIGURES = ["p_in_dbm", "gain_db", "iip2_dbm", "iip3_dbm", "iip2_bound",
-           "iip3_bound", "im2_dbc", "im3_dbc", "floor_dbc", "offset_mv",
-           "cm_v", "im2_inphase_uv", "im2_quadrature_uv"]
+           "iip3_bound", "im2_dbc", "im3_dbc", "floor_dbc", "bin_floor_dbc",
+           "drift_uv", "drift_leak_dbc", "offset_mv", "cm_v",
+           "im2_inphase_uv", "im2_quadrature_uv"]
 # Geometric mean of the two IF tones of make_record at its default levels
 REFERENCE = 0.01 * 10 ** (15.0 / 20)
 
@@ -600,6 +601,168 @@ def test_im2_phasor_is_the_bin_under_a_bound(tmp_path):
     assert got["im2_quadrature_uv"] == pytest.approx(0.0, abs=1e-4)
 
 
+# Output drift across the window
+DRIFT_SPAN = 50e-9
+CI_FLOOR = {"floor_min": 36e6, "floor_max": 40e6, "floor_order": 7}
+TAU = 150e-9
+
+
+def ramp(change, window=WINDOW):
+    """vd_extra that changes by ``change`` (V) over every ``window``."""
+    return lambda t: change * t / window
+
+
+def decay(amplitude, tau=TAU):
+    """vd_extra of amplitude exp(-t / tau), from the record's start."""
+    return lambda t: amplitude * np.exp(-t / tau)
+
+
+def decay_drift(amplitude, tau=TAU, span=DRIFT_SPAN):
+    """Mean of a decay over the window's last span less that over the span
+    before the window, in the continuous limit."""
+    def mean(begin):
+        return (amplitude * tau / span
+                * (math.exp(-begin / tau) - math.exp(-(begin + span) / tau)))
+    return mean(SETTLE + WINDOW - span) - mean(SETTLE - span)
+
+
+def leak_dbc(drift, k=1):
+    """Share of a ramp changing by ``drift`` in bin k, in dBc."""
+    return 20 * math.log10(abs(drift) / (math.pi * k) / REFERENCE)
+
+
+@pytest.fixture(scope="module")
+def ramp_record(tmp_path_factory):
+    """Falls 3 uV per microsecond, no IM2 and a floor far down."""
+    return make_record(tmp_path_factory.mktemp("ramp") / "twotone.dat",
+                       im2_dbc=-300.0, floor_dbc=-150.0,
+                       vd_extra=ramp(-3e-6))
+
+
+def test_constant_offset_has_no_drift(base_record, long_data):
+    got = measure(base_record)
+    assert got["drift_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert got["drift_leak_dbc"] < -200.0
+    assert got["floor_dbc"] == got["bin_floor_dbc"]
+    assert got["floor_dbc"] == pytest.approx(-130.0, abs=0.1)
+
+    long = measure_long(long_data, floor_offgrid=1e6, floor_max=21e6)
+    assert long["drift_uv"] == pytest.approx(0.0, abs=1e-6)
+    assert long["floor_dbc"] == long["bin_floor_dbc"]
+
+
+def test_ramp_reads_its_change_and_its_own_bin(ramp_record):
+    got = measure(ramp_record)
+    assert got["drift_uv"] == pytest.approx(-3.0, abs=1e-5)
+    assert got["drift_leak_dbc"] == pytest.approx(leak_dbc(3e-6), abs=0.01)
+    assert math.hypot(got["im2_inphase_uv"], got["im2_quadrature_uv"]) == (
+        pytest.approx(3.0 / math.pi, rel=1e-4))
+    assert got["bin_floor_dbc"] == pytest.approx(leak_dbc(3e-6, k=2),
+                                                 abs=0.01)
+    assert got["floor_dbc"] == got["drift_leak_dbc"]
+    assert got["iip2_bound"] == 1
+    assert got["im2_dbc"] == pytest.approx(leak_dbc(3e-6) + 20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("span", [STEP, 100e-9, SETTLE])
+def test_ramp_drift_does_not_depend_on_the_span(ramp_record, span):
+    record = twotone.read_record(ramp_record, ("rf", "outp", "outn"))
+    got = twotone.measure_twotone(record, FLO, 904e6, 905e6, SETTLE, WINDOW,
+                                  drift_span=span)
+    assert got["drift_uv"] == pytest.approx(-3.0, abs=1e-4)
+
+
+def test_ramp_leak_in_a_2_us_window_is_at_bin_2(tmp_path):
+    path = make_record(tmp_path / "r.dat", samples=START + 2 * COUNT,
+                       im2_dbc=-300.0, floor_dbc=-150.0,
+                       vd_extra=ramp(4e-6, LONG_WINDOW))
+    record = twotone.read_record(path, ("rf", "outp", "outn"))
+    got = measure_long(record, floor_offgrid=1e6, floor_max=21e6)
+    assert got["drift_uv"] == pytest.approx(4.0, abs=1e-5)
+    assert got["drift_leak_dbc"] == pytest.approx(leak_dbc(4e-6, k=2),
+                                                  abs=0.01)
+    assert math.hypot(got["im2_inphase_uv"], got["im2_quadrature_uv"]) == (
+        pytest.approx(4.0 / (2 * math.pi), rel=1e-4))
+
+
+def test_decay_far_under_the_im2_leaves_it_measured(tmp_path):
+    path = make_record(tmp_path / "r.dat", im2_dbc=-80.0, im3_2f1_dbc=-60.0,
+                       im3_2f2_dbc=-62.0, vd_extra=decay(1e-6))
+    record = twotone.read_record(path, ("rf", "outp", "outn"))
+    got = twotone.measure_twotone(record, FLO, 904e6, 905e6, SETTLE, WINDOW,
+                                  **CI_FLOOR)
+    drift = decay_drift(1e-6)
+    p_in = dbm(0.01)
+    assert got["drift_uv"] == pytest.approx(drift * 1e6, rel=1e-3)
+    assert got["drift_uv"] < 0
+    assert got["drift_leak_dbc"] == pytest.approx(leak_dbc(drift), abs=0.01)
+    assert got["drift_leak_dbc"] < -100.0
+    assert got["floor_dbc"] == got["drift_leak_dbc"]
+    assert got["bin_floor_dbc"] < got["drift_leak_dbc"] - 20.0
+    assert (got["iip2_bound"], got["iip3_bound"]) == (0, 0)
+    assert got["im2_dbc"] == pytest.approx(-80.0, abs=0.1)
+    assert got["iip2_dbm"] == pytest.approx(p_in + 80.0, abs=0.1)
+
+
+@pytest.mark.parametrize("im2_dbc", [-80.0, -95.0])
+def test_decay_near_the_im2_gives_a_bound(tmp_path, im2_dbc):
+    """A 25 uV decay with a 150 ns time constant leaks about -90 dBc."""
+    path = make_record(tmp_path / "r.dat", im2_dbc=im2_dbc,
+                       im3_2f1_dbc=-60.0, im3_2f2_dbc=-62.0,
+                       vd_extra=decay(25e-6))
+    record = twotone.read_record(path, ("rf", "outp", "outn"))
+    got = twotone.measure_twotone(record, FLO, 904e6, 905e6, SETTLE, WINDOW,
+                                  **CI_FLOOR)
+    drift = decay_drift(25e-6)
+    leak = leak_dbc(drift)
+    p_in = dbm(0.01)
+    assert leak == pytest.approx(-90.0, abs=0.1)
+    assert got["drift_uv"] == pytest.approx(drift * 1e6, rel=1e-3)
+    assert got["drift_leak_dbc"] == pytest.approx(leak, abs=0.01)
+    assert got["floor_dbc"] == pytest.approx(leak, abs=0.01)
+    assert got["bin_floor_dbc"] + 20.0 < im2_dbc
+    assert got["iip2_bound"] == 1
+    assert got["im2_dbc"] == pytest.approx(leak + 20.0, abs=0.1)
+    assert got["iip2_dbm"] == pytest.approx(p_in - leak - 20.0, abs=0.1)
+    assert got["iip3_bound"] == 0
+    assert got["iip3_dbm"] == pytest.approx(p_in + 30.0, abs=0.1)
+
+
+def test_im3_meets_the_leak_at_its_own_bin(tmp_path):
+    """IM3 at 3 MHz sits between the drift's leak there and at 1 MHz, each
+    plus the 20 dB margin, so only the IM2 rule would call it a bound."""
+    drift = decay_drift(400e-6)
+    im3 = leak_dbc(drift, k=3) + 25.0
+    assert im3 < leak_dbc(drift) + 20.0
+    path = make_record(tmp_path / "r.dat", im2_dbc=-60.0,
+                       im3_2f1_dbc=im3, im3_2f2_dbc=im3 - 6.0,
+                       vd_extra=decay(400e-6))
+    record = twotone.read_record(path, ("rf", "outp", "outn"))
+    got = twotone.measure_twotone(record, FLO, 904e6, 905e6, SETTLE, WINDOW,
+                                  **CI_FLOOR)
+    # The decay's own bin-3 content, 25 dB down, moves the reading by 0.5 dB at most
+    assert got["iip3_bound"] == 0
+    assert got["im3_dbc"] == pytest.approx(im3, abs=0.6)
+    assert got["iip2_bound"] == 1
+
+
+@pytest.mark.parametrize("span, message", [
+    (DRIFT_SPAN + STEP / 2, "drift_span is not a whole number of grid steps"),
+    (SETTLE + STEP, "drift_span = 2.50014e-07 s does not fit before the "
+                    "window"),
+    (0.0, "drift_span must be a positive number"),
+    (-DRIFT_SPAN, "drift_span must be a positive number"),
+    (math.nan, "drift_span must be a positive number"),
+    (1e-20, "shorter than one grid step"),
+    (2 * WINDOW, "longer than the window"),
+])
+def test_bad_drift_span_is_refused(base_record, span, message):
+    record = twotone.read_record(base_record, ("rf", "outp", "outn"))
+    with pytest.raises(MeasurementError, match=message):
+        twotone.measure_twotone(record, FLO, 904e6, 905e6, SETTLE, WINDOW,
+                                drift_span=span)
+
+
 def test_window_edges_are_exact(tmp_path):
     """Steps outside the window are excluded; its first and last are in."""
     def extra(t):
@@ -617,14 +780,19 @@ def test_window_edges_are_exact(tmp_path):
 
 
 def test_step_before_settle_is_excluded(tmp_path):
+    """The step stays out of the window's bins, but the drift read sees it."""
     def extra(t):
         return np.where(t < SETTLE - STEP / 2, 0.5, 0.0)
 
     path = make_record(tmp_path / "r.dat", vd_extra=extra)
     got = measure(path)
     assert got["offset_mv"] == pytest.approx(2.0, abs=1e-5)
-    assert got["floor_dbc"] == pytest.approx(-130.0, abs=0.1)
-    assert got["iip2_dbm"] == pytest.approx(dbm(0.01) + 80.0, abs=0.1)
+    assert got["bin_floor_dbc"] == pytest.approx(-130.0, abs=0.1)
+    assert math.hypot(got["im2_inphase_uv"], got["im2_quadrature_uv"]) == (
+        pytest.approx(IM2_VOLTS * 1e6, rel=1e-3))
+    assert got["drift_uv"] == pytest.approx(-0.5e6, abs=1e-3)
+    assert got["floor_dbc"] == pytest.approx(leak_dbc(-0.5), abs=0.01)
+    assert got["iip2_bound"] == 1
 
 
 def test_record_one_sample_short_is_truncated(tmp_path):
@@ -739,7 +907,20 @@ def test_cli_resolution_floor(long_record):
     assert values["iip2_bound"] == 0
 
 
+def test_cli_drift_span(ramp_record):
+    for options in ([], ["--drift-span", "100e-9"]):
+        values = cli_values(run_cli([str(ramp_record), *options]))
+        assert values["drift_uv"] == pytest.approx(-3.0, abs=1e-4)
+        assert values["drift_leak_dbc"] == pytest.approx(leak_dbc(3e-6),
+                                                         abs=0.01)
+        assert values["floor_dbc"] == values["drift_leak_dbc"]
+        assert values["iip2_bound"] == 1
+
+
 @pytest.mark.parametrize("options, message", [
+    (["--drift-span", "0.3e-6"], "does not fit before the window"),
+    (["--drift-span", "0"], "drift_span must be a positive number"),
+    (["--drift-span", "50.007e-9"], "not a whole number of grid steps"),
     (["--floor-guard", "2e6"], "floor_guard applies only"),
     (["--floor-offgrid", "1e6"], "puts every bin on the 1e+06 Hz floor grid"),
     (["--floor-min", "41e6", "--floor-max", "40e6"], "is above floor_max"),
