@@ -40,10 +40,13 @@ Rlop lopsrc lop 50
 Rlon lonsrc lon 50
 
 * RF tones from 200 ohm, AC-coupled
+* 5 pF, about what an on-chip coupling capacitor would be. With R_B it
+* sets the gate bias's 0.1 us recovery from the kick that the LO's start
+* gives it through M1's gate-drain capacitance.
 Vrf1 rfsrc rfmid sin(0 {rf_amp1} {rf_freq1} 0 0 0)
 Vrf2 rfmid 0 sin(0 {rf_amp2} {rf_freq2} 0 0 0)
 Rrf rfsrc rfs 200
-Crf rfs rf 20p
+Crf rfs rf 5p
 
 * Next-stage load
 Coutp outp 0 0.5p

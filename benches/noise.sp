@@ -50,7 +50,7 @@ Rgn gnsrc gn 850
 * temp on a resistor gave 317 K of noise for 16.85 C, so it is not used.
 Vrf rfsrc 0 dc 0 ac 1
 Rrf rfsrc rfs 200 noisy=0
-Crf rfs rf 20p
+Crf rfs rf 5p
 
 * Next-stage load
 Coutp outp 0 0.5p

@@ -7,11 +7,13 @@
 * lvt devices because a long pfet_01v8 needs more Vsg than 1.62 V gives at
 * ss and -40 C. 8 um / 2 um runs 20 uA at about 0.45 V of overdrive
 * (gm/ID near 5), so the mirror ratios hold with low gm and noise. The
-* 40 kOhm filter with the boost gate keeps the reference sink's noise out
-* of the boost current.
+* 5 kOhm filter with the mirror gates (about 7 pF) keeps the reference
+* sink's noise above 1.4 MHz out of the boost current. It is kept small
+* because the LO's start kicks vbp through the boost's gate-drain
+* capacitance, and 40 kOhm held that kick for about 0.35 us.
 XMP0 iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRF iref vbp vss sky130_fd_pr__res_high_po w=0.69 l=80
+XRF iref vbp vss sky130_fd_pr__res_high_po w=0.69 l=10
 
 * M1 gate replica, 200 uA
 * M1R is one tenth of M1 under MSR, a switch replica at the on switch's
