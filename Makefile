@@ -9,7 +9,7 @@ TOOLS   := ngspice openvaf magic netgen klayout signoff
 STAMP   := build/requirements.stamp
 LOGS    := build/logs
 
-.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 resolution crossings tempco model-curve model-band plots test pytest signoff clean
+.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 resolution settling block-timing crossings tempco model-curve model-band plots test pytest signoff clean
 
 all: tables gds osdi
 
@@ -69,6 +69,15 @@ trim30: tools all
 # Trimmed samples on 2 us records, for the resolution of the IIP2 figures
 resolution: tools all
 	signoff sim signoff/records/resolution.toml trim --corner tt --samples 5 -j 5 --out build/resolution
+
+# Trimmed IM2 against the two-tone window's start, samples 1 to 3 at tt and 1 and 2 at slow
+settling: tools all
+	signoff sim signoff/records/settling.toml trim --corner tt --samples 3 -j 3 --out build/settling/tt
+	signoff sim signoff/records/settling.toml trim --corner slow --samples 2 -j 2 --out build/settling/slow
+
+# Model code and parameters against the block sessions' timing and gate tones
+block-timing: tools all
+	signoff sim signoff/records/blocktiming.toml trim --corner tt --samples 5 -j 5 --out build/block_timing
 
 # Conv and supply at the corner crossings, outside CI
 crossings: tools $(STAMP)

@@ -108,15 +108,20 @@ def set_code(code, vsupply):
     return "\n".join(f"alter {name} = {level * vsupply:.6g}" for name, level in code_levels(code).items())
 
 
-def lo_periods(switched):
-    periods = LO_SETTLE_PERIODS + LO_WINDOW_PERIODS
+def lo_periods(switched, lead=0):
+    periods = lead + LO_SETTLE_PERIODS + LO_WINDOW_PERIODS
     return periods + (SWITCH_SETTLE_PERIODS + LO_WINDOW_PERIODS if switched else 0)
 
 
-def lo_control(lo_freq, switched=False):
+def lead_periods(lead, lo_freq):
+    """Whole LO periods in a lead time of ``lead`` seconds."""
+    return round(lead * lo_freq)
+
+
+def lo_control(lo_freq, switched=False, lead=0.0):
     period = 1 / lo_freq
     step = period / LO_STEPS
-    stop = lo_periods(switched) * period
+    stop = lo_periods(switched, lead_periods(lead, lo_freq)) * period
     return f"""
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 interp
 {CONTROL}
@@ -228,9 +233,9 @@ echo "mlp_delvto_mv = $&mlp"
     return "\n".join(lines)
 
 
-def pair_im2_control(levels, lo_freq, gm):
+def pair_im2_control(levels, lo_freq, gm, lead=0.0):
     step = 1 / lo_freq / LO_STEPS
-    stop = PAIR_SETTLE + PAIR_WINDOW
+    stop = lead + PAIR_SETTLE + PAIR_WINDOW
     amplitude = gm * GATE_AMPLITUDE
     runs = "\n".join(f"""{set_code(code, levels["vsupply"])}
 tran {step:.12g} {stop:.12g} 0 {step:.12g}
@@ -251,9 +256,9 @@ alter rgf = {CLOSED}
 """
 
 
-def gate_im3_control(levels, lo_freq):
+def gate_im3_control(levels, lo_freq, lead=0.0):
     step = 1 / lo_freq / LO_STEPS
-    stop = PAIR_SETTLE + PAIR_WINDOW
+    stop = lead + PAIR_SETTLE + PAIR_WINDOW
     return f"""
 * Gate tones around vg0
 * Rgf stays open. The tones come from their own sources, because Vgf
@@ -301,14 +306,21 @@ def read_sweep(path):
     return {"x": rows[:, 0], "ixp": rows[:, 1], "ixn": rows[:, 2], "tail": rows[:, 3]}
 
 
-def run_blocks(folder, header, netlist, lo_freq=900e6):
-    """The block sessions at one LO frequency; returns what they measured."""
+def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True):
+    """The block sessions at one LO frequency; returns what they measured.
+
+    lead (s) runs the LO that much longer before each transient session's
+    own settling, for records that check the sessions' timing. Without
+    gate_tones the gate-tone session is left out, and the model's cubic term
+    then comes from the DC sweep.
+    """
     period = 1 / lo_freq
-    switch = (LO_SETTLE_PERIODS + LO_WINDOW_PERIODS) * period
-    log = simulate(os.path.join(folder, "lo"), deck(header, netlist, lo_freq, lo_control(lo_freq, True),
+    first = lead_periods(lead, lo_freq) + LO_SETTLE_PERIODS + LO_WINDOW_PERIODS
+    switch = first * period
+    log = simulate(os.path.join(folder, "lo"), deck(header, netlist, lo_freq, lo_control(lo_freq, True, lead),
                                                     [(0, BASE_CODE), (switch, SWITCH_CODE)]))
     record = read_record(os.path.join(folder, "lo", "lo.dat"), ("rf", "gp", "gn", "outp", "outn", "t"))
-    span = window(record, lo_freq, LO_SETTLE_PERIODS + LO_WINDOW_PERIODS)
+    span = window(record, lo_freq, first)
     switched = window(record, lo_freq)
     columns = {name: record.columns[name][span] for name in ("time", "rf", "gp", "gn", "outp", "outn", "t")}
     levels = {
@@ -356,19 +368,21 @@ def run_blocks(folder, header, netlist, lo_freq=900e6):
     # Pair IM2, driven at the transconductor's own RF current
     gm = transconductance(measured)
     tones = os.path.join(folder, "pair_im2")
-    simulate(tones, deck(header, netlist, lo_freq, pair_im2_control(levels, lo_freq, gm)))
+    simulate(tones, deck(header, netlist, lo_freq, pair_im2_control(levels, lo_freq, gm, lead)))
     measured["pair_im2"] = {
         "amplitude": gm * GATE_AMPLITUDE,
         "beat": PAIR_TONES[1] - PAIR_TONES[0],
         "phasors": {code: beat_phasors(os.path.join(tones, f"pair_im2_{code}.dat")) for code in PAIR_CODES},
     }
-    measured["gate_im3"] = run_gate_im3(os.path.join(folder, "gate_im3"), header, netlist, levels, lo_freq)
+    if gate_tones:
+        measured["gate_im3"] = run_gate_im3(os.path.join(folder, "gate_im3"), header, netlist, levels, lo_freq,
+                                            lead)
     return measured
 
 
-def run_gate_im3(folder, header, netlist, levels, lo_freq):
+def run_gate_im3(folder, header, netlist, levels, lo_freq, lead=0.0):
     """Held-output current at the IF tones and IM3 products of two gate tones."""
-    simulate(folder, deck(header, netlist, lo_freq, gate_im3_control(levels, lo_freq)))
+    simulate(folder, deck(header, netlist, lo_freq, gate_im3_control(levels, lo_freq, lead)))
     record = read_record(os.path.join(folder, "gate_im3.dat"), ("rf", "idiff"))
     count = round(PAIR_WINDOW / record.step)
     span = slice(len(record) - count - 1, len(record) - 1)

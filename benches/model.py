@@ -28,8 +28,8 @@ def conv_deck(header, netlist):
     return "meilo-mixer model bench, transistor conv\n" + body.replace(".endc", draw, 1)
 
 
-def fitted(env, header, folder):
-    measured = run_blocks(folder, header, env["SIGNOFF_NETLIST"])
+def fitted(env, header, folder, lead=0.0, gate_tones=True):
+    measured = run_blocks(folder, header, env["SIGNOFF_NETLIST"], lead=lead, gate_tones=gate_tones)
     fit = model_parameters(measured)
     fit["draws"] = measured["draws"]
     fit["vsupply"] = measured["levels"]["vsupply"]
@@ -38,13 +38,16 @@ def fitted(env, header, folder):
 
 def parameter_figures(fit):
     params = fit["params"]
-    return {
+    figures = {
         "gm_ms": params["gm"] * 1e3,
         "gm_dip_pct": params["gdip"] * 100,
         "a2_ma_per_v2": params["a2"] * 1e3,
         "a3_ma_per_v3": params["a3"] * 1e3,
-        "gate_im3_dbc": fit["checks"]["gate_im3_dbc"],
-        "gate_im3_phase_deg": fit["checks"]["gate_im3_phase_deg"],
+    }
+    if "gate_im3_dbc" in fit["checks"]:
+        figures["gate_im3_dbc"] = fit["checks"]["gate_im3_dbc"]
+        figures["gate_im3_phase_deg"] = fit["checks"]["gate_im3_phase_deg"]
+    figures.update({
         "ipair_ma": params["ipair0"] * 1e3,
         "vsw_mv": params["vsw"] * 1e3,
         "vos_mv": params["vos"] * 1e3,
@@ -59,7 +62,8 @@ def parameter_figures(fit):
         "cload_pf": (params["cload_p"] + params["cload_n"]) / 2 * 1e12,
         "m1r_delvto_mv": fit["draws"]["m1r_delvto_mv"],
         "mlp_delvto_mv": fit["draws"]["mlp_delvto_mv"],
-    }
+    })
+    return figures
 
 
 def main():

@@ -11,7 +11,7 @@ sys.path.insert(0, os.getcwd())
 from analysis.search import choose_code, measure_imbalance, zero_crossing_code
 from analysis.trimline import line_best_code, nearest_code
 from analysis.twotone import format_figures, measure_twotone, read_record
-from benches.model import fitted
+from benches.model import fitted, parameter_figures
 from benches.modelruns import best_code, twotone_figures
 from benches.runs import (CONTROL, BenchError, environment, fixture, printed, run_command, simulate,
                           write_typical_header)
@@ -43,6 +43,14 @@ TWOTONE = dict(flo=900e6, f1=904e6, f2=905e6, settle=0.25e-6, window=1e-6,
 RESOLUTION = dict(flo=900e6, f1=904e6, f2=905e6, settle=0.25e-6, window=2e-6,
                   floor_min=8.5e6, floor_max=20.5e6, floor_offgrid=1e6, floor_guard=2e6)
 TWOTONE_STEPS_SETTLE = 18000
+
+# Settling record: one run long enough for the window to start up to 0.4 us
+# after the CI window, read at each start below
+SETTLING_STARTS = (0.25e-6, 0.35e-6, 0.45e-6, 0.55e-6, 0.65e-6)
+SETTLING_SHIFT = 0.2e-6
+
+# Extra LO time before each block session, for the timing record
+BLOCK_LEAD = 0.4e-6
 
 
 def search_deck(header, netlist, code):
@@ -95,10 +103,10 @@ def search(env, header):
     return choose_code(imbalance[low], imbalance[high], low, high), crossing, imbalance, draws[low]
 
 
-def model_search(env, header):
+def model_search(env, header, lead=0.0, tag="", gate_tones=False):
     """Code of least model IM2 on the judged stimulus, from the typical header's blocks."""
-    fit = fitted(env, header, os.path.join(env["SIGNOFF_DIR"], "blocks"))
-    figures = twotone_figures(os.path.join(env["SIGNOFF_DIR"], "model_search"), fit, fit["vsupply"],
+    fit = fitted(env, header, os.path.join(env["SIGNOFF_DIR"], "blocks" + tag), lead, gate_tones)
+    figures = twotone_figures(os.path.join(env["SIGNOFF_DIR"], "model_search" + tag), fit, fit["vsupply"],
                               list(range(32)))
     return best_code(figures), fit, figures
 
@@ -123,6 +131,9 @@ def trimmed_figures(run):
         "gain_db": run["gain_db"],
         "offset_after_mv": run["offset_mv"],
         "floor_dbc": run["floor_dbc"],
+        "bin_floor_dbc": run["bin_floor_dbc"],
+        "drift_uv": run["drift_uv"],
+        "drift_leak_dbc": run["drift_leak_dbc"],
         "switch_share": run["switch_share"],
         "im2_inphase_uv": run["im2_inphase_uv"],
         "im2_quadrature_uv": run["im2_quadrature_uv"],
@@ -226,18 +237,81 @@ def record_figures(env, header, settings, line_run=True):
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Settling record
+# ----------------------------------------------------------------------------
+
+def settling_figures(env, header):
+    """IM2 phasor at the model's code against the window's start."""
+    code, fit, _ = model_search(env, header)
+    first = TWOTONE["settle"]
+    length = max(SETTLING_STARTS) - first + TWOTONE["window"]
+    folder = os.path.join(env["SIGNOFF_DIR"], f"twotone_{code}")
+    log = simulate(folder, twotone_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, length))
+    record = read_record(os.path.join(folder, "twotone.dat"), ("rf", "outp", "outn"))
+
+    figures = {"code": code}
+    phasors = {}
+    for start in SETTLING_STARTS:
+        run = measure_twotone(record, **dict(TWOTONE, settle=start))
+        tag = f"{round(start * 1e9)}ns"
+        phasors[start] = phasor(run)
+        figures[f"im2_inphase_uv_{tag}"] = run["im2_inphase_uv"]
+        figures[f"im2_quadrature_uv_{tag}"] = run["im2_quadrature_uv"]
+        figures[f"iip2_dbm_{tag}"] = run["iip2_dbm"]
+        figures[f"iip2_bound_{tag}"] = run["iip2_bound"]
+        figures[f"drift_uv_{tag}"] = run["drift_uv"]
+        figures[f"floor_dbc_{tag}"] = run["floor_dbc"]
+
+    # Phasor moves for a window started SETTLING_SHIFT later
+    for start in SETTLING_STARTS:
+        later = start + SETTLING_SHIFT
+        match = [other for other in SETTLING_STARTS if abs(other - later) < 1e-12]
+        if match:
+            figures[f"im2_move_uv_{round(start * 1e9)}ns"] = abs(phasors[match[0]] - phasors[start])
+    if env["SIGNOFF_CORNER"] == "tt":
+        figures["same_draw"] = int(abs(fit["draws"]["m1r_delvto_mv"] - printed(log, "m1r_delvto_mv", folder)) < 1e-6)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Block-session timing record
+# ----------------------------------------------------------------------------
+
+def timing_figures(env, header):
+    """The model's code and parameters from the CI blocks, with the LO run longer first, and with the gate tones."""
+    figures = {}
+    for lead, tag, gate_tones in ((0.0, "", False), (BLOCK_LEAD, "_lead", False), (0.0, "_gate", True)):
+        code, fit, model = model_search(env, header, lead, tag, gate_tones)
+        figures[f"code{tag}"] = code
+        figures[f"model_iip2_dbm{tag}"] = model[code]["iip2_model_dbm"]
+        figures[f"model_im2_code16_uv{tag}"] = model[UNTRIMMED_CODE]["im2_uv"]
+        for name, value in parameter_figures(fit).items():
+            if name not in ("m1r_delvto_mv", "mlp_delvto_mv"):
+                figures[f"{name}{tag}"] = value
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trim.py")
     parser.add_argument("--record", action="store_true",
                         help="add the transistor search, code 16 and the trim line, at tt")
     parser.add_argument("--resolution", action="store_true",
                         help="the record on 2 us two-tone records with the floor in half-MHz bins")
+    parser.add_argument("--timing", action="store_true",
+                        help="the model's code and parameters with the block sessions' LO run 0.4 us longer first")
+    parser.add_argument("--settling", action="store_true",
+                        help="one long two-tone run at the model's code, read from several window starts")
     args = parser.parse_args(argv)
     env = environment()
     header = write_typical_header(env)
 
     # The 2 us record leaves out the run at the line's code to stay within its 40 minutes
-    if args.resolution:
+    if args.timing:
+        figures = timing_figures(env, header)
+    elif args.settling:
+        figures = settling_figures(env, header)
+    elif args.resolution:
         figures = record_figures(env, header, RESOLUTION, line_run=False)
     elif args.record:
         figures = record_figures(env, header, TWOTONE)
