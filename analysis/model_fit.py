@@ -327,8 +327,7 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
     # Pair IM2
     pair = pair_im2(measured["pair_im2"], loads, measured["cload"])
     checks.update(pair["checks"])
-    # The trim and band benches leave the gate tones out, because the cubic
-    # term makes no even-order product and so never moves the code.
+    # Without the gate tones the cubic term falls back to the DC sweep's
     if "gate_im3" in measured:
         cubic = cubic_coefficient(measured["gate_im3"], poly["gm"])
         checks.update(cubic["checks"])

@@ -22,7 +22,7 @@ BAND = (880e6, 900e6, 920e6, 940e6)
 def main():
     env = environment()
     folder = env["SIGNOFF_DIR"]
-    fit = fitted(env, env["SIGNOFF_HEADER"], os.path.join(folder, "blocks"), gate_tones=False)
+    fit = fitted(env, env["SIGNOFF_HEADER"], os.path.join(folder, "blocks"))
 
     # Trim at 900 MHz
     search = twotone_figures(os.path.join(folder, "model_search"), fit, fit["vsupply"], list(range(32)))

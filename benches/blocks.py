@@ -312,7 +312,7 @@ def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True
     lead (s) runs the LO that much longer before each transient session's
     own settling, for records that check the sessions' timing. Without
     gate_tones the gate-tone session is left out, and the model's cubic term
-    then comes from the DC sweep.
+    then comes from the DC sweep, for the record that checks what it costs.
     """
     period = 1 / lo_freq
     first = lead_periods(lead, lo_freq) + LO_SETTLE_PERIODS + LO_WINDOW_PERIODS

@@ -103,7 +103,7 @@ def search(env, header):
     return choose_code(imbalance[low], imbalance[high], low, high), crossing, imbalance, draws[low]
 
 
-def model_search(env, header, lead=0.0, tag="", gate_tones=False):
+def model_search(env, header, lead=0.0, tag="", gate_tones=True):
     """Code of least model IM2 on the judged stimulus, from the typical header's blocks."""
     fit = fitted(env, header, os.path.join(env["SIGNOFF_DIR"], "blocks" + tag), lead, gate_tones)
     figures = twotone_figures(os.path.join(env["SIGNOFF_DIR"], "model_search" + tag), fit, fit["vsupply"],
@@ -279,9 +279,9 @@ def settling_figures(env, header):
 # ----------------------------------------------------------------------------
 
 def timing_figures(env, header):
-    """The model's code and parameters from the CI blocks, with the LO run longer first, and with the gate tones."""
+    """The model's code and parameters from the CI blocks, with the LO run longer first, and without the gate tones."""
     figures = {}
-    for lead, tag, gate_tones in ((0.0, "", False), (BLOCK_LEAD, "_lead", False), (0.0, "_gate", True)):
+    for lead, tag, gate_tones in ((0.0, "", True), (BLOCK_LEAD, "_lead", True), (0.0, "_nogate", False)):
         code, fit, model = model_search(env, header, lead, tag, gate_tones)
         figures[f"code{tag}"] = code
         figures[f"model_iip2_dbm{tag}"] = model[code]["iip2_model_dbm"]
