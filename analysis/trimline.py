@@ -35,6 +35,25 @@ def line_best_code(code_a, phasor_a, code_b, phasor_b):
     return code_a - (complex(phasor_a) * slope.conjugate()).real / abs(slope) ** 2
 
 
+def fitted_slope(phasors):
+    """Magnitude of the least-squares slope of complex IM2 phasors against the code.
+
+    phasors maps each code to its phasor. Three or more distinct codes are
+    needed, so that the fit is not just the line through two points.
+    """
+    if len(phasors) < 3:
+        raise MeasurementError(f"a fitted trim line needs three codes or more, not {len(phasors)}")
+    codes = list(phasors)
+    values = [complex(phasors[code]) for code in codes]
+    for code, value in zip(codes, values):
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise MeasurementError(f"the IM2 phasor at code {code} is {value!r}")
+    mean_code = sum(codes) / len(codes)
+    mean_value = sum(values) / len(values)
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    return abs(sum((code - mean_code) * (value - mean_value) for code, value in zip(codes, values)) / spread)
+
+
 def nearest_code(code):
     """Nearest whole code, halves up, clipped to 0 .. 31."""
     return int(min(max(math.floor(code + 0.5), TRIM_MIN), TRIM_MAX))

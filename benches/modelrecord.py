@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0, os.getcwd())
 
 from analysis.model_fit import harmonics
+from analysis.trimline import fitted_slope
 from analysis.twotone import format_figures, measure_twotone, read_record
 from benches.blocks import run_lo
 from benches.model import fitted
@@ -104,6 +105,14 @@ def main(argv=None):
             figures[f"transistor_code{each}_bound"] = run["iip2_bound"]
             figures[f"transistor_code{each}_im2_inphase_uv"] = run["im2_inphase_uv"]
             figures[f"transistor_code{each}_im2_quadrature_uv"] = run["im2_quadrature_uv"]
+        for each in runs:
+            figures[f"model_code{each}_im2_inphase_uv"] = model[each]["im2_inphase_uv"]
+            figures[f"model_code{each}_im2_quadrature_uv"] = model[each]["im2_quadrature_uv"]
+        figures["transistor_slope_uv"] = fitted_slope(
+            {each: complex(run["im2_inphase_uv"], run["im2_quadrature_uv"]) for each, run in runs.items()})
+        figures["model_slope_uv"] = fitted_slope(
+            {each: complex(model[each]["im2_inphase_uv"], model[each]["im2_quadrature_uv"]) for each in runs})
+        figures["slope_ratio"] = figures["model_slope_uv"] / figures["transistor_slope_uv"]
         figures["transistor_best_code"] = max(runs, key=lambda c: (runs[c]["iip2_dbm"], -abs(c - code)))
         figures["model_iip3_code16_dbm"] = model[16]["iip3_dbm"]
         figures["transistor_iip3_code16_dbm"] = runs[16]["iip3_dbm"]

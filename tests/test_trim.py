@@ -226,3 +226,23 @@ def test_record_summary_refuses_partial_slopes(tmp_path):
                    "--command", "make trim-record")
     assert_refused(done, "trimsummary", "only some samples print the line slopes")
     assert not out.exists()
+
+
+def test_fitted_slope_of_a_known_line():
+    phasors = {code: complex(2.0 * (code - 20), -1.5 * (code - 20) + 3.0) for code in (16, 18, 21, 24)}
+    assert trimline.fitted_slope(phasors) == pytest.approx(2.5, rel=1e-12)
+
+
+def test_fitted_slope_averages_a_bent_line():
+    # Two codes either side of 20 bent up by 1 uV, the fit keeps the slope
+    phasors = {18: -4.0 + 1j, 19: -2.0, 21: 2.0, 22: 4.0 + 1j}
+    assert trimline.fitted_slope(phasors) == pytest.approx(2.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("phasors, message", [
+    ({16: 1.0, 21: 2.0}, "three codes or more"),
+    ({16: 1.0, 18: complex("nan"), 21: 2.0}, "at code 18"),
+])
+def test_fitted_slope_refusals(phasors, message):
+    with pytest.raises(MeasurementError, match=message):
+        trimline.fitted_slope(phasors)
