@@ -325,8 +325,13 @@ def model_parameters(measured, base_code=16, switch_limit=0.8):
     kdrain = -(shifted["vos"] - fits[0]["vos"]) / step
 
     # Pair IM2
-    pair = pair_im2(measured["pair_im2"], loads, measured["cload"])
-    checks.update(pair["checks"])
+    # The model bench leaves the pair's IM2 out, because a square of the pair
+    # current makes no fundamental and so never moves the conversion gain.
+    if "pair_im2" in measured:
+        pair = pair_im2(measured["pair_im2"], loads, measured["cload"])
+        checks.update(pair["checks"])
+    else:
+        pair = {"kpair": 0.0, "kpair_g": 0.0}
     # Without the gate tones the cubic term falls back to the DC sweep's
     if "gate_im3" in measured:
         cubic = cubic_coefficient(measured["gate_im3"], poly["gm"])

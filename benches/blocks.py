@@ -306,13 +306,15 @@ def read_sweep(path):
     return {"x": rows[:, 0], "ixp": rows[:, 1], "ixn": rows[:, 2], "tail": rows[:, 3]}
 
 
-def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True):
+def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True, pair_tones=True):
     """The block sessions at one LO frequency; returns what they measured.
 
     lead (s) runs the LO that much longer before each transient session's
     own settling, for records that check the sessions' timing. Without
     gate_tones the gate-tone session is left out, and the model's cubic term
     then comes from the DC sweep, for the record that checks what it costs.
+    Without pair_tones the pair-IM2 session is left out as well, and the
+    model carries no pair IM2.
     """
     period = 1 / lo_freq
     first = lead_periods(lead, lo_freq) + LO_SETTLE_PERIODS + LO_WINDOW_PERIODS
@@ -366,6 +368,11 @@ def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True
     }
 
     # Pair IM2, driven at the transconductor's own RF current
+    if not pair_tones:
+        if gate_tones:
+            measured["gate_im3"] = run_gate_im3(os.path.join(folder, "gate_im3"), header, netlist, levels,
+                                                lo_freq, lead)
+        return measured
     gm = transconductance(measured)
     tones = os.path.join(folder, "pair_im2")
     simulate(tones, deck(header, netlist, lo_freq, pair_im2_control(levels, lo_freq, gm, lead)))

@@ -28,8 +28,9 @@ def conv_deck(header, netlist):
     return "meilo-mixer model bench, transistor conv\n" + body.replace(".endc", draw, 1)
 
 
-def fitted(env, header, folder, lead=0.0, gate_tones=True):
-    measured = run_blocks(folder, header, env["SIGNOFF_NETLIST"], lead=lead, gate_tones=gate_tones)
+def fitted(env, header, folder, lead=0.0, gate_tones=True, pair_tones=True):
+    measured = run_blocks(folder, header, env["SIGNOFF_NETLIST"], lead=lead, gate_tones=gate_tones,
+                          pair_tones=pair_tones)
     fit = model_parameters(measured)
     fit["draws"] = measured["draws"]
     fit["vsupply"] = measured["levels"]["vsupply"]
@@ -52,8 +53,6 @@ def parameter_figures(fit):
         "vsw_mv": params["vsw"] * 1e3,
         "vos_mv": params["vos"] * 1e3,
         "duty_error_pct": fit["checks"]["duty_error_pct"],
-        "kpair_per_a": params["kpair"],
-        "kpair_g_per_a_s": params["kpair_g"],
         "kdrain_static_mv_per_v": fit["checks"]["kdrain_static_mv_per_v"],
         "kdrain_mv_per_v": params["kdrain"] * 1e3,
         "tau_tail_ps": params["tau_tail"] * 1e12,
@@ -63,13 +62,17 @@ def parameter_figures(fit):
         "m1r_delvto_mv": fit["draws"]["m1r_delvto_mv"],
         "mlp_delvto_mv": fit["draws"]["mlp_delvto_mv"],
     })
+    if any(name.startswith("kpair_code") for name in fit["checks"]):
+        figures["kpair_per_a"] = params["kpair"]
+        figures["kpair_g_per_a_s"] = params["kpair_g"]
     return figures
 
 
 def main():
     env = environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     folder = env["SIGNOFF_DIR"]
-    fit = fitted(env, env["SIGNOFF_HEADER"], os.path.join(folder, "blocks"))
+    # The pair's IM2 never enters the gain, so its tail-tone session is left out
+    fit = fitted(env, env["SIGNOFF_HEADER"], os.path.join(folder, "blocks"), pair_tones=False)
     model_gain = conv_gain(os.path.join(folder, "model_conv"), fit, fit["vsupply"])
 
     conv = os.path.join(folder, "conv")
