@@ -13,10 +13,13 @@ The plan was reviewed before any circuit existed by readers who had only the
 specification and the plan (R1 to R6). A second review read the first
 transistor-level design and the plan for the layout and the model (R7 to
 R12). R13 was found in the trim records of the drawn core, before the model
-was built, and R14 and R15 in the model's trim records once it was. Each
-finding below was shown with a failing case and fixed before
-the work it concerns. The table gives the case, its severity, the fix and
-the bench or run that now covers it.
+was built, and R14 and R15 in the model's trim records once it was. A third
+review read those records with the plan for the I/Q channel (R16 to R18),
+and a fourth read a clean-clone CI run point by point with the plan to judge
+gain and IIP3 on the trim points (R19 to R23). Each finding below was shown
+with a failing case. The table gives the case, its severity, the fix and the
+bench or run that now covers it. R16 to R18, R20 to R22 concern work that is
+not built yet (the I/Q channel and CI's time budget), and they say so.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +225,81 @@ the bench or run that now covers it.
        and the model's 8.9 to 10.5 (ratios 1.12 to 1.35), and ``make
        model-curve`` fits 7.81 and 8.25 against the model's 9.00 and 9.67 on
        samples 1 and 2 (commit ad34cc0).
+   * - R16
+     - The I/Q configuration as first planned costs about 66 CPU minutes,
+       and a fault bound to iq_phase_error would rerun that row at three
+       corners and five samples, so CI would pass 30 minutes on 8 cores and
+       120 on 2.
+     - Serious
+     - The fault is bound to iq_phase_tt, iqtrim chooses its code from a
+       short pass, and the budget is recounted before the I/Q configuration
+       enters CI.
+     - Not covered yet: the I/Q channel is not built, and it stands in
+       ``signoff/pending``.
+   * - R17
+     - A bench that expects the Q output to lag reads 180 degrees on a
+       correct design, and one that takes the magnitude of the difference
+       reads 0 on a swapped Q LO.
+     - Serious
+     - The LO phases are pinned (Q 90 degrees after I), each channel's phase
+       is taken against absolute time, and the signed departure wrapped into
+       (-180, 180] degrees is printed.
+     - Not covered yet: the I/Q benches and their pytest cases are not
+       built.
+   * - R18
+     - At fast a sample with 0.10 dB of gain error and 1 degree of phase
+       error passes a held gain row of 0.1 dB and has an image rejection of
+       39.6 dB.
+     - Moderate
+     - The held gain row is at most 0.07 dB.
+     - Not covered yet: the I/Q rows are not built.
+   * - R19
+     - The first draft of the lock gave the rows gain and iip3 five samples
+       and no corner list, and signoff judges such a row at tt alone, so
+       IIP3 at slow and fast would go unjudged.
+     - Serious
+     - Both rows name tt, slow and fast and read the trim bench's two-tone
+       runs, which the rows iip2_trimmed and iip2_held already make.
+     - signoff's own table of the CI run of commit a371037 counts 15 values for gain and 15 for iip3, at tt, slow and fast.
+   * - R20
+     - A band session inside the trim bench that stops (940 MHz on sample 2
+       at tt gave "Timestep too small") would void that trim point's binding
+       rows for a stretch row.
+     - Moderate
+     - The band keeps a bench of its own.
+     - The band bench in ``signoff/mixer.toml``, printed as the stretch row
+       iip2_band. Its cost against the budget is not recounted yet.
+   * - R21
+     - The plan's budget added to 169 CPU minutes where it promised 150, and
+       a 2-core machine runs the model fault's three points one after
+       another after the last row.
+     - Serious
+     - The budget is recounted and a recorded CI run on two cores settles
+       the 2-core case.
+     - Not covered yet: no CI run on two cores has been recorded with the
+       present benches, and ci_time stands in ``signoff/pending``.
+   * - R22
+     - The I/Q gain step taken at DC is worth only 0.88 of itself at the
+       judged 10 MHz output, so a sample can keep 0.05 dB of gain error after
+       trim.
+     - Moderate
+     - The step is taken from an .ac of the Q channel's output load at
+       10 MHz.
+     - Not covered yet: the gain load and iqtrim are not built.
+   * - R23
+     - The CI two-tone window (0.25 us settling, 1 us) read sample 1's
+       trimmed IM2 as 8.68 uV (58.2 dBm) while the mixer was still settling
+       from the LO's start. From 0.4 us on the same record read 1.5 to
+       3.8 uV, and the floor at 36 to 40 MHz could not see the leak.
+     - Serious
+     - The boost gate filter is 5 kOhm in place of 40 kOhm and the bench's
+       gate coupling capacitor 5 pF in place of 20 pF, so vbp and the gate
+       recover in about 0.1 us (design note 16). The post reads the output's
+       drift across its window and counts its leak at the IM2 bin in the
+       floor.
+     - ``make settling`` (commit 343a84c): the trimmed IM2 phasor moves
+       0.06, 0.27 and 0.23 uV on samples 1 to 3 at tt, and 0.53 and 0.71 uV on
+       samples 1 and 2 at slow, when the window starts 0.2 us later. The
+       pytest cases of the drift read (a ramp, decays under and over the
+       IM2, and the IM3 at its own bin). ``make trim-record`` and ``make
+       model-curve`` rerun on the settled bench (commit 343a84c).

@@ -24,22 +24,24 @@ The core (M1, the switching pair and both trimmed loads) is drawn in common cent
 
 ## Results
 
-Every row of the specification is met in the whole `.ci/run` of commit 0f2bfeb on a clean clone with an empty HOME (the CI run), where `signoff run` closed with SIGNOFF PASS on both configurations. The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic".
+Every row of the specification is met in the whole `.ci/run` of commit a371037 on a clean clone with an empty HOME (the CI run), where `signoff run` closed with SIGNOFF PASS on both configurations. The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
 
 | Row | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
 | function_tt | conversion gain, conv | at least 10 dB | 16.59 dB | tt | extracted core |
 | function | conversion gain, conv | at least 10 dB | 15.16 dB | fast | extracted core |
-| gain | conversion gain, twotone | at least 10 dB | 15.10 dB | fast | extracted core |
-| iip3 | IIP3, twotone | at least -5 dBm | -0.32 dBm | tt | extracted core |
-| iip2_trimmed | IIP2 after trim, five samples | at least 45 dBm | 53.2 dBm | tt, sample 3 | extracted core, code from the model |
-| iip2_held | IIP2 with the tt code held, five samples | at least 35 dBm | 48.4 dBm | slow, sample 3 | extracted core, code from the model |
+| gain | conversion gain of the trimmed samples, 15 points | at least 10 dB | 15.02 dB | fast, sample 3 | extracted core, code from the model |
+| iip3 | IIP3 of the trimmed samples, 15 points | at least -5 dBm | -0.49 dBm | tt, sample 3 | extracted core, code from the model |
+| iip2_trimmed | IIP2 after trim, five samples | at least 45 dBm | 49.8 dBm | tt, sample 3 | extracted core, code from the model |
+| iip2_held | IIP2 with the tt code held, five samples | at least 35 dBm | > 43.1 dBm | slow, sample 2 | extracted core, code from the model |
 | supply_current | supply current, LO running | at most 4 mA | 3.02 mA | tt | extracted core |
-| model_gain | model against transistor conversion gain | at most 0.5 dB | 0.068 dB | fast | model and extracted core |
-| iip2_band (stretch) | IIP2 after trim, 880 to 940 MHz | at least 40 dBm | 57.6 dBm | tt, sample 5 | model |
-| noise_figure (stretch) | DSB noise figure from 200 ohm, estimate | at most 12 dB | 4.94 dB | fast | .noise with the switches frozen, extracted core |
+| model_gain | model against transistor conversion gain | at most 0.5 dB | 0.078 dB | fast | model and extracted core |
+| iip2_band (stretch) | IIP2 after trim, 880 to 940 MHz | at least 40 dBm | 61.3 dBm | tt, sample 5 | model |
+| noise_figure (stretch) | DSB noise figure from 200 ohm, estimate | at most 12 dB | 5.01 dB | fast | .noise with the switches frozen, extracted core |
 | core drc, lvs, pex | `mixer_core` alone | no violation, match | no violation, 101 devices and 13 ports match, 424.9 fF of wiring | | drawn core |
 | core function | conversion gain of the core with schematic surroundings | at least 10 dB | 15.16 dB | fast | extracted core |
+
+The held figures at slow are bounds because the two-tone post counts the output's drift across its window in the floor, and at slow the record still reads 9 to 18 uV of drift 0.25 us after the LO starts (datasheet section 9).
 
 The three planted faults are caught: switch_gates_one_phase by function_tt, tail_wire_load_2p by model_gain and trim_unit_wrong_output by LVS.
 
@@ -67,6 +69,8 @@ The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the sky130A kit u
 | `make trim-record` | the trim record of the five samples at tt, with the transistor search, code 16 and the trim line, summarized in `signoff/records/trim_record.md` |
 | `make trim30` | the CI trim of 30 fixed-seed samples at tt, summarized in `signoff/records/trim30.md` with an IIP2 histogram |
 | `make resolution` | the trim of the five samples at tt on 2 us records |
+| `make settling` | one 1.65 us two-tone run at the model's code for samples 1 to 3 at tt and 1 and 2 at slow, read from windows starting at 0.25 to 0.65 us |
+| `make block-timing` | the model's code and parameters on the five samples at tt from the CI block sessions, with the LO run 0.4 us longer first, and without the gate tones |
 | `make crossings` | conv and supply at the six corner crossings |
 | `make tempco` | held-code IIP2 at slow and fast with the kit's res_xhigh_po coefficient |
 | `make model-curve` | model IIP2 at all 32 codes against transistor two-tone runs at six codes, samples 1 and 2 at tt |
@@ -81,13 +85,17 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 
 | Bench | Kind | Stimulus and method | Figures |
 |---|---|---|---|
-| conv | deck | 904 MHz at -30 dBm, code 16, 0.25 us settling and one 4 MHz period | gain_db, tail_min_v, switch_share, iref_v |
+| conv | deck | 904 MHz at -30 dBm, code 16, 0.15 us settling and one 4 MHz period | gain_db, tail_min_v, switch_share, iref_v |
 | supply | deck | LO on, no RF, mean vdd current over 90 LO periods after 100 ns | idd_ma, iref_v |
-| twotone | deck | 904 and 905 MHz at -25 dBm each, code 16, 1 us window after 0.25 us | gain_db, iip3_dbm, iip2_dbm with its bound flag, offset_mv, floor_dbc, the IM2 phasor |
+| twotone | deck, `make typical` and records only | 904 and 905 MHz at -25 dBm each, code 16, 1 us window after 0.25 us | gain_db, iip3_dbm, iip2_dbm with its bound flag, offset_mv, floor_dbc with the drift read, the IM2 phasor |
 | noise | deck | .noise at 904 MHz with the switches frozen, an estimate | nf_dsb_db |
-| model | command | block benches, then the model's and the transistors' conversion gain | gain_error_db with both gains, the model's parameters |
+| model | command | block benches without the tail tones, then the model's and the transistors' conversion gain | gain_error_db with both gains, the model's parameters |
 | band | command | block benches, the model's code at 900 MHz, the model at 880 to 940 MHz | iip2_min_dbm |
-| trim | command | block benches and the model's 32-code search on the sample's typical header, one two-tone run at this corner with the model's code | code, iip2_dbm, offset_after_mv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16 |
+| trim | command | block benches and the model's 32-code search on the sample's typical header, one two-tone run at this corner with the model's code | code, gain_db, iip3_dbm, iip2_dbm, offset_after_mv, floor_dbc, drift_uv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16 |
+
+No row reads the twotone bench, because gain and IIP3 are judged on the trim bench's fifteen two-tone runs (five samples at each corner, each with the code it holds), so `signoff run` notes it as not run. signoff's own table of the CI run counts 15 values each for gain and iip3.
+
+The two-tone post reads the differential output's drift across its window, as the mean over the window's last 50 ns less the mean over the 50 ns before it, and counts the leak |D| / pi that such a drift puts into the 1 MHz IM2 bin in the floor. A figure that the mixer's settling could set is then printed as a bound.
 
 The command benches write their own decks. They leave out every schematic cell that signoff's netlist supplies, so the drawn core is never replaced by its schematic, and they load the model through a `.spiceinit` of their own. The block benches are the bench fixture with the core's tail and gates brought out as pins, so each sample keeps its own mismatch draw. The model and trim benches print same_draw = 1 when the draws of M1R (in bias) and of the LO pair device MLP in the block benches equal those of their transistor runs, and the band bench stops if one of its later LO sessions draws otherwise.
 
@@ -95,39 +103,38 @@ Three faults are planted, each as a patch applied to a copy. switch_gates_one_ph
 
 The records outside CI use configurations in `signoff/records/`, which include the locked rows. `make model-band` therefore also prints the iip2_band row as not measured, because that record prints transistor figures and no iip2_min_dbm.
 
-The CPU times below were measured on this machine with one ngspice thread a run. A run alone takes less than one of eight side by side, where a two-tone run on the extracted core takes 6 to 9 CPU minutes.
+The times below are read from the run folders of the CI run, with eight runs side by side on 8 cores and one ngspice thread a run, as the wall time from each deck to its log.
 
-| Run | CPU time |
+| Run | Time |
 |---|---|
-| conv at tt, extracted core, alone | 56 s |
-| one two-tone run at tt (1.25 us), extracted core, alone | 4.7 min |
-| the four block-bench sessions of one sample, extracted core, with one other run on the machine | 153 s (running LO 32 s, held 3 s, tail tones at two codes 80 s, gate tones 39 s) |
-| one model two-tone run (1.25 us), side by side with a transistor run of the same record | 1.45 s, against 385 s (ratio 265) |
+| conv, extracted core | 85 to 101 s |
+| one two-tone run (1.25 us), extracted core | 343 to 371 s at tt, 383 to 411 s at slow, 330 to 349 s at fast |
+| block sessions of one sample | running LO 30 to 69 s, held 3 to 7 s, tail tones at two codes 81 to 107 s, gate tones 40 to 50 s |
+| the model's 32-code search | 44 to 57 s |
 | core drc, lvs and pex together | 9 s |
 
-The whole `.ci/run` of commit 0f2bfeb on a clean clone with an empty HOME took 33.8 minutes of wall time on 8 cores, and the machine was busy for 218 CPU minutes over the run (read from /proc/stat, with no other simulation running). The build and the pytest cases took the first 1.1 minutes, `signoff/core.toml` finished 1.5 minutes after that, and `signoff/mixer.toml` ran its rows for 28.9 minutes and its faults for 3.8 minutes. The table gives each item's share, summed over its points from the first to the last file that each point's run folder holds. Side by side, these sums count some waiting as well, so they add up to slightly more than the busy time.
+The whole `.ci/run` of commit a371037 on a clean clone with an empty HOME took 28.9 minutes of wall time on 8 cores, and the machine was busy for 196.8 CPU minutes over the run (read from /proc/stat, with no other simulation running). The build and the pytest cases took the first 1.3 minutes, `signoff/core.toml` finished 1.7 minutes after that, and `signoff/mixer.toml` ran its rows until 26.7 minutes and its faults for 2.1 minutes after them. The table gives each item's share, summed over its points from the first to the last file that each point's run folder holds. Side by side, these sums count some waiting as well.
 
 | Item | Points | Minutes |
 |---|---|---|
-| trim at tt (block benches, 32-code model search, one two-tone run) | 5 | 47.7 |
-| trim held at slow (the same on the typical header, one two-tone run at slow) | 5 | 50.8 |
-| trim held at fast | 5 | 45.6 |
-| band (block benches, model at 900 MHz and across the band) | 5 | 25.1 |
-| twotone | 3 | 18.3 |
-| model bench | 3 | 11.8 |
-| conv, supply and noise | 7 | 4.6 |
-| core conv | 3 | 4.0 |
-| faults | 3 | 4.9 |
+| trim at tt (block benches, 32-code model search, one two-tone run) | 5 | 52.4 |
+| trim held at slow (the same on the typical header, one two-tone run at slow) | 5 | 52.5 |
+| trim held at fast | 5 | 47.5 |
+| band (block benches, model at 900 MHz and across the band) | 5 | 23.7 |
+| model bench | 3 | 7.0 |
+| conv, supply and noise | 7 | 5.0 |
+| core conv | 3 | 4.7 |
+| faults, function_tt once and model_gain at three corners | 4 | 6.9 |
 | build, pytest, core drc, lvs and pex | | about 2 |
 
-The CI run of commit 2a6eba1 took 23.9 minutes and 164 CPU minutes. The code-16 two-tone run and the transistor search have left the tt trim points (about 31 CPU minutes), and the model's new block sessions (the tail tones at a second code, the code step in the running-LO session and the gate tones) added about 90 s to each of the 23 block-bench runs in the trim, band and model benches. Together these account for about 168 CPU minutes, and the rest of the increase, about 50 CPU minutes, was not traced to one item. The run misses the 30-minute aim and the plan's budget of 150 CPU minutes and 22 minutes, so ci_time stands in `signoff/pending`. The block benches at the slow and fast trim points repeat those of the tt point on the same typical header, because benches share no results, and they are the largest item that a change of method could remove.
+The clean-clone run of commit d16204e, before the conv and model-bench changes of design note 18, took 31.2 minutes and 208.7 CPU minutes. The CI run of bd5d9fe took 34.5 minutes and 217 CPU minutes, of which the nominal twotone bench, now out of CI, took 19. The run meets the specification's 30-minute aim but not the plan's budget of 150 CPU minutes, and no CI run on two cores has been recorded with these benches, so ci_time stays in `signoff/pending`.
 
-The commits after 0f2bfeb change only the documents, the records, the trim record's summary and the model-curve record's printed figures, with their pytest cases. A second clean-clone `.ci/run` of commit 5df30a5, run the same way with no other simulation on the machine, also closed with SIGNOFF PASS on both configurations and printed every figure of the first run unchanged. It took 35.1 minutes and 234 CPU minutes. The commit after it changes only two review and design-note lines, and the README's record of this run. pytest and `signoff lock` were run on that commit, but the whole CI was not.
+The commits after a371037 change only the documents, the pending list and the records, with the figures read from the CI run and the records. pytest and `signoff lock` were run on the final commit, but the whole CI was not.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are CI's time against the 30-minute aim and the plan's budget, and the model's trim line, which is 12 to 35% steeper than the transistors' on the five samples against an aim of 10%, so that the model's code is the transistors' best on sample 1 only (`signoff/records/trim_record.md`, datasheet section 4).
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are CI's time against the plan's budget, the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, and the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9).
 
-The records outside CI are recorded here with their commits. `make trim-record` (commit ad34cc0) and `make model-curve` (commit ad34cc0) ran on the present model. `make trim30` (the bench code of commit 0f2bfeb, summary at commit 1f8ea69) trimmed 30 samples, all at 45 dBm or more (minimum 46.6, median 56.4 dBm), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9) and were not repeated with the present model.
+The records outside CI are recorded here with their commits. `make trim-record`, `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make block-timing` ran at commit a371037. `make trim30` ran at commit a371037 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 10 figures printed as bounds), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
 
-Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.
+Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, the band edges on the transistors for samples 3 to 5, and a CI run on two cores. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.

@@ -4,7 +4,7 @@ I-channel single-balanced downconversion mixer with IIP2 trim, SKY130, 900 MHz L
 
 ## 1. Description
 
-meilo-mixer is the I-channel downconversion mixer of a sub-GHz direct-conversion receiver. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C, converts a 900 MHz band to baseband with a voltage gain of about 16.6 dB, and reaches an IIP2 of 53.2 dBm or more after trim on five fixed-seed mismatch samples at tt, against 45 dBm required, and 48.4 dBm or more when the samples hold their codes at slow and fast, against 35 dBm. Its IIP2 trim parallels each RC load with a 5-bit binary-weighted array of switched res_xhigh_po units, so that a deliberate load imbalance cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
+meilo-mixer is the I-channel downconversion mixer of a sub-GHz direct-conversion receiver. It runs from one supply of 1.62 to 1.98 V over -40 to 85 C, converts a 900 MHz band to baseband with a voltage gain of about 16.6 dB, and reaches an IIP2 of 49.8 dBm or more after trim on five fixed-seed mismatch samples at tt, against 45 dBm required, and more than 43.1 dBm when the samples hold their codes at slow and fast, against 35 dBm. Its IIP2 trim parallels each RC load with a 5-bit binary-weighted array of switched res_xhigh_po units, so that a deliberate load imbalance cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
 
 A common-source NMOS transconductor (M1, 2 mA) drives an NMOS switching pair through the tail node t. A long-channel PMOS current-boost source takes 1.2 mA of M1's current at the tail, so the switches and loads carry 0.8 mA and the loads can be large for their headroom. Each load is a res_high_po resistor of about 980 ohm, drawn as two series halves, with a cap_mim_m3_1 capacitor of 5.4 pF, which with the 0.5 pF next-stage load places the output pole near 27 MHz. A resistively loaded differential buffer drives the switch gates with 0.5 V peak differential at a high level of vdd - 0.1 V. A PMOS mirror fed from an external 20 uA reference biases every block, and M1's gate comes from a one-tenth replica of M1 under a replica of the on switch.
 
@@ -47,36 +47,38 @@ The top-level subcircuit `mixer` has the ports below.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
-| rf | input | 0.95 V DC, set inside | transconductor gate, driven AC-coupled from 200 ohm |
+| rf | input | 0.95 V DC, set inside | transconductor gate, driven AC-coupled from 200 ohm (5 pF in the benches) |
 | lop, lon | input | 0.3 V peak each side | 900 MHz LO from 50 ohm each side, AC-coupled inside |
 | outp, outn | output | about vdd - 0.38 V | differential baseband, each loaded by 0.5 pF |
 | trim4 .. trim0 | input | 1.8 V CMOS, static | IIP2 trim code c, 0 to 31 |
 | iref | input | vdd - 0.9 V at tt | 20 uA sunk by an nfet mirror |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) | one supply for every block |
 
+The gate's DC level comes from the bias block through R_B (20 kOhm), so R_B and the coupling capacitor set how fast the gate recovers when the LO starts. With 5 pF the mixer settles within 0.25 us of the LO's start (section 9).
+
 ## 3. Electrical characteristics
 
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage expressed in 50 ohm, and gain runs from the gate to the differential output. The tones are at 904 and 905 MHz, driven from a 200 ohm source into 0.5 pF per output. Unless a table says otherwise, every figure in this section comes from the `signoff run` of `signoff/mixer.toml` in the whole `.ci/run` of commit 0f2bfeb on a clean clone with an empty HOME (the CI run), with the extracted core.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage expressed in 50 ohm, and gain runs from the gate to the differential output. The tones are at 904 and 905 MHz, driven from a 200 ohm source into 0.5 pF per output. Unless a table says otherwise, every figure in this section comes from the `signoff run` of `signoff/mixer.toml` in the whole `.ci/run` of commit a371037 on a clean clone with an empty HOME (the CI run), with the extracted core.
 
 ### 3.1 At each corner
 
-The table gives each bench's figures with no mismatch and code 16. Bounds are marked with a greater-than sign.
+The table gives each bench's figures with no mismatch and code 16. The twotone figures come from `signoff sim signoff/mixer.toml twotone --corner tt,slow,fast` at commit a371037, because no row reads that bench in CI. Bounds are marked with a greater-than sign.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
 | conversion gain (dB) | conv | 16.59 | 18.18 | 15.16 | at least 10 |
-| conversion gain (dB) | twotone | 16.51 | 18.07 | 15.10 | at least 10 |
-| IIP3 (dBm) | twotone | -0.32 | -0.29 | 0.65 | at least -5 |
-| IIP2, no mismatch (dBm) | twotone | 53.6 | 61.1 | 54.2 | none |
-| two-tone floor (dBc) | twotone | -107.9 | -106.2 | -112.8 | none |
-| DC offset (mV) | twotone | 1.09 | 1.22 | 1.08 | none |
+| conversion gain (dB) | twotone | 16.51 | 18.08 | 15.10 | none (the gain row reads the trim points) |
+| IIP3 (dBm) | twotone | -0.25 | -0.21 | 0.69 | none (the iip3 row reads the trim points) |
+| IIP2, no mismatch (dBm) | twotone | 54.7 | > 46.2 | > 54.4 | none |
+| two-tone floor with the drift read (dBc) | twotone | -105.7 | -91.2 | -99.4 | none |
+| DC offset (mV) | twotone | 1.16 | 1.31 | 1.14 | none |
 | tail minimum (V) | conv | 0.71 | 0.45 | 0.99 | none |
 | switch share of M1 current | conv | 0.400 | 0.386 | 0.424 | none |
 | iref pin (V) | conv | 0.89 | 0.58 | 1.20 | none |
 | supply current (mA) | supply | 3.02 | | | at most 4, tt only |
-| DSB noise figure, estimate (dB) | noise | 4.40 | 3.63 | 4.94 | at most 12, stretch |
-| model conversion gain (dB) | model | 16.53 | 18.14 | 15.09 | none |
-| model against transistor gain (dB) | model | 0.064 | 0.039 | 0.068 | at most 0.5 |
+| DSB noise figure, estimate (dB) | noise | 4.47 | 3.70 | 5.01 | at most 12, stretch |
+| model conversion gain (dB) | model | 16.53 | 18.13 | 15.08 | none |
+| model against transistor gain (dB) | model | 0.068 | 0.045 | 0.078 | at most 0.5 |
 
 signoff's own table marks these rows "met on the schematic", because the boost, the LO buffer and the bias have no layout. Each run's netlist holds the extracted core with its 198 wiring capacitors.
 
@@ -86,21 +88,23 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 
 | Figure | Corner | Minimum | Median | Maximum | Limit |
 |---|---|---|---|---|---|
-| conversion gain (dB) | tt | 16.39 | 16.52 | 16.56 | at least 10 |
+| conversion gain (dB) | tt | 16.40 | 16.52 | 16.56 | at least 10 |
 | | slow | 17.93 | 18.08 | 18.12 | at least 10 |
 | | fast | 15.02 | 15.11 | 15.15 | at least 10 |
-| IIP3 (dBm) | tt | -0.56 | -0.39 | -0.30 | at least -5 |
-| | slow | -0.45 | -0.30 | -0.22 | at least -5 |
-| | fast | 0.10 | 0.52 | 0.65 | at least -5 |
-| IIP2 (dBm) | tt, trimmed | 53.2 | 56.6 | 59.7 | at least 45 |
-| | slow, held | 48.4 | 54.5 | 56.1 | at least 35 |
-| | fast, held | 48.8 | 56.7 | 61.5 | at least 35 |
-| DC offset after trim (mV) | tt | -9.05 | 3.76 | 15.08 | none |
-| | slow | -8.53 | 3.51 | 15.08 | none |
-| | fast | -9.14 | 4.15 | 14.90 | none |
+| IIP3 (dBm) | tt | -0.49 | -0.33 | -0.23 | at least -5 |
+| | slow | -0.37 | -0.19 | -0.12 | at least -5 |
+| | fast | 0.16 | 0.56 | 0.71 | at least -5 |
+| IIP2 (dBm) | tt, trimmed | 49.8 | > 61.5 | 66.7 | at least 45 |
+| | slow, held | > 43.1 | > 45.7 | > 49.2 | at least 35 |
+| | fast, held | 51.7 | > 54.2 | 54.3 | at least 35 |
+| DC offset after trim (mV) | tt | -11.18 | 3.85 | 15.12 | none |
+| | slow | -10.60 | 3.61 | 15.14 | none |
+| | fast | -11.32 | 4.22 | 14.92 | none |
 | switch share | tt | 0.385 | 0.395 | 0.402 | none |
-| | slow | 0.369 | 0.380 | 0.388 | none |
+| | slow | 0.369 | 0.379 | 0.388 | none |
 | | fast | 0.411 | 0.419 | 0.426 | none |
+
+The gain and iip3 rows read these fifteen points, and signoff's own table of the CI run counts 15 values for each. Four of the five held figures at slow and two at fast (samples 4 and 5) are bounds set by the drift read of section 9, not by the IM2 bin.
 
 ### 3.3 Corner crossings
 
@@ -125,75 +129,79 @@ Each sample's code is chosen by the behavioural model (section 8) on the sample'
 
 ### 4.2 Results
 
-The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The trimmed and held figures come from the CI run, the figures at code 16 from `make trim-record` (commit ad34cc0, `signoff/records/trim_record.md`), whose runs at the model's code gave the CI run's figures to the printed digit. The model's figures are its own.
+The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The trimmed and held figures come from the CI run, the figures at code 16 and the line from `make trim-record` (commit 343a84c, `signoff/records/trim_record.md`), whose runs at the model's code gave the CI run's figures to the printed digit. The model's figures are its own.
 
 | Sample | Model's code | IIP2 at code 16 (dBm) | Model's IIP2 at 16 (dBm) | IIP2 trimmed (dBm) | Model's IIP2 at its code (dBm) | Held, slow (dBm) | Held, fast (dBm) | Band, model (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 21 | 45.1 | 43.9 | 58.2 | 72.4 | 54.7 | 53.7 | 70.8 |
-| 2 | 11 | 42.7 | 42.3 | 56.6 | 62.5 | 50.6 | 48.8 | 59.5 |
-| 3 | 19 | 44.8 | 49.1 | 53.2 | 61.0 | 48.4 | 59.2 | 59.6 |
-| 4 | 21 | 48.1 | 43.0 | 55.2 | 61.3 | 56.1 | 61.5 | 61.3 |
-| 5 | 17 | > 62.4 | 57.8 | 59.7 | 58.2 | 54.5 | 56.7 | 57.6 |
+| 1 | 21 | 45.1 | 44.2 | > 63.7 | 66.9 | > 49.2 | 54.3 | 64.2 |
+| 2 | 10 | 42.9 | 42.0 | > 61.5 | 66.0 | > 43.1 | 51.7 | 62.2 |
+| 3 | 18 | 44.7 | 49.0 | 49.8 | 63.3 | 45.9 | 54.3 | 62.3 |
+| 4 | 21 | 47.4 | 42.8 | 56.5 | 68.9 | > 45.7 | > 54.2 | 67.2 |
+| 5 | 16 | 66.7 | 62.5 | 66.7 | 62.5 | > 43.8 | > 54.0 | 61.3 |
 
-The DC offset before and after trim at tt and the transistors' IM2 phasors come from the same record. The best code is that of the line through the phasors at code 16 and at the model's code. Every sample prints same_draw = 1.
+The DC offset before and after trim at tt and the transistors' IM2 phasors come from the same record. The best code is that of the line through the phasors at code 16 and at the model's code (code 17 where the model chose 16). Every sample prints same_draw = 1.
 
 | Sample | Offset before (mV) | Offset after (mV) | IM2 at code 16 (uV, in phase and quadrature) | IM2 at the model's code (uV) | Best code of the line | IIP2 at its nearest code (dBm) |
 |---|---|---|---|---|---|---|
-| 1 | 3.26 | 15.08 | -39.1, -3.0 | -0.0, -8.7 | 20.85 | the model's code |
-| 2 | 2.20 | -9.05 | 50.9, -4.6 | 10.2, 0.6 | 9.77 | > 62.4 at code 10 |
-| 3 | 2.54 | 9.04 | -39.6, -3.3 | -13.5, -6.7 | 20.42 | 57.6 at code 20 |
-| 4 | -7.88 | 3.76 | -27.4, -0.3 | 10.7, -5.9 | 19.52 | 61.2 at code 20 |
-| 5 | -1.88 | 0.46 | -1.6, -2.9 | 6.1, -4.0 | 16.15 | > 62.4 at code 16 |
+| 1 | 3.30 | 15.12 | -37.8, 0.8 | 1.1, -1.6 | 20.84 | the model's code |
+| 2 | 2.30 | -11.18 | 47.9, -0.9 | -1.0, 2.5 | 10.14 | the model's code |
+| 3 | 2.60 | 6.94 | -38.7, 1.8 | -21.4, 0.2 | 20.46 | 64.2 at code 20 |
+| 4 | -7.79 | 3.85 | -28.8, 1.9 | 10.0, -1.5 | 19.70 | > 62.1 at code 20 |
+| 5 | -1.79 | -1.79 | -3.0, 0.9 | -3.0, 0.9 | 16.38 | the model's code |
 
-The model's code is the line's nearest code on sample 1 only. On samples 2 to 5 it lies one code away, and the run at the line's code reads 2.7 to 6.1 dB higher, so the model's code meets the 45 dBm row on every sample but not the transistors' best. The transistor search at codes 0 and 31 chose 20, 11, 20, 19 and 17.
+The model's code is the line's nearest code on samples 1, 2 and 5. On sample 4 it lies one code away, and on sample 3 two codes away, where the run at the line's code reads 5.6 and 14.3 dB higher, so the model's code meets the 45 dBm row on every sample but not the transistors' best. The transistor search at codes 0 and 31 chose 20, 11, 20, 20 and 17.
+
+Before the mixer was made to settle (the CI runs of 0f2bfeb and 5df30a5, which printed the same figures), the same samples were trimmed to codes 21, 11, 19, 21 and 17 and read 58.2, 56.6, 53.2, 55.2 and 59.7 dBm at tt, 54.7, 50.6, 48.4, 56.1 and 54.5 dBm held at slow and 53.7, 48.8, 59.2, 61.5 and 56.7 dBm held at fast, from windows that the start-up still leaked into (design note 16). The boost filter and the coupling capacitor also changed the samples' codes on samples 2, 3 and 5.
 
 The trim nulls the IM2, not the DC offset. The offset is the pair's DC current times the load imbalance. The IM2 is the low-frequency current that the transconductor makes from the tones times the same imbalance, plus the pair's own IM2 and the switches' drain feedback, which have no counterpart in the offset. The code that cancels the IM2 therefore leaves the imbalance that cancels those terms, and its offset can exceed the untrimmed one (15.1 mV against 3.3 mV on sample 1).
 
 ### 4.3 Model against the transistors over the codes
 
-`make model-curve` runs the model at every code and the transistors at the model's code, at 16 and at one and three codes either side, for samples 1 and 2 at tt (commit ad34cc0, extracted core). The transistors' IM2 phasor moves along a line with the code, and the model's line is steeper.
+`make model-curve` runs the model at every code and the transistors at the model's code, at 16 and at one and three codes either side, for samples 1 and 2 at tt (commit 343a84c, extracted core). The transistors' IM2 phasor moves along a line with the code, and the model's line is steeper.
 
-The table below gives, for each sample, the codes, the IIP2 at the model's code and at the transistors' best run, and the slope of a line fitted to the IM2 phasors at the six transistor codes, on the transistors and in the model at the same codes.
+The table below gives, for each sample, the codes, the IIP2 at the model's code and at the transistors' best run, and the slope of a line fitted to the IM2 phasors at the six transistor codes, on the transistors and in the model at the same codes. The record of commit 343a84c printed the transistors' phasors only, so the model's were read from that record's own model deck, rerun with every code's output kept. The record prints both slopes from commit d16204e on.
 
 | Sample | Model's code | Best code of the transistor runs | IIP2 at the model's code (dBm) | IIP2 at the best run (dBm) | Transistor slope (uV a code) | Model slope (uV a code) | Model / transistors |
 |---|---|---|---|---|---|---|---|
-| 1 | 21 | 21 | 58.2 | 58.2 | 7.81 | 9.00 | 1.15 |
-| 2 | 11 | 10 | 56.6 | > 62.4 | 8.25 | 9.67 | 1.17 |
+| 1 | 21 | 21 | > 63.7 | the same run | 7.82 | 9.06 | 1.16 |
+| 2 | 10 | 10 | > 61.5 | the same run | 8.17 | 9.39 | 1.15 |
 
-At code 16 the record gives the model's IIP3 as -1.08 and -1.12 dBm against the transistors' -0.30 and -0.51 dBm, and the model's conversion gain on the two-tone record as 16.47 and 16.38 dB against 16.56 and 16.47 dB.
+The transistors' slopes are those of the unsettled bench to within 0.08 uV a code and the model's to within 0.28 (7.81 and 8.25 against 9.00 and 9.67 at commit ad34cc0), so the model's excess is not an effect of the start-up. Near the null the transistors' IM2 now keeps a quadrature part of 1.6 and 2.5 uV (codes 21 and 10), where the unsettled bench read 8 to 9 uV, which was the start-up's leak.
 
-The figure shows sample 1. The model follows the transistors to within 1.3 dB at codes 16, 18, 22 and 24, and both find their null at code 21. Near the null the model reads higher, because its IM2 phasor passes closer to zero than the transistors', whose IM2 keeps a quadrature part of 8 to 9 uV there.
+At code 16 the record gives the model's IIP3 as -1.07 and -1.25 dBm against the transistors' -0.23 and -0.45 dBm.
+
+The figure shows sample 1. The model follows the transistors to within 1.9 dB at codes 16, 18, 20, 22 and 24, and both find their null at code 21, where the transistors' figure is a bound.
 
 ![IIP2 against the trim code, sample 1](trim_curve.png)
 
 ### 4.4 Thirty samples
 
-`make trim30` trims 30 fixed-seed mismatch samples at tt with the model's code and confirms each with one two-tone run at that code, as the CI trim bench does (`signoff/records/trim30.md`, run with the bench code of commit 0f2bfeb, extracted core). Samples 1 to 5 are the five of the CI run and give its figures. Every sample reaches the 45 dBm row.
+`make trim30` trims 30 fixed-seed mismatch samples at tt with the model's code and confirms each with one two-tone run at that code, as the CI trim bench does (`signoff/records/trim30.md`, commit a371037, the settled bench, extracted core). Samples 1 to 5 are the five of the CI run and give its figures. Every sample reaches the 45 dBm row.
 
 | Figure | Value |
 |---|---|
-| IIP2 after trim, minimum, median and maximum (dBm) | 46.6, 56.4, 62.9 |
+| IIP2 after trim, minimum, median and maximum (dBm) | 45.7, 57.4, 66.7 |
 | samples at 45 dBm or more | 30 of 30 |
-| samples at 55 dBm or more | 17 of 30 |
-| DC offset after trim, magnitude, minimum, median and maximum (mV) | 0.17, 7.46, 27.10 |
-| codes chosen | 7 to 30, code 16 on four samples |
-| figures printed as bounds | 5 of 30 |
+| samples at 55 dBm or more | 21 of 30 |
+| DC offset after trim, magnitude, minimum, median and maximum (mV) | 0.54, 6.66, 29.48 |
+| codes chosen | 7 to 30, code 16 on five samples |
+| figures printed as bounds | 10 of 30 |
 
 ![Trimmed IIP2 of 30 samples](trim30.png)
 
-The lowest samples are 26 (46.6 dBm at code 7) and 14 and 29 (48.6 dBm at code 18). The record runs one code a sample, so it does not show how far each code lies from the transistors' best. The largest offsets (27 mV at codes 28 and 30) come with codes far from 16, because the trim sets a load imbalance of up to 9% there.
+The lowest samples are 26 (45.7 dBm at code 7) and 14 and 29 (48.6 and 48.8 dBm at code 18). The record runs one code a sample, so it does not show how far each code lies from the transistors' best. The earlier record on the unsettled bench (commit 0f2bfeb) gave 46.6, 56.4 and 62.9 dBm with 5 bounds.
 
 ## 5. Linearity
 
-IIP3 is P_in + (P_fund - P_IM3)/2 with the larger of the products at 3 and 6 MHz, and IIP2 is P_in + P_fund - P_IM2 at 1 MHz, from coherent two-tone transients at -25 dBm a tone at the gate (`analysis/twotone.py`). Section 3 gives both at every corner. The figure shows the differential output of sample 1 trimmed to code 21 at tt (`make model-curve`, commit ad34cc0, extracted core). The largest products besides IM3 sit at 12 to 15 MHz, which the third LO harmonic mixes from the tones' third-order products.
+IIP3 is P_in + (P_fund - P_IM3)/2 with the larger of the products at 3 and 6 MHz, and IIP2 is P_in + P_fund - P_IM2 at 1 MHz, from coherent two-tone transients at -25 dBm a tone at the gate (`analysis/twotone.py`). Section 3 gives both at every corner. The figure shows the differential output of sample 1 trimmed to code 21 at tt (`make model-curve`, commit 343a84c, extracted core). The largest products besides IM3 sit at 12 to 15 MHz, which the third LO harmonic mixes from the tones' third-order products.
 
 ![Two-tone output spectrum, sample 1 at code 21](twotone_spectrum.png)
 
-The gain and IIP3 at the three corners are drawn below from the CI run's twotone bench.
+The gain and IIP3 at the three corners are drawn below from the twotone bench at commit a371037, with no mismatch and code 16.
 
 ![Gain and IIP3 at the corners](corners.png)
 
-IM2 of a trimmed mixer lies 80 to 100 dB under the tones, so the two-tone decks use reltol 1e-5, vntol 1e-9, abstol 1e-14 and a T_LO/80 step. In CI the floor is read in the 36 to 40 MHz bins, which hold no product of order seven or less, and a product less than 20 dB above the floor is printed as a bound. `make resolution` repeats the trim at tt on 2 us records, whose half-MHz bins hold no product at all. There the floor reads -99 to -103 dBc, 4 to 10 dB above the 1 us floor beyond the output pole, and every 2 us figure agrees with its 1 us figure (commit 65dfaa2, extracted core, with the transistor search's codes). A trimmed IIP2 above about 55 to 58 dBm can therefore only be shown as a bound.
+IM2 of a trimmed mixer lies 80 to 100 dB under the tones, so the two-tone decks use reltol 1e-5, vntol 1e-9, abstol 1e-14 and a T_LO/80 step. In CI the floor is read in the 36 to 40 MHz bins, which hold no product of order seven or less, together with the leak of the output's drift across the window into the IM2 bin, and a product less than 20 dB above the floor is printed as a bound. `make resolution` repeats the trim at tt on 2 us records, whose half-MHz bins hold no product at all. There the floor reads -99 to -103 dBc, 4 to 10 dB above the 1 us floor beyond the output pole, and every 2 us figure agrees with its 1 us figure (commit 65dfaa2, extracted core, with the transistor search's codes). Those runs predate the settled mixer of design note 16, and the settled 1 us records resolve a trimmed IIP2 to about 60 to 64 dBm at tt (section 9).
 
 ## 6. Noise
 
@@ -295,11 +303,11 @@ The model bench runs the block benches, the model's conversion gain and the tran
 
 | Corner | Model gain (dB) | Transistor gain, conv (dB) | Difference (dB) | Limit (dB) |
 |---|---|---|---|---|
-| tt | 16.530 | 16.593 | 0.064 | at most 0.5 |
-| slow | 18.139 | 18.178 | 0.039 | at most 0.5 |
-| fast | 15.093 | 15.160 | 0.068 | at most 0.5 |
+| tt | 16.526 | 16.594 | 0.068 | at most 0.5 |
+| slow | 18.134 | 18.179 | 0.045 | at most 0.5 |
+| fast | 15.081 | 15.159 | 0.078 | at most 0.5 |
 
-The parameters at tt, no mismatch, were gm 12.02 mS, a2 12.4 mA/V^2, a3 -184 mA/V^3 (the gate tones' IM3 48.3 dB under the fundamental), gdip 2.3%, pair current 0.810 mA, vsw 124.7 mV, vos 0.04 mV, kdrain 98 mV/V (69 mV/V from the static sweep), kpair -0.20 per A with kpair_g 6400 per A and S, tau_tail 27.4 ps, loads 943 and 946 ohm at code 16 and 6.12 pF.
+The parameters at tt, no mismatch, were gm 12.03 mS, a2 12.4 mA/V^2, a3 -188 mA/V^3 (the gate tones' IM3 48.1 dB under the fundamental), gdip 2.3%, pair current 0.811 mA, vsw 124.7 mV, vos 0.21 mV, kdrain 99 mV/V (69 mV/V from the static sweep), tau_tail 28.0 ps, loads 943 and 946 ohm at code 16 and 6.12 pF. The model bench leaves out the pair's IM2, which makes no fundamental (design note 18). The trim bench's blocks give kpair of -1.0 to 1.1 per A and kpair_g of 6200 to 6800 per A and S on the five samples at tt (`make block-timing`, commit a371037).
 
 On the judged two-tone record the model gives, for samples 1 and 2 at tt, the IIP2 curves of section 4.3, which match the transistors to within 1.3 dB away from the null on sample 1 and at codes 12 to 16 on sample 2, and find the null at the same code on sample 1 and one code away on sample 2. The band row is the model's worst IIP2 after trim from 880 to 940 MHz, with each LO frequency's own gate waveform from the running-LO session and the code held from 900 MHz. `make model-band` compares it with the transistors at the band edges for samples 1 and 2 (commit c153ea0, with the three-harmonic gates of design note 13 and the earlier model terms, extracted core, LO at 880 and 940 MHz with the tones 4 and 5 MHz above it). That record was not repeated with the present model.
 
@@ -310,7 +318,7 @@ On the judged two-tone record the model gives, for samples 1 and 2 at tt, the II
 
 Across the band the transistors hold 54.9 dBm or more on both samples, so the row's 40 dBm stands with margin. The model reads up to 11.4 dB high near its null, where a few microvolts of the transistors' quadrature IM2 set their figure, so its band figure is an optimistic estimate of the same trend.
 
-One model two-tone run of 1.25 us took 1.45 s of CPU against 385 s for the transistor run on the extracted core at the same code, side by side in the same record run (sample 1, `make model-curve`, commit ad34cc0), a ratio of 265. The four block sessions take about 150 s of CPU on the extracted core on their own, and the 32-code search about 45 s more.
+One model two-tone run of 1.25 us took 1.42 s of CPU against 392 s for the transistor run on the extracted core at the same code, side by side in the same record run (sample 1, `make model-curve`, commit 343a84c), a ratio of 276. The four block sessions take about 150 s of CPU on the extracted core on their own, and the 32-code search about 45 s more.
 
 ## 9. Known limitations
 
@@ -318,8 +326,10 @@ ngspice drops the temperature coefficient of res_xhigh_po (about -2.5e-3 per K i
 
 ngspice's res_xhigh_po body is a behavioural resistor that makes no noise in .noise, so the noise estimate misses about 5% of the load noise.
 
-IIP2 after trim is resolved to about 55 to 58 dBm on the 1 us CI records and their 2 us repeats (section 5), so the trimmed figures above that level are bounds.
+The two-tone records start their 1 us window 0.25 us after the LO starts. The mixer settles in that time (design note 16): when the window starts 0.2 us later, the trimmed IM2 phasor moves by 0.06 to 0.27 uV on samples 1 to 3 at tt and by 0.53 and 0.71 uV on samples 1 and 2 at slow (`make settling`, commit 343a84c). The gate bias recovers through R_B and the coupling capacitor, so an application with a coupling capacitor larger than the benches' 5 pF settles more slowly (20 pF took about 0.4 us). The post reads the output's drift across the window and counts its leak into the IM2 bin in the floor. That read still gives 1 to 4 uV on settled records at tt, from the IF tones' own settling and the simulator's error, so a trimmed IM2 under about 10 uV is printed as a bound, and trimmed IIP2 is resolved to about 60 to 64 dBm at tt. The slow corner reads up to 18 uV at 0.25 us, so its held figures can come out as bounds about 3 dB under the IM2 bin's own figure.
 
-The model's trim line is still steeper than the transistors', by 15 and 17% on samples 1 and 2 (`make model-curve`) and by 12 to 35% on the five samples (`make trim-record`, the line through code 16 and the model's code), against an aim of 10%. Its code is therefore the transistors' best code on sample 1 only and one code away on samples 2 to 5, where the run at the better code reads 2.7 to 6.1 dB higher. The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's, and its mechanism was not found (design note 15). The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
+The model's block sessions open their windows 50 ns after the LO starts, before the mixer has settled. With the LO run 0.4 us longer first, the pair's code-dependent IM2 coefficient kpair_g falls by 2.6 to 8.9% on the five samples at tt, the running-LO parameters move by 0.8% or less, and sample 4's code moves from 21 to 22 (`make block-timing`, commit a371037, design note 17). Settling the pair-IM2 session in CI would cost about 100 CPU minutes, so the sessions keep their timing and the shift stands in the pending list.
 
-The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB against free outputs, so the model's IIP3 reads 0.6 to 0.7 dB below the transistors' (design note 14). On samples 1 and 2 at tt it reads -1.08 and -1.12 dBm against -0.30 and -0.51 dBm (`make model-curve`), so it meets the aim of 1 dB.
+The model's trim line is still steeper than the transistors', by 16 and 15% on samples 1 and 2 (`make model-curve`) and by 9 to 29% on samples 1 to 4 of `make trim-record` (the line through code 16 and the model's code, commit 343a84c), against an aim of 10%. Sample 5, whose code is 16, reads 18% flat on the line through codes 16 and 17. The model's code is the line's nearest code on samples 1, 2 and 5 and two codes short on sample 3, where it reads 49.8 dBm against 64.2 dBm at code 20, and one code away on sample 4 (56.5 against more than 62.1 dBm). The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's, and its mechanism was not found (design note 15). The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
+
+The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB against free outputs, so the model's IIP3 reads 0.6 to 0.7 dB below the transistors' (design note 14). On samples 1 and 2 at tt it reads -1.07 and -1.25 dBm against -0.23 and -0.45 dBm (`make model-curve`, commit 343a84c), so it meets the aim of 1 dB.

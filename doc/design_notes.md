@@ -120,3 +120,70 @@ The model's remaining excess of about 16% sits in the load term. With the output
 With both kept changes, `make trim-record` (commit ad34cc0) gives line slopes of 7.7 to 8.8 uV a code on the five samples and 8.9 to 10.5 in the model, ratios of 1.12 to 1.35. The model chose codes 21, 11, 19, 21 and 17, and the lines put the transistors' best codes at 20.85, 9.77, 20.42, 19.52 and 16.15. Only sample 1's code is the line's nearest, and the runs at the nearest code on samples 2 to 5 read 2.7 to 6.1 dB higher. The worst trimmed IIP2 rose from 49.7 dBm (codes 19, 11, 18, 20 and 16 before the change) to 53.2 dBm. The slope aim of 10% is not met and stands in the pending list.
 
 The code step in the running-LO session is not fully settled when its window opens. In the CI run of 5df30a5 (tt, sample 1, extracted core) the differential output after the step reads 37.20 mV in the 17th period, 38.77 mV in the 29th and 38.90 mV in the last, and the common mode still moves by 0.01 mV, so the window's mean lies about 0.3% short of the settled step. Duty and drain difference both lag, and the error that this leaves in kdrain was not measured. A longer settle would cost about 3 s of CPU for every 10 periods.
+
+## 16. Mixer still settling inside the two-tone window
+
+The trimmed IM2 was read while the mixer was still settling from the LO's start. With the LO at rest both switches sit at the crossing level, and the transient's operating point put the tail at 0.717 V. Within the first LO period its mean rose to 0.850 V. Through the boost's gate-drain capacitance that step lifted vbp by 0.21 mV, and through M1's gate-drain capacitance it lifted the gate by 0.08 mV. vbp then recovered through the 40 kOhm filter and MP0 (about 0.35 us), and the gate through R_B and the bench's 20 pF coupling capacitor (0.4 us). The pair's DC current moved by about 0.2% meanwhile, and at a code far from 16 the load imbalance turns that into a differential drift that leaks into the 1 MHz IM2 bin. M1's gain followed the gate as well, so the IF tones settled with it.
+
+The first table gives the 1 MHz bin of the differential output with the LO alone and no tones, over 1 us windows, on sample 1 at tt with code 21 (the supply deck's netlist of the extracted core, rerun as 1.5 us records).
+
+| Window start (us) | 0.10 | 0.25 | 0.40 | 0.50 |
+|---|---|---|---|---|
+| as built (uV) | 3.52 | 1.72 | 0.78 | 0.50 |
+| boost gate filter 5 kOhm (uV) | 1.70 | 0.52 | 0.25 | 0.29 |
+| 5 kOhm and a 2 pF coupling capacitor (uV) | 0.43 | 0.32 | 0.18 | 0.15 |
+
+The filter is now 5 kOhm, which still takes the reference's noise out of the boost above 1.4 MHz, and vbp recovers in about 0.11 us, set mostly by MP0's own 11 kOhm. The noise bench at tt gave 4.3997 dB against 4.3983 dB before. The bench's coupling capacitor is now 5 pF, about what an on-chip coupling capacitor would be, so the gate recovers in 0.1 us. The gain is taken from the gate, so the capacitor does not enter it. A smaller R_B would speed the gate as well, but it loads the 200 ohm source and adds noise, and 10 kOhm still moved sample 1's phasor by 1.18 uV for a window 0.2 us later.
+
+The second table gives the IM2 phasor at the trimmed code for 1 us windows starting at 0.25 us (the CI window) and 0.45 us, and how far it moves between them (extracted core, two-tone record of 1.65 us at each sample's model code). The first line of each sample is the circuit as it was, with the bench code of this change (codes 21, 11 and 19), the second the 5 kOhm filter with the 20 pF capacitor, and the third the final circuit and bench from `make settling` (commit 343a84c).
+
+| Sample, corner | Circuit | Code | IM2 at 0.25 us (uV) | IM2 at 0.45 us (uV) | Move (uV) |
+|---|---|---|---|---|---|
+| 1, tt | as built | 21 | -0.03 - 8.68j | 0.74 - 3.55j | 5.19 |
+| | 5 kOhm filter | 21 | 0.16 - 4.42j | 0.64 - 2.16j | 2.31 |
+| | final | 21 | 1.13 - 1.62j | 1.13 - 1.67j | 0.06 |
+| 2, tt | as built | 11 | 10.23 + 0.63j | 9.66 + 3.15j | 2.59 |
+| | 5 kOhm filter | 10 | 1.77 + 1.87j | 1.49 + 2.63j | 0.81 |
+| | final | 10 | -0.95 + 2.50j | -0.68 + 2.50j | 0.27 |
+| 3, tt | as built | 19 | -13.45 - 6.65j | -12.93 - 1.29j | 5.38 |
+| | 5 kOhm filter | 18 | -22.12 - 2.12j | -21.74 - 0.10j | 2.06 |
+| | final | 18 | -21.44 + 0.16j | -21.61 + 0.00j | 0.23 |
+| 1, slow | final | 21 | 4.68 - 4.08j | 4.55 - 3.57j | 0.53 |
+| 2, slow | final | 10 | -40.27 + 4.65j | -39.94 + 5.27j | 0.71 |
+
+The CI window therefore keeps its start at 0.25 us, and the two-tone runs cost no more than before. The old CI figure of sample 1 (58.2 dBm from 8.68 uV) was a reading of the start-up.
+
+The two-tone post now reads the drift across its window as the mean of the differential output over the window's last 50 ns less its mean over the 50 ns before the window. Every product sits on a whole bin of the window, so the steady part cancels exactly. A ramp with that change leaks |D| / (pi k) into bin k, more than any decay with the same change, and that leak enters the floor that decides the bounds. In the settled records above the read still gives 1 to 4 uV at tt, from the IF tones' own settling and the simulator's error at reltol 1e-5, and 18 uV on slow sample 2 at 0.25 us. A trimmed IM2 under about ten times its leak is then printed as a bound, so figures near the null come out as bounds of 55 to 64 dBm where the IM2 bin alone would read more.
+
+## 17. Block sessions read before the mixer has settled
+
+The model's block sessions open their windows 50 ns after the LO starts, so they too read a mixer that is still settling (note 16). `make block-timing` reruns them on the five samples at tt with the LO run 0.4 us longer before each transient session, and without the gate tones, and runs the model's 32-code search on each set (commit a371037, extracted core).
+
+The table gives, for each sample, the model's code and its IIP2 at that code, and kpair_g, from the CI blocks, with the 0.4 us lead, and without the gate tones (the cubic term then from the DC sweep).
+
+| Sample | Code, CI | Code, lead | Code, no gate tones | Model IIP2, CI (dBm) | Lead | No gate tones | kpair_g, CI (per A and S) | Lead |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 21 | 21 | 21 | 66.9 | 69.4 | 83.1 | 6770 | 6167 |
+| 2 | 10 | 10 | 10 | 66.0 | 64.2 | 61.4 | 6612 | 6438 |
+| 3 | 18 | 18 | 19 | 63.3 | 65.9 | 61.9 | 6356 | 5861 |
+| 4 | 21 | 22 | 21 | 68.9 | 63.6 | 60.7 | 6202 | 5931 |
+| 5 | 16 | 16 | 16 | 62.5 | 58.8 | 61.4 | 6494 | 6328 |
+
+With the lead, kpair_g falls by 2.6 to 8.9% and kpair moves by up to 18% on sample 4, where it is small (-0.225 to -0.184 per A). The pair current moves by 0.35% or less, the duty error by 0.001 percentage points and kdrain by 0.8% or less.
+
+The running-LO session holds its parameters to 0.8% or better, because its window sits at the LO's own rate and its levels are means. The pair-IM2 session does not. Its two runs at codes 0 and 31 set the outputs' DC levels about 70 mV apart, so the pair current's settling drifts the two outputs in opposite directions, and the drift leaks into the 10 MHz beat with a sign that follows the code. That drift enters kpair_g, the part of the pair's IM2 that follows the code. A settled session needs about 0.4 us more of simulated time at each code, which took the session from 124 to 436 s on sample 1 (the same record, eight runs side by side), about 5 CPU minutes a sample and 100 CPU minutes over the 20 trim and band points of CI, which CI's budget does not hold, so the sessions keep their timing and the shift stands in the pending list as block_settling.
+
+Leaving the gate tones out of the trim and band benches would save about 13 CPU minutes. The cubic term makes no even-order product in M1, but in the model it also passes through the tail pole, the gm dip and the pair IM2, and near the null that moves the model's IM2 by a few tenths of a microvolt. Without the gate tones sample 3's code moved from 18 to 19 and the model's IIP2 at its code by 1.1 to 16.2 dB. It was therefore not kept.
+
+## 18. CI over its CPU budget
+
+With the nominal twotone bench out of CI (gain and IIP3 are judged on the trim points), the clean-clone `.ci/run` of commit d16204e took 31.2 minutes and 208.7 CPU minutes on 8 cores, over the 200 CPU minutes allowed. Two changes were made, each checked against that run with `signoff sim` at the three corners and no mismatch.
+
+| Change | Figure | Before (CI run of d16204e) | After |
+|---|---|---|---|
+| conv settles 0.15 us in place of 0.25 us, now that the mixer settles in about 0.1 us | conv gain at tt, slow and fast (dB) | 16.5936, 18.1792, 15.1593 | 16.593, 18.179, 15.159 |
+| | tail minimum at tt, slow and fast (V) | 0.71166, 0.44937, 0.98860 | 0.71166, 0.44937, 0.98860 |
+| the model bench leaves out the pair-IM2 session, because a square of the pair current makes no fundamental | model gain at tt, slow and fast (dB) | 16.5216, 18.1337, 15.0782 | 16.5257, 18.1337, 15.0808 |
+| | model_gain figure at tt, slow and fast (dB) | 0.0720, 0.0455, 0.0811 | 0.0678, 0.0455, 0.0784 |
+
+Both changes are kept. The model's own conv record keeps its settling equal to the transistors'. The tail_wire_load_2p fault read gain errors of 0.634, 0.668 and 0.566 dB in the run of d16204e, and it stays caught in the run of a371037 (gain errors of 0.637, 0.671 and 0.566 dB at tt, slow and fast).
