@@ -133,7 +133,7 @@ The first table gives the 1 MHz bin of the differential output with the LO alone
 | boost gate filter 5 kOhm (uV) | 1.70 | 0.52 | 0.25 | 0.29 |
 | 5 kOhm and a 2 pF coupling capacitor (uV) | 0.43 | 0.32 | 0.18 | 0.15 |
 
-The filter is now 5 kOhm, which still takes the reference's noise out of the boost above 1.4 MHz, and vbp recovers in about 0.11 us, set mostly by MP0's own 11 kOhm. The noise bench at tt gave 4.3997 dB against 4.3983 dB before. The bench's coupling capacitor is now 5 pF, about what an on-chip coupling capacitor would be, so the gate recovers in 0.1 us. The gain is taken from the gate, so the capacitor does not enter it. A smaller R_B would speed the gate as well, but it loads the 200 ohm source and adds noise, and 10 kOhm still moved sample 1's phasor by 1.18 uV for a window 0.2 us later.
+The filter is now 5 kOhm, which still takes the reference's noise out of the boost above 1.4 MHz, and vbp recovers in about 0.11 us, set mostly by MP0's own 11 kOhm. The noise bench at tt gave 4.3997 dB against 4.3983 dB before, and with the 5 pF coupling capacitor below the CI run of a371037 gives 4.47, 3.70 and 5.01 dB at tt, slow and fast, 0.07 dB above the 20 pF figures. The bench's coupling capacitor is now 5 pF, about what an on-chip coupling capacitor would be, so the gate recovers in 0.1 us. The gain is taken from the gate, so the capacitor does not enter it. A smaller R_B would speed the gate as well, but it loads the 200 ohm source and adds noise, and 10 kOhm still moved sample 1's phasor by 1.18 uV for a window 0.2 us later.
 
 The second table gives the IM2 phasor at the trimmed code for 1 us windows starting at 0.25 us (the CI window) and 0.45 us, and how far it moves between them (extracted core, two-tone record of 1.65 us at each sample's model code). The first line of each sample is the circuit as it was, with the bench code of this change (codes 21, 11 and 19), the second the 5 kOhm filter with the 20 pF capacitor, and the third the final circuit and bench from `make settling` (commit 343a84c).
 
