@@ -169,7 +169,7 @@ The table gives, for each sample, the model's code and its IIP2 at that code, an
 | 4 | 21 | 22 | 21 | 68.9 | 63.6 | 60.7 | 6202 | 5931 |
 | 5 | 16 | 16 | 16 | 62.5 | 58.8 | 61.4 | 6494 | 6328 |
 
-With the lead, kpair_g falls by 2.6 to 8.9% and kpair moves by up to 18% on sample 4, where it is small (-0.225 to -0.184 per A). The pair current moves by 0.35% or less, the duty error by 0.001 percentage points and kdrain by 0.8% or less.
+With the LO run longer first, kpair_g falls by 2.6 to 8.9% and kpair moves by up to 18% on sample 4, where it is small (-0.225 to -0.184 per A). The pair current moves by 0.35% or less, the duty error by 0.001 percentage points and kdrain by 0.8% or less.
 
 The running-LO session holds its parameters to 0.8% or better, because its window sits at the LO's own rate and its levels are means. The pair-IM2 session does not. Its two runs at codes 0 and 31 set the outputs' DC levels about 70 mV apart, so the pair current's settling drifts the two outputs in opposite directions, and the drift leaks into the 10 MHz beat with a sign that follows the code. That drift enters kpair_g, the part of the pair's IM2 that follows the code. A settled session needs about 0.4 us more of simulated time at each code, which took the session from 124 to 436 s on sample 1 (the same record, eight runs side by side), about 5 CPU minutes a sample and 100 CPU minutes over the 20 trim and band points of CI, which CI's budget does not hold, so the sessions keep their timing and the shift stands in the pending list as block_settling.
 
