@@ -133,7 +133,7 @@ The commits after a371037 change only the documents, the pending list and the re
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are CI's time against the plan's budget, the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, and the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9).
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are CI's time against the plan's budget, the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and the Q channel, which is not built yet.
 
 The records outside CI are recorded here with their commits. `make trim-record`, `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make block-timing` ran at commit a371037. `make trim30` ran at commit a371037 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 10 figures printed as bounds), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
 
