@@ -129,7 +129,7 @@ The whole `.ci/run` of commit a371037 on a clean clone with an empty HOME took 2
 
 The clean-clone run of commit d16204e, before the conv and model-bench changes of design note 18, took 31.2 minutes and 208.7 CPU minutes. The CI run of bd5d9fe took 34.5 minutes and 217 CPU minutes, of which the nominal twotone bench, now out of CI, took 19. The run meets the specification's 30-minute aim but not the plan's budget of 150 CPU minutes, and no CI run on two cores has been recorded with these benches, so ci_time stays in `signoff/pending`.
 
-The commits after a371037 change only the documents, the pending list and the records, with the figures read from the CI run and the records. pytest and `signoff lock` were run on the final commit, but the whole CI was not.
+The commits after a371037 change only the documents, the pending list and the records, with the figures read from the CI run and the records. A second clean-clone `.ci/run` of commit 68076ae, run the same way, also closed with SIGNOFF PASS on both configurations with signoff's table of the rows unchanged, in 28.7 minutes and 193.8 CPU minutes. The last commit adds one pending row, and pytest and `signoff lock` were run on it.
 
 ## 3. Open items
 
