@@ -11,9 +11,9 @@ sys.path.insert(0, os.getcwd())
 from analysis.model_fit import harmonics
 from analysis.twotone import format_figures
 from benches.blocks import run_lo
-from benches.model import fitted
-from benches.modelruns import band_worst, best_code, twotone_figures
-from benches.runs import BenchError, environment, run_command
+from benches.modelruns import band_worst, twotone_figures
+from benches.runs import BenchError, environment, run_command, write_typical_header
+from benches.typicalfit import model_search
 
 TRIM_LO = 900e6
 BAND = (880e6, 900e6, 920e6, 940e6)
@@ -22,11 +22,11 @@ BAND = (880e6, 900e6, 920e6, 940e6)
 def main():
     env = environment()
     folder = env["SIGNOFF_DIR"]
-    fit = fitted(env, env["SIGNOFF_HEADER"], os.path.join(folder, "blocks"))
 
-    # Trim at 900 MHz
-    search = twotone_figures(os.path.join(folder, "model_search"), fit, fit["vsupply"], list(range(32)))
-    code = best_code(search)
+    # Trim at 900 MHz, as the trim bench does: at tt the typical header is
+    # this point's own, so the fit and search are the trim bench's
+    header = write_typical_header(env) if env["SIGNOFF_CORNER"] == "tt" else env["SIGNOFF_HEADER"]
+    code, fit, search = model_search(env, header)
     figures = {"code": code}
 
     # The held code across the band, with each LO frequency's own gate drive

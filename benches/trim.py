@@ -11,10 +11,10 @@ sys.path.insert(0, os.getcwd())
 from analysis.search import choose_code, measure_imbalance, zero_crossing_code
 from analysis.trimline import line_best_code, nearest_code
 from analysis.twotone import format_figures, measure_twotone, read_record
-from benches.model import fitted, parameter_figures
-from benches.modelruns import best_code, twotone_figures
+from benches.model import parameter_figures
 from benches.runs import (CONTROL, BenchError, environment, fixture, printed, run_command, simulate,
                           write_typical_header)
+from benches.typicalfit import model_search
 
 ROOT = os.getcwd()
 UNTRIMMED_CODE = 16
@@ -101,14 +101,6 @@ def search(env, header):
     low, high = SEARCH_CODES
     crossing = zero_crossing_code(imbalance[low], imbalance[high], low, high)
     return choose_code(imbalance[low], imbalance[high], low, high), crossing, imbalance, draws[low]
-
-
-def model_search(env, header, lead=0.0, tag="", gate_tones=True):
-    """Code of least model IM2 on the judged stimulus, from the typical header's blocks."""
-    fit = fitted(env, header, os.path.join(env["SIGNOFF_DIR"], "blocks" + tag), lead, gate_tones)
-    figures = twotone_figures(os.path.join(env["SIGNOFF_DIR"], "model_search" + tag), fit, fit["vsupply"],
-                              list(range(32)))
-    return best_code(figures), fit, figures
 
 
 def twotone(env, code, settings):
