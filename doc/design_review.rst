@@ -18,8 +18,8 @@ review read those records with the plan for the I/Q channel (R16 to R18),
 and a fourth read a clean-clone CI run point by point with the plan to judge
 gain and IIP3 on the trim points (R19 to R23). Each finding below was shown
 with a failing case. The table gives the case, its severity, the fix and the
-bench or run that now covers it. R16 to R18, R20 to R22 concern work that is
-not built yet (the I/Q channel and CI's time budget), and they say so.
+bench or run that now covers it. R16 to R18 and R22 concern the I/Q channel,
+which is not built yet, and they say so.
 
 .. list-table::
    :header-rows: 1
@@ -173,10 +173,10 @@ not built yet (the I/Q channel and CI's time budget), and they say so.
      - The CPU times and CI wall time recorded in the README. One model
        two-tone run costs 1.45 s of CPU against 385 s for the transistors
        (``make model-curve``, commit ad34cc0). The clean-clone ``.ci/run`` of
-       commit 0f2bfeb took 33.8 minutes and 218 CPU minutes (5df30a5: 35.1
-       and 234), with the four
-       block sessions at about 150 s a trim point, so the 30-minute aim is
-       not met and stands in the pending list as ci_time.
+       commit 9b6e52d took 20.5 minutes and 132.5 CPU minutes on 8 cores,
+       with the block sessions and the 32-code search (about 3.5 minutes)
+       run once a sample and shared by its trim and band points (design
+       note 19).
    * - R13
      - On mismatch sample 1 at tt (schematic, seed 1), codes 20, 21, 22 and
        23 read 50.0, 53.2, 57.7 and 58.6 dBm, and the 940 and 950 MHz
@@ -268,7 +268,12 @@ not built yet (the I/Q channel and CI's time budget), and they say so.
      - Moderate
      - The band keeps a bench of its own.
      - The band bench in ``signoff/mixer.toml``, printed as the stretch row
-       iip2_band. Its cost against the budget is not recounted yet.
+       iip2_band. Its LO sessions at 880, 920 and 940 MHz run in the band
+       bench alone. The block fit and model search at 900 MHz are the
+       sample's typical fit, which the trim points at tt, slow and fast
+       share with it (design note 19). In the clean-clone CI run of commit
+       9b6e52d the band's own sessions took 5.0 CPU minutes over its five
+       points.
    * - R21
      - The plan's budget added to 169 CPU minutes where it promised 150, and
        a 2-core machine runs the model fault's three points one after
@@ -276,8 +281,13 @@ not built yet (the I/Q channel and CI's time budget), and they say so.
      - Serious
      - The budget is recounted and a recorded CI run on two cores settles
        the 2-core case.
-     - Not covered yet: no CI run on two cores has been recorded with the
-       present benches, and ci_time stands in ``signoff/pending``.
+     - The clean-clone ``.ci/run`` of commit 9b6e52d, recorded in the
+       README with each item's share: 20.5 minutes of wall time and 132.5
+       CPU minutes on 8 cores, and 70.5 minutes on two cores
+       (``taskset -c 0,1``), where the faults took the last 6.3 minutes.
+       Each sample's block fit and model search now run once and are shared
+       by its trim and band points, which took the run from 196.8 to 132.5
+       CPU minutes with every printed figure unchanged (design note 19).
    * - R22
      - The I/Q gain step taken at DC is worth only 0.88 of itself at the
        judged 10 MHz output, so a sample can keep 0.05 dB of gain error after

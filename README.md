@@ -24,7 +24,7 @@ The core (M1, the switching pair and both trimmed loads) is drawn in common cent
 
 ## Results
 
-Every row of the specification is met in the whole `.ci/run` of commit a371037 on a clean clone with an empty HOME (the CI run), where `signoff run` closed with SIGNOFF PASS on both configurations. The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
+Every row of the specification is met in the whole `.ci/run` of commit 9b6e52d on a clean clone with an empty HOME (the CI run), where `signoff run` closed with SIGNOFF PASS on both configurations, on 8 cores and on two. Its table of rows equals that of the CI run of a371037, which the datasheet's figures name. The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
 
 | Row | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -90,8 +90,10 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 | twotone | deck, `make typical` and records only | 904 and 905 MHz at -25 dBm each, code 16, 1 us window after 0.25 us | gain_db, iip3_dbm, iip2_dbm with its bound flag, offset_mv, floor_dbc with the drift read, the IM2 phasor |
 | noise | deck | .noise at 904 MHz with the switches frozen, an estimate | nf_dsb_db |
 | model | command | block benches without the tail tones, then the model's and the transistors' conversion gain | gain_error_db with both gains, the model's parameters |
-| band | command | block benches, the model's code at 900 MHz, the model at 880 to 940 MHz | iip2_min_dbm |
-| trim | command | block benches and the model's 32-code search on the sample's typical header, one two-tone run at this corner with the model's code | code, gain_db, iip3_dbm, iip2_dbm, offset_after_mv, floor_dbc, drift_uv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16 |
+| band | command | the sample's typical fit and model search (shared with its trim points), the model's code at 900 MHz, the model at 880 to 940 MHz with the LO run at each | iip2_min_dbm |
+| trim | command | block benches and the model's 32-code search on the sample's typical header, run once a sample and shared by its points, one two-tone run at this corner with the model's code | code, gain_db, iip3_dbm, iip2_dbm, offset_after_mv, floor_dbc, drift_uv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16 |
+
+A sample's code is chosen once, on its typical header, and held at slow and fast. The trim points at tt, slow and fast and the band point at tt therefore need the same block sessions and the same 32-code model search, and `benches/typicalfit.py` runs them once a sample: the first of those points to reach them runs them and stores the result in `build/typical_fit/`, under the SHA-256 of everything that they read (the typical header and the netlist less their comment lines, the compiled model, every source under benches/, analysis/, cells/ and model/, and the session settings). The other points wait on a lock for it and read it back, and each point's folder holds a note, typical_fit.txt, that says where its fit was computed. A point whose sessions fail stores nothing, and the next one runs them itself (design note 19).
 
 No row reads the twotone bench, because gain and IIP3 are judged on the trim bench's fifteen two-tone runs (five samples at each corner, each with the code it holds), so `signoff run` notes it as not run. signoff's own table of the CI run counts 15 values each for gain and iip3.
 
@@ -103,38 +105,46 @@ Three faults are planted, each as a patch applied to a copy. switch_gates_one_ph
 
 The records outside CI use configurations in `signoff/records/`, which include the locked rows. `make model-band` therefore also prints the iip2_band row as not measured, because that record prints transistor figures and no iip2_min_dbm.
 
-The times below are read from the run folders of the CI run, with eight runs side by side on 8 cores and one ngspice thread a run, as the wall time from each deck to its log.
+The times below are read from the run folders of the CI run of commit 9b6e52d, with eight runs side by side on 8 cores and one ngspice thread a run, as the wall time from each deck to its log.
 
 | Run | Time |
 |---|---|
-| conv, extracted core | 85 to 101 s |
-| one two-tone run (1.25 us), extracted core | 343 to 371 s at tt, 383 to 411 s at slow, 330 to 349 s at fast |
-| block sessions of one sample | running LO 30 to 69 s, held 3 to 7 s, tail tones at two codes 81 to 107 s, gate tones 40 to 50 s |
-| the model's 32-code search | 44 to 57 s |
-| core drc, lvs and pex together | 9 s |
+| conv, extracted core | 66 to 71 s |
+| one two-tone run (1.25 us), extracted core | 353 to 376 s at tt, 372 to 435 s at slow, 311 to 319 s at fast |
+| block sessions of one sample | running LO 43 to 59 s, held 3 to 7 s, tail tones at two codes 86 to 91 s, gate tones 39 to 42 s |
+| the model's 32-code search | 44 to 47 s |
+| the band's running LO at one frequency | 16 to 20 s |
+| core drc, lvs and pex together | 10 s |
 
-The whole `.ci/run` of commit a371037 on a clean clone with an empty HOME took 28.9 minutes of wall time on 8 cores, and the machine was busy for 196.8 CPU minutes over the run (read from /proc/stat, with no other simulation running). The build and the pytest cases took the first 1.3 minutes, `signoff/core.toml` finished 1.7 minutes after that, and `signoff/mixer.toml` ran its rows until 26.7 minutes and its faults for 2.1 minutes after them. The table gives each item's share, summed over its points from the first to the last file that each point's run folder holds. Side by side, these sums count some waiting as well.
+The whole `.ci/run` of commit 9b6e52d was run on a clean clone with an empty HOME, once on 8 cores and once on two (`taskset -c 0,1`). Both runs closed with SIGNOFF PASS on both configurations and gave the same table of rows and the same values.csv.
 
-| Item | Points | Minutes |
-|---|---|---|
-| trim at tt (block benches, 32-code model search, one two-tone run) | 5 | 52.4 |
-| trim held at slow (the same on the typical header, one two-tone run at slow) | 5 | 52.5 |
-| trim held at fast | 5 | 47.5 |
-| band (block benches, model at 900 MHz and across the band) | 5 | 23.7 |
-| model bench | 3 | 7.0 |
-| conv, supply and noise | 7 | 5.0 |
-| core conv | 3 | 4.7 |
-| faults, function_tt once and model_gain at three corners | 4 | 6.9 |
-| build, pytest, core drc, lvs and pex | | about 2 |
+On 8 cores the run took 20.5 minutes of wall time, and the machine was busy for 132.5 CPU minutes (read from /proc/stat, with no other simulation running). The build and the pytest cases took the first 1.2 minutes. `signoff/core.toml` and `signoff/mixer.toml` then ran side by side. The core's checks finished 1.2 minutes later, the mixer's rows 17.4 minutes later, and the mixer's faults took 1.9 minutes after its rows.
 
-The clean-clone run of commit d16204e, before the conv and model-bench changes of design note 18, took 31.2 minutes and 208.7 CPU minutes. The CI run of bd5d9fe took 34.5 minutes and 217 CPU minutes, of which the nominal twotone bench, now out of CI, took 19. The run meets the specification's 30-minute aim but not the plan's budget of 150 CPU minutes, and no CI run on two cores has been recorded with these benches, so ci_time stays in `signoff/pending`.
+On two cores the run took 70.5 minutes. The build and the pytest cases took 1.1 minutes, the core's checks finished 3.2 minutes after them, and the mixer's rows took 63.2 minutes. The faults took 6.3 minutes after the rows, with one core each, so the model fault's three points ran one after another. The machine's busy time is no measure for this run, because other simulations used the other six cores during it.
 
-The commits after a371037 change only the documents, the pending list and the records, with the figures read from the CI run and the records. A second clean-clone `.ci/run` of commit 68076ae, run the same way, also closed with SIGNOFF PASS on both configurations with signoff's table of the rows unchanged, in 28.7 minutes and 193.8 CPU minutes. The last commit adds one pending row, and pytest and `signoff lock` were run on it.
+The table gives each item's share in both runs, summed over the ngspice runs in its points' run folders.
+
+| Item | Points | CPU minutes, 8 cores | CPU minutes, 2 cores |
+|---|---|---|---|
+| trim at tt (block benches, 32-code model search, one two-tone run) | 5 | 49.3 | 46.2 |
+| trim held at slow (one two-tone run, with the fit of the tt point) | 5 | 32.6 | 33.6 |
+| trim held at fast | 5 | 26.2 | 27.8 |
+| band (running LO at 880, 920 and 940 MHz and the model there, with the fit of the tt point) | 5 | 5.0 | 5.0 |
+| model bench | 3 | 6.6 | 7.4 |
+| conv, supply and noise (each noise run under a second) | 7 | 3.8 | 4.8 |
+| core conv | 3 | 3.3 | 4.9 |
+| faults, function_tt once and model_gain at three corners | 4 | 6.3 | 7.0 |
+| build, pytest, core drc, lvs and pex | | about 2.5 | about 2 |
+| total | | about 135.6 | about 138.7 |
+
+Each sample's block sessions and model search run once, at whichever of its trim and band points reaches them first, and the others read the stored fit (design note 19). On 8 cores, three trim points at slow waited 157 to 176 s for a fit that a tt point beside them was running, which kept a core idle for that long but cost no CPU. Every figure that the trim, band, model and conv points printed, and signoff's table and values.csv, equal those of the CI run of a371037, which took 28.9 minutes and 196.8 CPU minutes before the fit was shared. The CI run of bd5d9fe took 34.5 minutes and 217 CPU minutes on 8 cores and 122.1 minutes on two.
+
+CI is therefore inside the plan's budget of 150 CPU minutes and the specification's 30 minutes on 8 cores, and inside the 90 minutes that the plan allows the I mixer on two cores.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are CI's time against the plan's budget, the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and the Q channel, which is not built yet.
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and the Q channel, which is not built yet.
 
 The records outside CI are recorded here with their commits. `make trim-record`, `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make block-timing` ran at commit a371037. `make trim30` ran at commit a371037 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 10 figures printed as bounds), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
 
-Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, the band edges on the transistors for samples 3 to 5, and a CI run on two cores. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.
+Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.

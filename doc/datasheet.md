@@ -328,7 +328,7 @@ ngspice's res_xhigh_po body is a behavioural resistor that makes no noise in .no
 
 The two-tone records start their 1 us window 0.25 us after the LO starts. The mixer settles in that time (design note 16): when the window starts 0.2 us later, the trimmed IM2 phasor moves by 0.06 to 0.27 uV on samples 1 to 3 at tt and by 0.53 and 0.71 uV on samples 1 and 2 at slow (`make settling`, commit 343a84c). The gate bias recovers through R_B and the coupling capacitor, so an application with a coupling capacitor larger than the benches' 5 pF settles more slowly (20 pF took about 0.4 us). The post reads the output's drift across the window and counts its leak into the IM2 bin in the floor. That read still gives 1 to 4 uV on settled records at tt, from the IF tones' own settling and the simulator's error, so a trimmed IM2 under about 10 uV is printed as a bound, and trimmed IIP2 is resolved to about 60 to 64 dBm at tt. The slow corner reads up to 18 uV at 0.25 us, so its held figures can come out as bounds about 3 dB under the IM2 bin's own figure.
 
-The model's block sessions open their windows 50 ns after the LO starts, before the mixer has settled. With the LO run 0.4 us longer first, the pair's code-dependent IM2 coefficient kpair_g falls by 2.6 to 8.9% on the five samples at tt, the running-LO parameters move by 0.8% or less, and sample 4's code moves from 21 to 22 (`make block-timing`, commit a371037, design note 17). Settling the pair-IM2 session in CI would cost about 100 CPU minutes, so the sessions keep their timing and the shift stands in the pending list.
+The model's block sessions open their windows 50 ns after the LO starts, before the mixer has settled. With the LO run 0.4 us longer first, the pair's code-dependent IM2 coefficient kpair_g falls by 2.6 to 8.9% on the five samples at tt, the running-LO parameters move by 0.8% or less, and sample 4's code moves from 21 to 22 (`make block-timing`, commit a371037, design note 17). Settling the pair-IM2 session in CI would have cost about 100 CPU minutes when every trim and band point ran its own fit, and about 25 now that each sample's fit runs once (design note 19). It has not been tried, so the sessions keep their timing and the shift stands in the pending list.
 
 The model's trim line is still steeper than the transistors', by 16 and 15% on samples 1 and 2 (`make model-curve`) and by 9 to 29% on samples 1 to 4 of `make trim-record` (the line through code 16 and the model's code, commit 343a84c), against an aim of 10%. Sample 5, whose code is 16, reads 18% flat on the line through codes 16 and 17. The model's code is the line's nearest code on samples 1, 2 and 5 and two codes short on sample 3, where it reads 49.8 dBm against 64.2 dBm at code 20, and one code away on sample 4 (56.5 against more than 62.1 dBm). The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's, and its mechanism was not found (design note 15). The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
 

@@ -187,3 +187,28 @@ With the nominal twotone bench out of CI (gain and IIP3 are judged on the trim p
 | | model_gain figure at tt, slow and fast (dB) | 0.0720, 0.0455, 0.0811 | 0.0678, 0.0455, 0.0784 |
 
 Both changes are kept. The model's own conv record keeps its settling equal to the transistors'. The tail_wire_load_2p fault read gain errors of 0.634, 0.668 and 0.566 dB in the run of d16204e, and it stays caught in the run of a371037 (gain errors of 0.637, 0.671 and 0.566 dB at tt, slow and fast).
+
+## 19. The same typical fit run four times a sample
+
+The clean-clone CI run of commit a371037 took 196.8 CPU minutes on 8 cores, against the plan's aim of 150, and a 2-core machine would need about 100 minutes for it, against the 90 that leave room for the I/Q configuration. Its run folders showed where the time went. A sample's code is chosen on its typical header and held at slow and fast, so the trim points at slow and fast ran the tt point's block sessions (about 3 CPU minutes) and 32-code model search (0.8 minutes) once more on the same typical header and the same netlist, and the band point at tt ran them a fourth time. Their decks differed only in the folders' paths, and their printed figures were equal.
+
+`benches/typicalfit.py` now runs them once a sample and stores the code, the fitted parameters and the model's 32 figures under the SHA-256 of everything they read, the header and the netlist taken without their comment lines. The trim and band benches ask it for the fit. A point that finds the result stored reads it back, and one that finds another point running the sessions waits on that key's lock. If a fit fails, nothing is stored and the next point runs the sessions itself, so a point never waits on a run that has stopped. Each point's folder holds typical_fit.txt, which names the folder where its fit was computed and how long the point waited. The band bench takes its fit from its own typical header, which at tt differs from signoff's header only in its comment line.
+
+A first cut was checked with `signoff sim` on samples 1 and 2, with trim at tt and slow and band at tt started side by side. The trim points shared their fits, and every figure they printed equalled the CI run of a371037. The band points ran their own, because the key then read the netlist's comment line, which names the bench, so the key now leaves comment lines out. Then the whole `.ci/run` was run on a clean clone with an empty HOME (commit 9b6e52d, 8 cores). The table compares that run with the CI run of a371037.
+
+| Figure | CI run of a371037 | CI run of 9b6e52d |
+|---|---|---|
+| figures printed by the 15 trim points, the 5 band points, the 3 model points and the 3 conv points | | equal to every printed digit |
+| signoff's table of the rows and its values.csv | | equal, byte for byte |
+| model codes of samples 1 to 5 | 21, 10, 18, 21, 16 | 21, 10, 18, 21, 16 |
+| worst gain, worst IIP3 and worst trimmed IIP2 over the trim points | 15.019 dB, -0.489 dBm, 49.82 dBm | the same |
+| model_gain at tt, slow and fast (dB) | 0.0678, 0.0455, 0.0784 | the same |
+| tail_wire_load_2p fault, gain error at tt, slow and fast (dB) | 0.637, 0.671, 0.566 | 0.637, 0.671, 0.566, caught |
+| wall time on 8 cores | 28.9 min | 20.5 min |
+| busy CPU time | 196.8 min | 132.5 min |
+
+The same `.ci/run` on two cores (`taskset -c 0,1`, clean clone, empty HOME) took 70.5 minutes, against 122.1 for the CI run of bd5d9fe, and gave the same table and values.csv.
+
+The change is kept. Three trim points at slow waited 157 to 176 s for the fit of a tt point that had started beside them. On 8 cores that waiting leaves a core idle but costs no CPU, and the run still finished 8.4 minutes sooner. The criteria for a shorter bench (gain within 0.02 dB, IIP3 within 0.1 dB, the settled IM2 within 1 uV, and the model's code and model_gain unchanged, on the five samples at tt and slow) hold trivially, because nothing is computed differently.
+
+Other shortenings were weighed against that run and not made. Leaving the gate tones out of the trim and band benches moved sample 3's code (design note 17), so it was not kept. After the change, the block sessions cost about 15 CPU minutes a run (tail tones at two codes about 7.4, running LO 4.2), the model search 3.8, and the model fault 5.6. Settling the pair-IM2 session (note 17) would now cost about 25 CPU minutes, not 100, and it has not been tried. A shorter session or a coarser search step would move the fitted parameters, and it would have to be shown at tt and slow to move neither a code nor model_gain, for at most a few minutes. With the run inside its budget, none of these was tried.
