@@ -9,7 +9,7 @@ TOOLS   := ngspice openvaf magic netgen klayout signoff
 STAMP   := build/requirements.stamp
 LOGS    := build/logs
 
-.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 resolution settling block-timing crossings tempco model-curve model-band plots test pytest signoff clean
+.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 resolution settling block-timing iq-before crossings tempco model-curve model-band plots test pytest signoff clean
 
 all: tables gds osdi
 
@@ -78,6 +78,10 @@ settling: tools all
 # Model code and parameters against the block sessions' timing and gate tones
 block-timing: tools all
 	signoff sim signoff/records/blocktiming.toml trim --corner tt --samples 5 -j 5 --out build/block_timing
+
+# I/Q errors at slow and fast with gain code 8 and then the held code
+iq-before: tools all
+	signoff sim signoff/records/iqbefore.toml iqtrim --corner slow,fast --samples 5 -j 8 --out build/iq_before
 
 # Conv and supply at the corner crossings, outside CI
 crossings: tools $(STAMP)

@@ -574,14 +574,18 @@ def _parser():
     return parser
 
 
+def record_path(path, name):
+    """path, or the record called name in $SIGNOFF_DIR when path is empty."""
+    if path:
+        return path
+    signoff = os.environ.get("SIGNOFF_DIR")
+    if not signoff:
+        raise MeasurementError("no FILE given and SIGNOFF_DIR is not set")
+    return os.path.join(signoff, name)
+
+
 def _measure_from_args(args):
-    path = args.file
-    if not path:
-        signoff = os.environ.get("SIGNOFF_DIR")
-        if not signoff:
-            raise MeasurementError("no FILE given and SIGNOFF_DIR is not set")
-        path = os.path.join(signoff, "twotone.dat")
-    record = read_record(path, ("rf", "outp", "outn"))
+    record = read_record(record_path(args.file, "twotone.dat"), ("rf", "outp", "outn"))
     return measure_twotone(record, args.flo, args.f1, args.f2, args.settle,
                            args.window, floor_max=args.floor_max,
                            floor_order=args.floor_order,

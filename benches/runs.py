@@ -82,7 +82,7 @@ def supplied_cells(netlist):
     return set(re.findall(r"^\.subckt\s+(\S+)", open(netlist).read(), re.M | re.I))
 
 
-def fixture(netlist):
+def fixture(netlist, path="benches/fixture.spice"):
     """The bench fixture, less every cell that signoff's netlist supplies.
 
     A second definition of a supplied cell would replace the drawn one, so
@@ -91,7 +91,7 @@ def fixture(netlist):
     supplied = supplied_cells(netlist)
     kept = []
     skipping = False
-    for line in expand(os.path.join(ROOT, "benches/fixture.spice")).splitlines():
+    for line in expand(os.path.join(ROOT, path)).splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1] in supplied:
             skipping = True

@@ -1,20 +1,13 @@
 # ----------------------------------------------------------------------------
 # typicalfit.py  The typical-corner block fit and model search of one sample
 # ----------------------------------------------------------------------------
-#
-# A sample's trim code is chosen once, on the typical header, and held at the
-# other corners. The trim points at tt, slow and fast and the band point at
-# tt each need that code, and each ran the same block sessions and the same
-# 32-code model search on the same typical header and netlist. The first
-# point to get here now runs them and stores the result under a key made of
-# everything they read; the others wait for it and read it back.
-#
-# The key is the SHA-256 of the typical header and the netlist (less their
-# comment lines), the compiled model, every source (.py, .sp, .spice, .va)
-# under benches/, analysis/, cells/ and model/, and the session settings,
-# so a changed input can never hit an old result. A lock per key lets one point run the sessions while
-# the others sleep; a point that fails releases the lock and the next one
-# runs them itself.
+
+# The trim points of a sample at tt, slow and fast and its band point all
+# need the same block sessions and 32-code model search on the typical
+# header, and the I/Q trim points the same typical gain code. The first
+# point to get here runs them and stores the result under the SHA-256 of all
+# that they read. The others wait on that key's lock and read it back. A
+# failed run is never stored, so the next point reruns it.
 
 import fcntl
 import glob
@@ -62,35 +55,44 @@ def compute(env, header, folder, tag, lead, gate_tones):
     return best_code(figures), fit, figures
 
 
-def model_search(env, header, lead=0.0, tag="", gate_tones=True):
-    """Code of least model IM2 on the judged stimulus, from the typical header's blocks.
+def stored(kind, env, header, compute, settings=None):
+    """compute()'s result for this sample, run by the first point that asks.
 
-    Returns the code, the fitted parameters and the model's figures at every
-    code. A note in the point's folder says where they were computed.
+    kind names the computation and its note in the point's folder.
     """
     folder = env["SIGNOFF_DIR"]
-    settings = {"lead": lead, "gate_tones": gate_tones, "codes": SEARCH_CODES}
-    name = key(header, env["SIGNOFF_NETLIST"], settings)
+    name = key(header, env["SIGNOFF_NETLIST"], dict(settings or {}, kind=kind))
     os.makedirs(STORE, exist_ok=True)
-    stored = os.path.join(STORE, name + ".pickle")
-    note = os.path.join(folder, f"typical_fit{tag}.txt")
+    path = os.path.join(STORE, name + ".pickle")
+    note = os.path.join(folder, kind + ".txt")
     start = time.time()
     with open(os.path.join(STORE, name + ".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         waited = time.time() - start
-        if os.path.exists(stored):
-            with open(stored, "rb") as handle:
-                result = pickle.load(handle)
+        if os.path.exists(path):
+            with open(path, "rb") as handle:
+                saved = pickle.load(handle)
             with open(note, "w") as handle:
-                handle.write(f"blocks and model search read from {stored}\n"
-                             f"computed in {result['folder']}\n"
+                handle.write(f"read from {path}\n"
+                             f"computed in {saved['folder']}\n"
                              f"waited {waited:.0f} s for it\n")
-            return result["code"], result["fit"], result["figures"]
-        code, fit, figures = compute(env, header, folder, tag, lead, gate_tones)
-        partial = stored + f".{os.getpid()}"
+            return saved["result"]
+        result = compute()
+        partial = path + f".{os.getpid()}"
         with open(partial, "wb") as handle:
-            pickle.dump({"code": code, "fit": fit, "figures": figures, "folder": folder}, handle)
-        os.replace(partial, stored)
+            pickle.dump({"result": result, "folder": folder}, handle)
+        os.replace(partial, path)
         with open(note, "w") as handle:
-            handle.write(f"blocks and model search run here and stored in {stored}\n")
-        return code, fit, figures
+            handle.write(f"computed here and stored in {path}\n")
+        return result
+
+
+def model_search(env, header, lead=0.0, tag="", gate_tones=True):
+    """Code of least model IM2 on the judged stimulus, from the typical header's blocks.
+
+    Returns the code, the fitted parameters and the model's figures at every
+    code.
+    """
+    settings = {"lead": lead, "gate_tones": gate_tones, "codes": SEARCH_CODES}
+    return stored("typical_fit" + tag, env, header,
+                  lambda: compute(env, header, env["SIGNOFF_DIR"], tag, lead, gate_tones), settings)

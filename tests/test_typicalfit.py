@@ -103,7 +103,7 @@ def test_second_point_reads_the_first_points_fit(project, tmp_path, monkeypatch)
     second = point(tmp_path, "slow_sample_1", header, netlist)
     assert typicalfit.model_search(first, header) == typicalfit.model_search(second, header)
     assert calls == [first["SIGNOFF_DIR"]]
-    assert "run here" in (Path(first["SIGNOFF_DIR"]) / "typical_fit.txt").read_text()
+    assert "computed here" in (Path(first["SIGNOFF_DIR"]) / "typical_fit.txt").read_text()
     note = (Path(second["SIGNOFF_DIR"]) / "typical_fit.txt").read_text()
     assert f"computed in {first['SIGNOFF_DIR']}" in note
 
@@ -138,3 +138,11 @@ def test_a_failed_fit_is_not_stored(project, tmp_path, monkeypatch):
     second = point(tmp_path, "slow_sample_1", header, netlist)
     assert typicalfit.model_search(second, header)[0] == 21
     assert calls == [second["SIGNOFF_DIR"]]
+
+
+def test_kinds_do_not_share_a_result(project, tmp_path):
+    _, header, netlist = project
+    env = point(tmp_path, "tt_sample_1", header, netlist)
+    assert typicalfit.stored("iq_gain_code", env, header, lambda: {"code": 9}) == {"code": 9}
+    assert typicalfit.stored("other", env, header, lambda: {"code": 3}) == {"code": 3}
+    assert typicalfit.stored("iq_gain_code", env, header, lambda: {"code": 1}) == {"code": 9}
