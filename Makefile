@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := conv supply twotone noise
-TOOLS   := ngspice openvaf magic netgen klayout signoff
+TOOLS   := ngspice openvaf magic netgen klayout signoff taskset
 STAMP   := build/requirements.stamp
 LOGS    := build/logs
 
@@ -118,13 +118,23 @@ pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # Configurations side by side, each to $(LOGS)/NAME.log, then the logs in turn
+# Cores for the configurations side by side
+# signoff runs as many points at once as it sees cores, so configurations
+# side by side put two or three runs on a core, which cost about a quarter
+# more CPU on 8 cores. From six cores on, the mixer gets three quarters of
+# them and the other configurations the rest.
+CORE_SPLIT := $(shell $(PYTHON) -c "import os; c = sorted(os.sched_getaffinity(0)); k = len(c) // 4 if len(c) >= 6 else 0; cut = len(c) - k; print(','.join(map(str, c[:cut])), ','.join(map(str, c[cut:] or c)))")
+MIXER_CORES := $(word 1,$(CORE_SPLIT))
+OTHER_CORES := $(word 2,$(CORE_SPLIT))
+
 signoff: tools $(STAMP)
 	@mkdir -p $(LOGS)
 	@pids=""; \
 	for config in $(CONFIGS); do \
 	  log=$(LOGS)/$$(basename $$config .toml).log; \
-	  echo "signoff run $$config > $$log"; \
-	  signoff run $$config >$$log 2>&1 </dev/null & pids="$$pids $$!"; \
+	  cores=$(OTHER_CORES); [ "$$config" = signoff/mixer.toml ] && cores=$(MIXER_CORES); \
+	  echo "signoff run $$config on cores $$cores > $$log"; \
+	  taskset -c $$cores signoff run $$config >$$log 2>&1 </dev/null & pids="$$pids $$!"; \
 	done; \
 	codes=""; failed=""; \
 	for pid in $$pids; do wait $$pid; codes="$$codes $$?"; done; \
