@@ -121,9 +121,9 @@ pytest: $(STAMP)
 # Cores for the configurations side by side
 # signoff runs as many points at once as it sees cores, so configurations
 # side by side put two or three runs on a core, which cost about a quarter
-# more CPU on 8 cores. From six cores on, the mixer gets three quarters of
-# them and the other configurations the rest.
-CORE_SPLIT := $(shell $(PYTHON) -c "import os; c = sorted(os.sched_getaffinity(0)); k = len(c) // 4 if len(c) >= 6 else 0; cut = len(c) - k; print(','.join(map(str, c[:cut])), ','.join(map(str, c[cut:] or c)))")
+# more CPU on 8 cores. From six cores on, the other configurations keep to
+# the last quarter of the cores, and the mixer, the longest, sees them all.
+CORE_SPLIT := $(shell $(PYTHON) -c "import os; c = sorted(os.sched_getaffinity(0)); k = len(c) // 4 if len(c) >= 6 else len(c); print(','.join(map(str, c)), ','.join(map(str, c[len(c) - k:])))")
 MIXER_CORES := $(word 1,$(CORE_SPLIT))
 OTHER_CORES := $(word 2,$(CORE_SPLIT))
 

@@ -180,11 +180,15 @@ def main(argv=None):
     chosen = typical_code(env, header)
     code = chosen["code"]
 
-    # At tt the typical pass was this corner's pass at code 8. Elsewhere the
-    # record mode adds a window at code 8 before the step to the held code.
+    # At tt the typical pass was this corner's pass at code 8, and a code of
+    # 8 needs no second pass. Elsewhere the record mode adds a window at code
+    # 8 before the step to the held code.
     if env["SIGNOFF_CORNER"] == "tt":
-        corner = short_pass(os.path.join(folder, "corner_pass"), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                            code)
+        if code == HELD_CODE:
+            corner = {"before": chosen["before"], "draw": chosen["draw"]}
+        else:
+            corner = short_pass(os.path.join(folder, "corner_pass"), env["SIGNOFF_HEADER"],
+                                env["SIGNOFF_NETLIST"], code)
         before, after = chosen["before"], corner["before"]
         steps = chosen
     else:
