@@ -121,18 +121,18 @@ pytest: $(STAMP)
 # Cores for the configurations side by side
 # signoff runs as many points at once as it sees cores, so configurations
 # side by side put two or three runs on a core, which cost about a quarter
-# more CPU on 8 cores. From six cores on, the other configurations keep to
-# the last quarter of the cores, and the mixer, the longest, sees them all.
-CORE_SPLIT := $(shell $(PYTHON) -c "import os; c = sorted(os.sched_getaffinity(0)); k = len(c) // 4 if len(c) >= 6 else len(c); print(','.join(map(str, c)), ','.join(map(str, c[len(c) - k:])))")
-MIXER_CORES := $(word 1,$(CORE_SPLIT))
-OTHER_CORES := $(word 2,$(CORE_SPLIT))
+# more CPU on 8 cores. From six cores on, the I/Q configuration keeps to the
+# last quarter of the cores and the others share the rest.
+CORE_SPLIT := $(shell $(PYTHON) -c "import os; c = sorted(os.sched_getaffinity(0)); k = len(c) // 4 if len(c) >= 6 else 0; cut = len(c) - k; print(','.join(map(str, c[:cut])), ','.join(map(str, c[cut:] or c)))")
+MAIN_CORES := $(word 1,$(CORE_SPLIT))
+IQ_CORES   := $(word 2,$(CORE_SPLIT))
 
 signoff: tools $(STAMP)
 	@mkdir -p $(LOGS)
 	@pids=""; \
 	for config in $(CONFIGS); do \
 	  log=$(LOGS)/$$(basename $$config .toml).log; \
-	  cores=$(OTHER_CORES); [ "$$config" = signoff/mixer.toml ] && cores=$(MIXER_CORES); \
+	  cores=$(MAIN_CORES); [ "$$config" = signoff/iq.toml ] && cores=$(IQ_CORES); \
 	  echo "signoff run $$config on cores $$cores > $$log"; \
 	  taskset -c $$cores signoff run $$config >$$log 2>&1 </dev/null & pids="$$pids $$!"; \
 	done; \
