@@ -18,8 +18,7 @@ review read those records with the plan for the I/Q channel (R16 to R18),
 and a fourth read a clean-clone CI run point by point with the plan to judge
 gain and IIP3 on the trim points (R19 to R23). Each finding below was shown
 with a failing case. The table gives the case, its severity, the fix and the
-bench or run that now covers it. R16 to R18 and R22 concern the I/Q channel,
-which is not built yet, and they say so.
+bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +233,14 @@ which is not built yet, and they say so.
      - The fault is bound to iq_phase_tt, iqtrim chooses its code from a
        short pass, and the budget is recounted before the I/Q configuration
        enters CI.
-     - Not covered yet: the I/Q channel is not built, and it stands in
-       ``signoff/pending``.
+     - ``signoff/iq.toml``: its fault q_lo_swapped is bound to
+       iq_phase_tt, one iqconv run at tt, and is caught there (179.999
+       degrees against 1). iqtrim takes its code from a 0.2 us short pass
+       on the typical header that the sample's three points share. In the
+       clean-clone CI run of commit 648ff09 the configuration took 31.1 CPU
+       minutes, and the whole CI 23.6 minutes and 157.0 CPU minutes on 8
+       cores (README). The 2-core run with the I/Q configuration is not
+       recorded yet and stands in ``signoff/pending``.
    * - R17
      - A bench that expects the Q output to lag reads 180 degrees on a
        correct design, and one that takes the magnitude of the difference
@@ -244,15 +249,20 @@ which is not built yet, and they say so.
      - The LO phases are pinned (Q 90 degrees after I), each channel's phase
        is taken against absolute time, and the signed departure wrapped into
        (-180, 180] degrees is printed.
-     - Not covered yet: the I/Q benches and their pytest cases are not
-       built.
+     - The fixture's LO sources (lop 0, lon 180, loqp -90 and loqn +90
+       degrees), ``analysis/iq.py`` and ``tests/test_iq.py``: a leading Q
+       reads 0 and a lagging Q 180 on synthetic sines, and the departure
+       wraps into (-180, 180]. iqconv at tt reads a departure of 0.0006
+       degrees, and the swapped Q LO -179.999.
    * - R18
      - At fast a sample with 0.10 dB of gain error and 1 degree of phase
        error passes a held gain row of 0.1 dB and has an image rejection of
        39.6 dB.
      - Moderate
      - The held gain row is at most 0.07 dB.
-     - Not covered yet: the I/Q rows are not built.
+     - The rows iq_gain_held (0.07 dB at slow and fast) and iq_irr (40 dB
+       at every corner) in ``signoff/iq.limits.toml``, judged on five
+       samples in the CI run.
    * - R19
      - The first draft of the lock gave the rows gain and iip3 five samples
        and no corner list, and signoff judges such a row at tt alone, so
@@ -295,7 +305,11 @@ which is not built yet, and they say so.
      - Moderate
      - The step is taken from an .ac of the Q channel's output load at
        10 MHz.
-     - Not covered yet: the gain load and iqtrim are not built.
+     - iqtrim prints the step at 10 MHz and at DC at each corner, from an
+       .ac of the Q channel's output load with its switch gates held at
+       0 V: 0.063 and 0.072 dB a code at tt. ``tests/test_iq.py`` chooses
+       the code of a 0.209 dB error with the 10 MHz step (4 codes) where
+       the DC step would give 3.
    * - R23
      - The CI two-tone window (0.25 us settling, 1 us) read sample 1's
        trimmed IM2 as 8.68 uV (58.2 dBm) while the mixer was still settling

@@ -20,6 +20,16 @@ meilo-mixer is the I-channel single-balanced downconversion mixer of a sub-GHz d
   trim4..trim0 ──► load_p (c units on), load_n (31 - c units on)
 ```
 
+The I/Q variant `mixer_iq` puts two such channels, each with a gain load added on its outputs, on one RF gate and one bias block. The Q LO lags the I LO by 90 degrees, and the Q channel's 4-bit gain code is trimmed against the I channel's, which is held at 8 (datasheet section 10).
+
+```
+ rf ─┬──► I channel: core + boost + lo_buffer + gain_load ◄── lop, lon (0 deg)
+     │       outip, outin      ◄── itrim4..0, igain3..0 (8)
+     └──► Q channel: core + boost + lo_buffer + gain_load ◄── loqp, loqn (90 deg after I)
+             outqp, outqn      ◄── qtrim4..0, qgain3..0 (trimmed)
+ iref ──► bias ──► rf (R_B), vbp (both boosts), vbn and vcm (both LO buffers)
+```
+
 The core (M1, the switching pair and both trimmed loads) is drawn in common centroid and simulated from its extraction. The boost, the LO buffer and the bias stay schematic, with estimated wire loads.
 
 ## Results
@@ -38,6 +48,19 @@ Every row of the specification is met in the whole `.ci/run` of commit 9b6e52d o
 | model_gain | model against transistor conversion gain | at most 0.5 dB | 0.078 dB | fast | model and extracted core |
 | iip2_band (stretch) | IIP2 after trim, 880 to 940 MHz | at least 40 dBm | 61.3 dBm | tt, sample 5 | model |
 | noise_figure (stretch) | DSB noise figure from 200 ohm, estimate | at most 12 dB | 5.01 dB | fast | .noise with the switches frozen, extracted core |
+
+The I/Q variant's rows are the project's own, in `signoff/iq.toml`, and all are met in the clean-clone CI run of commit 648ff09 on 8 cores (SIGNOFF PASS, fault caught). The figures at the 10 MHz output come from iqtrim's short pass with each sample's gain code, and the IIP2 codes are 16 in both channels.
+
+| Row | Figure | Limit | Worst | Where | From |
+|---|---|---|---|---|---|
+| iq_function_tt | smaller channel gain, iqconv | at least 10 dB | 16.06 dB | tt | extracted core |
+| iq_gain | smaller channel gain, iqconv | at least 10 dB | 14.65 dB | fast | extracted core |
+| iq_gain_error | gain error after trim, five samples | at most 0.05 dB | 0.022 dB | tt, sample 2 | extracted core |
+| iq_gain_held | gain error with the tt code held, five samples | at most 0.07 dB | 0.024 dB | slow, sample 2 | extracted core |
+| iq_phase_tt | phase departure, no mismatch | at most 1 degree | 0.0006 degrees | tt | extracted core |
+| iq_phase_error | phase departure, five samples | at most 1 degree | 0.75 degrees | slow, sample 4 | extracted core |
+| iq_irr | image rejection, five samples | at least 40 dB | 43.6 dB | slow, sample 4 | extracted core |
+| iq_supply | supply current, both LOs running | at most 6.5 mA | 5.66 mA | tt | extracted core |
 | core drc, lvs, pex | `mixer_core` alone | no violation, match | no violation, 101 devices and 13 ports match, 424.9 fF of wiring | | drawn core |
 | core function | conversion gain of the core with schematic surroundings | at least 10 dB | 15.16 dB | fast | extracted core |
 
@@ -81,7 +104,7 @@ CI runs `.ci/run`, which installs make and pip from the distribution if either i
 
 ## 2. Verification
 
-Every row of the specification is held in `signoff/mixer.toml`, a configuration of kind models that includes an exact copy of the locked limits and lists `mixer_core` with its layout, so every row is judged on the extracted core. `signoff/core.toml`, of kind analog, lists `mixer_core` alone and holds it to zero DRC errors, an LVS match, a C-only extraction and the conversion gain at three corners. signoff's own table marks the mixer's rows "met on the schematic", because the boost, the LO buffer and the bias have no layout, while each run's netlist holds the extracted core with its 198 wiring capacitors.
+Every row of the specification is held in `signoff/mixer.toml`, a configuration of kind models that includes an exact copy of the locked limits and lists `mixer_core` with its layout, so every row is judged on the extracted core. `signoff/core.toml`, of kind analog, lists `mixer_core` alone and holds it to zero DRC errors, an LVS match, a C-only extraction and the conversion gain at three corners. `signoff/iq.toml`, of kind models, holds the I/Q variant's rows on the same extracted core in both channels. Its limits are the project's own (`signoff/iq.limits.toml`), with the mixer's three corners, and are not locked. signoff's own table marks the mixer's rows "met on the schematic", because the boost, the LO buffer and the bias have no layout, while each run's netlist holds the extracted core with its 198 wiring capacitors.
 
 | Bench | Kind | Stimulus and method | Figures |
 |---|---|---|---|
@@ -92,6 +115,9 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 | model | command | block benches without the tail tones, then the model's and the transistors' conversion gain | gain_error_db with both gains, the model's parameters |
 | band | command | the sample's typical fit and model search (shared with its trim points), the model's code at 900 MHz, the model at 880 to 940 MHz with the LO run at each | iip2_min_dbm |
 | trim | command | block benches and the model's 32-code search on the sample's typical header, run once a sample and shared by its points, one two-tone run at this corner with the model's code | code, gain_db, iip3_dbm, iip2_dbm, offset_after_mv, floor_dbc, drift_uv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16 |
+| iqconv | deck, I/Q | 904 MHz at -30 dBm at the shared gate, IIP2 codes 16, gain codes 8, 0.15 us settling and one 4 MHz period | gain_i_db, gain_q_db, gain_min_db, gain_error_db, phase_departure_deg, phase_error_deg, irr_db, tail_min_i_v, tail_min_q_v |
+| iqsupply | deck, I/Q | both LOs on, no RF, mean vdd current over 90 LO periods after 100 ns | idd_ma |
+| iqtrim | command, I/Q | a short pass at 910 MHz on the sample's typical header and an .ac of the Q output load give the Q gain code (shared by the sample's three points), then the same short pass at this corner with that code | gain_code, step_db and step_dc_db, gain_error_db, phase_departure_deg, phase_error_deg, irr_db |
 
 A sample's code is chosen once, on its typical header, and held at slow and fast. The trim points at tt, slow and fast and the band point at tt therefore need the same block sessions and the same 32-code model search, and `benches/typicalfit.py` runs them once a sample: the first of those points to reach them runs them and stores the result in `build/typical_fit/`, under the SHA-256 of everything that they read (the typical header and the netlist less their comment lines, the compiled model, every source under benches/, analysis/, cells/ and model/, and the session settings). The other points wait on a lock for it and read it back, and each point's folder holds a note, typical_fit.txt, that says where its fit was computed. A point whose sessions fail stores nothing, and the next one runs them itself (design note 19).
 
@@ -101,7 +127,7 @@ The two-tone post reads the differential output's drift across its window, as th
 
 The command benches write their own decks. They leave out every schematic cell that signoff's netlist supplies, so the drawn core is never replaced by its schematic, and they load the model through a `.spiceinit` of their own. The block benches are the bench fixture with the core's tail and gates brought out as pins, so each sample keeps its own mismatch draw. The model and trim benches print same_draw = 1 when the draws of M1R (in bias) and of the LO pair device MLP in the block benches equal those of their transistor runs, and the band bench stops if one of its later LO sessions draws otherwise.
 
-Three faults are planted, each as a patch applied to a copy. switch_gates_one_phase ties both switch gates to one LO phase and is caught by function_tt. tail_wire_load_2p types the tail's wire load as 2 pF in place of 20 fF, which moves the model's tail pole from 27 to about 206 ps and its gain with it, and is caught by model_gain, because the model's gain then parts from the transistors' by 0.56 to 0.67 dB (the CI run). trim_unit_wrong_output, in `signoff/core.toml`, puts one unit's output on the wrong load and is caught by LVS.
+Four faults are planted, each as a patch applied to a copy. switch_gates_one_phase ties both switch gates to one LO phase and is caught by function_tt. tail_wire_load_2p types the tail's wire load as 2 pF in place of 20 fF, which moves the model's tail pole from 27 to about 206 ps and its gain with it, and is caught by model_gain, because the model's gain then parts from the transistors' by 0.56 to 0.67 dB (the CI run). trim_unit_wrong_output, in `signoff/core.toml`, puts one unit's output on the wrong load and is caught by LVS. q_lo_swapped, in `signoff/iq.toml`, swaps the Q LO buffer's inputs, so the Q output lags the I output, and is caught by iq_phase_tt (a departure of -179.999 degrees).
 
 The records outside CI use configurations in `signoff/records/`, which include the locked rows. `make model-band` therefore also prints the iip2_band row as not measured, because that record prints transistor figures and no iip2_min_dbm.
 
@@ -139,11 +165,23 @@ The table gives each item's share in both runs, summed over the ngspice runs in 
 
 Each sample's block sessions and model search run once, at whichever of its trim and band points reaches them first, and the others read the stored fit (design note 19). On 8 cores, three trim points at slow waited 157 to 176 s for a fit that a tt point beside them was running, which kept a core idle for that long but cost no CPU. Every figure that the trim, band, model and conv points printed, and signoff's table and values.csv, equal those of the CI run of a371037, which took 28.9 minutes and 196.8 CPU minutes before the fit was shared. The CI run of bd5d9fe took 34.5 minutes and 217 CPU minutes on 8 cores and 122.1 minutes on two.
 
-CI is therefore inside the plan's budget of 150 CPU minutes and the specification's 30 minutes on 8 cores, and inside the 90 minutes that the plan allows the I mixer on two cores.
+CI was therefore inside the plan's budget of 150 CPU minutes and the specification's 30 minutes on 8 cores, and inside the 90 minutes that the plan allows the I mixer on two cores, before the I/Q configuration entered it.
+
+With `signoff/iq.toml` added, the whole `.ci/run` of commit 648ff09 (clean clone, empty HOME, 8 cores) took 23.6 minutes of wall time and 156.95 busy CPU minutes, and closed with SIGNOFF PASS on all three configurations, every fault caught and 370 pytest cases passed. The Makefile runs the I/Q configuration on the last quarter of the cores (cores 6 and 7 here) and the mixer and the core beside it on the rest, because three configurations that each see every core put two or three runs on a core (design note 23). The build and pytest took 1.3 minutes, the core's checks 1.5 more, the I/Q rows 15.2 minutes and its fault 2.2, and the mixer's rows 20.4 minutes and its faults 1.9, so the run ended 22.4 minutes after signoff started. The mixer's table and values.csv equal those of 9b6e52d. The table gives the I/Q configuration's share, summed over the ngspice runs in its run folders.
+
+| Item | Points | CPU minutes, 8 cores |
+|---|---|---|
+| iqconv | 3 | 7.4 |
+| iqsupply | 1 | 1.0 |
+| iqtrim (typical pass and load once a sample, one pass at each corner) | 15 | 20.6 |
+| fault q_lo_swapped (iq_phase_tt, one iqconv run) | 1 | 2.1 |
+| I/Q configuration in all | | 31.1 |
+
+That is inside the plan's 55 CPU minutes for the I/Q configuration and the 210 for the whole of CI. The whole CI with the I/Q configuration has not been run on two cores yet, so its 110-minute limit there is not shown, and it stands in `signoff/pending`.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and the Q channel, which is not built yet.
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are each channel's IIP2 trim in the I/Q variant (`make iq-trim` is not built, so the I/Q rows run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, and the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9).
 
 The records outside CI are recorded here with their commits. `make trim-record`, `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make block-timing` ran at commit a371037. `make trim30` ran at commit a371037 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 10 figures printed as bounds), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
 

@@ -333,3 +333,69 @@ The model's block sessions open their windows 50 ns after the LO starts, before 
 The model's trim line is still steeper than the transistors', by 16 and 15% on samples 1 and 2 (`make model-curve`) and by 9 to 29% on samples 1 to 4 of `make trim-record` (the line through code 16 and the model's code, commit 343a84c), against an aim of 10%. Sample 5, whose code is 16, reads 18% flat on the line through codes 16 and 17. The model's code is the line's nearest code on samples 1, 2 and 5 and two codes short on sample 3, where it reads 49.8 dBm against 64.2 dBm at code 20, and one code away on sample 4 (56.5 against more than 62.1 dBm). The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's, and its mechanism was not found (design note 15). The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
 
 The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB against free outputs, so the model's IIP3 reads 0.6 to 0.7 dB below the transistors' (design note 14). On samples 1 and 2 at tt it reads -1.07 and -1.25 dBm against -0.23 and -0.45 dBm (`make model-curve`, commit 343a84c), so it meets the aim of 1 dB.
+
+## 10. I/Q variant
+
+`mixer_iq` puts two channels on one RF gate and one bias block. Each channel (`iq_channel`) is the I mixer's core, boost and LO buffer with a gain load added on its outputs. The gain load parallels both loads of a channel with a 4-bit binary-weighted array of res_high_po units (106 um by 0.35 um, 106 kOhm) behind supply-end PMOS switches, the same code on both sides, so the code moves the channel's gain without moving its balance. The I channel's gain code is held at 8, and the Q channel's code is trimmed until the two gains agree (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section IV, trim the transconductors' current for the same purpose). The single-channel `mixer` is unchanged.
+
+### 10.1 Ports
+
+The ports of `mixer_iq` are listed below. The others are as in section 2.
+
+| Port | Direction | Description |
+|---|---|---|
+| rf | input | shared transconductor gate, AC-coupled from 200 ohm |
+| lop, lon | input | I LO, 0.3 V peak each side from 50 ohm |
+| loqp, loqn | input | Q LO, the same, 90 degrees after the I LO |
+| outip, outin, outqp, outqn | output | differential outputs of the two channels, each loaded by 0.5 pF |
+| itrim4 .. itrim0, qtrim4 .. qtrim0 | input | IIP2 trim code of each channel, 0 to 31 |
+| igain3 .. igain0, qgain3 .. qgain0 | input | gain code of each channel, 0 to 15, I held at 8 |
+| iref, vdd, vss | | as in `mixer` |
+
+### 10.2 Gain trim
+
+iqtrim chooses each sample's Q gain code on its typical header. A short pass (910 MHz tone, 0.1 us settling and one 10 MHz output period, both gain codes 8) gives the signed gain error of Q against I at 10 MHz. The step a code comes from an .ac of the Q channel's output load at gain codes 0 and 15 at 10 MHz, with its switch gates held at 0 V (design note 20), and the code is 8 plus the error over the step, rounded. The same short stimulus then reads the errors at each corner with that code held.
+
+The table gives the gain load's step a code at each corner, from iqtrim's .ac of the Q output load (sample 1, clean-clone CI run of commit 648ff09). The five samples agree within 0.001 dB at each corner.
+
+| Corner | Step at 10 MHz (dB) | Step at DC (dB) |
+|---|---|---|
+| tt | 0.063 | 0.071 |
+| slow | 0.061 | 0.073 |
+| fast | 0.063 | 0.069 |
+
+The step is about 3% larger than the running channel's, because the running pair loads the outputs a little (design note 20). From code 8 to code 15 the running channel's gain at 10 MHz falls by 0.41 to 0.42 dB over the corners (design note 21). The output pole moves with the code as well, so the Q channel's phase at 10 MHz moves by about 0.13 degrees a code, and the trim spends part of the phase error's 1 degree on codes far from 8.
+
+### 10.3 Results
+
+The rows of the I/Q variant are judged in `signoff/iq.toml`. The first table gives iqconv with no mismatch (IIP2 codes 16, gain codes 8) and iqsupply, from the clean-clone CI run of commit 648ff09 on the extracted core.
+
+| Corner | Gain, I (dB) | Gain, Q (dB) | Gain error (dB) | Phase departure (deg) | Image rejection (dB) | Tail minimum (V) |
+|---|---|---|---|---|---|---|
+| tt | 16.058 | 16.059 | 0.001 | 0.0006 | 86.4 | 0.704 |
+| slow | 17.626 | 17.628 | 0.001 | 0.0018 | 81.4 | 0.440 |
+| fast | 14.651 | 14.651 | 0.000 | -0.0001 | 95.0 | 0.983 |
+
+The supply current of both channels and the bias is 5.66 mA at tt, against 6.5 mA. The gain load at code 8 costs each channel about 0.5 dB against the single-channel mixer.
+
+The second table gives each trimmed sample at each corner at the 10 MHz output. The code and the errors after trim come from the CI run of 648ff09, whose iqtrim figures equal those of 7bba2cf and 7bcff99. Before trim means both gain codes at 8: at tt that is iqtrim's own typical pass, and at slow and fast it comes from `make iq-before`, run on the tree of commit 7bba2cf. The IIP2 codes are 16 in both channels.
+
+| Sample | Corner | Gain code | Gain error before (dB) | After (dB) | Phase departure before (deg) | After (deg) | IRR before (dB) | After (dB) | Step at 10 MHz (dB) | Step at DC (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | tt | 7 | -0.073 | -0.013 | 0.47 | 0.33 | 44.6 | 50.5 | 0.0629 | 0.0711 |
+| 1 | slow | 7 | -0.064 | -0.005 | 0.59 | 0.42 | 43.9 | 48.6 | 0.0614 | 0.0734 |
+| 1 | fast | 7 | -0.082 | -0.023 | 0.34 | 0.23 | 45.1 | 52.4 | 0.0634 | 0.0686 |
+| 2 | tt | 8 | 0.022 | 0.022 | 0.35 | 0.35 | 49.6 | 49.6 | 0.0634 | 0.0717 |
+| 2 | slow | 8 | 0.024 | 0.024 | 0.41 | 0.41 | 48.2 | 48.2 | 0.0618 | 0.0740 |
+| 2 | fast | 8 | 0.020 | 0.020 | 0.30 | 0.30 | 51.0 | 51.0 | 0.0639 | 0.0692 |
+| 3 | tt | 9 | 0.054 | -0.007 | -0.05 | 0.10 | 50.1 | 60.5 | 0.0636 | 0.0720 |
+| 3 | slow | 9 | 0.055 | -0.005 | -0.07 | 0.10 | 49.9 | 60.4 | 0.0619 | 0.0743 |
+| 3 | fast | 9 | 0.053 | -0.008 | -0.03 | 0.08 | 50.3 | 61.9 | 0.0641 | 0.0695 |
+| 4 | tt | 8 | -0.009 | -0.009 | -0.62 | -0.62 | 45.2 | 45.2 | 0.0633 | 0.0717 |
+| 4 | slow | 8 | -0.018 | -0.018 | -0.75 | -0.75 | 43.6 | 43.6 | 0.0617 | 0.0740 |
+| 4 | fast | 8 | -0.005 | -0.005 | -0.51 | -0.51 | 47.0 | 47.0 | 0.0638 | 0.0692 |
+| 5 | tt | 7 | -0.045 | 0.016 | 0.03 | -0.11 | 51.7 | 57.6 | 0.0632 | 0.0716 |
+| 5 | slow | 7 | -0.041 | 0.019 | 0.07 | -0.11 | 52.3 | 57.0 | 0.0617 | 0.0738 |
+| 5 | fast | 7 | -0.050 | 0.010 | -0.02 | -0.12 | 50.7 | 58.3 | 0.0637 | 0.0691 |
+
+The worst gain error after trim is 0.022 dB at tt (row 0.05 dB) and 0.024 dB held at slow and fast (row 0.07 dB). The worst phase departure is 0.62 degrees at tt and 0.75 degrees at slow, both on sample 4, which keeps code 8 (row 1 degree), and the worst image rejection is 45.2 dB at tt and 43.6 dB at slow (row 40 dB). Each channel's IIP2 trim in `mixer_iq` is not built yet (`make iq-trim`), and it stands in the pending list.

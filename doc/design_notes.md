@@ -212,3 +212,30 @@ The same `.ci/run` on two cores (`taskset -c 0,1`, clean clone, empty HOME) took
 The change is kept. Three trim points at slow waited 157 to 176 s for the fit of a tt point that had started beside them. On 8 cores that waiting leaves a core idle but costs no CPU, and the run still finished 8.4 minutes sooner. The criteria for a shorter bench (gain within 0.02 dB, IIP3 within 0.1 dB, the settled IM2 within 1 uV, and the model's code and model_gain unchanged, on the five samples at tt and slow) hold trivially, because nothing is computed differently.
 
 Other shortenings were weighed against that run and not made. Leaving the gate tones out of the trim and band benches moved sample 3's code (design note 17), so it was not kept. After the change, the block sessions cost about 15 CPU minutes a run (tail tones at two codes about 7.4, running LO 4.2), the model search 3.8, and the model fault 5.6. Settling the pair-IM2 session (note 17) would now cost about 25 CPU minutes, not 100, and it has not been tried. A shorter session or a coarser search step would move the fitted parameters, and it would have to be shown at tt and slow to move neither a code nor model_gain, for at most a few minutes. With the run inside its budget, none of these was tried.
+
+## 20. Gain step read low with the LO stopped
+
+The first iqtrim took the gain load's step from an .ac of the whole Q channel with the LO amplitude at zero. It read 0.048 to 0.050 dB a code at 10 MHz on samples 1 and 2 at tt, where iqconv runs at gain codes 0, 8 and 15 gave about 0.06. With the LO stopped, both switches sit half on, and for a differential signal their common source is a virtual ground, so each output sees the switch's own drain resistance, about 2 kOhm, beside its load. The output then read 645 ohm where the load alone is about 950 ohm, and every step shrank with it. While the LO runs, one switch of the pair is off most of the time and the other is cascoded by the tail, which loads the output far less.
+
+The load deck now brings the Q channel's switch gates out of the fixture and holds them at 0 V, so the outputs see only R_L and C_L with the trim units, the gain load with its switches, the 0.5 pF next stage and the wiring. The step then reads 0.063 dB a code at 10 MHz and 0.072 at DC at tt. That is about 3% above the step of the running channel, because the running pair still loads the output a little. An error of 3% in the step moves the ratio of error to step by 0.2 codes at the end of the range, so it can change the chosen code only where the error lies near a half step.
+
+## 21. Gain-load range short of 0.4 dB
+
+A unit of 115 um by 0.35 um gave a range of only 0.386 dB at a 10 MHz output from code 8 to code 15 (seven codes up, against eight down). The plan's figure of about 80 ohm for the heads holds for the wide R_L. A 0.35 um unit's heads measure 963 ohm in the kit, and the body 995 ohm a micrometre. The unit is now 106 um long, 106 kOhm, and the range from 8 to 15 reads 0.416 dB at tt, 0.410 at slow and 0.412 at fast. These figures come from scratch runs of the I/Q fixture with a 910 MHz tone at Q gain codes 8 and 15, with no mismatch, outside the committed benches.
+
+## 22. I/Q phase rows judged at tt alone
+
+The first configuration of the I/Q variant gave the rows iq_phase_error and iq_irr five samples and no corner list, meaning them for every corner. signoff judges such a row at tt alone, as the review found for gain and IIP3 (R19), so the clean-clone CI run of commit 7bba2cf printed a worst phase departure of 0.62 degrees and an image rejection of 45.2 dB at tt, while its own iqtrim points at slow had read 0.75 degrees and 43.6 dB on sample 4. Both rows now name tt, slow and fast.
+
+## 23. CI over 30 minutes with the I/Q configuration
+
+With `signoff/iq.toml` added, the Makefile ran the three configurations side by side as before, and each signoff run took every core. The I/Q configuration alone costs about 31 CPU minutes, but the clean-clone CI run of commit 7bba2cf took 31.5 minutes of wall time and 223.9 busy CPU minutes, against the 132.5 of the mixer and core alone. With two or three runs on each core, every run took longer and the machine spent about a quarter more CPU on the same work. Four runs were made on 8 cores, each on a clean clone with an empty HOME.
+
+| Commit | Cores given to each configuration | Wall time (min) | Busy CPU (min) | Mixer rows and faults (min) | I/Q rows and fault (min) |
+|---|---|---|---|---|---|
+| 7bba2cf | all three on all 8 | 31.5 | 223.9 | 27.5 and 2.4 | 13.7 and 3.8 |
+| 7bcff99 | mixer on 0 to 5, core and I/Q on 6 and 7 | 30.8 | 198.3 | 23.4 and 2.5 | 25.3 and 4.0 |
+| ddbeff6 | mixer on all 8, core and I/Q on 6 and 7, and iqtrim at tt reuses its typical pass at code 8 | 31.8 | 185.8 | 20.9 and 1.9 | 27.6 and 2.3 |
+| 648ff09 | mixer and core on 0 to 5, I/Q on 6 and 7 | 23.6 | 157.0 | 20.4 and 1.9 | 15.2 and 2.2 |
+
+The last split is kept. The I/Q configuration finishes on its own two cores about 5 minutes before the mixer, and no core carries two runs. Below six cores the Makefile gives every configuration every core, as before. All four runs closed with SIGNOFF PASS on every configuration and gave the same mixer figures. The I/Q figures were the same in all four, and from 7bcff99 on the rows iq_phase_error and iq_irr are judged at slow and fast too (note 22).
