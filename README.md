@@ -119,7 +119,7 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 | iqsupply | deck, I/Q | both LOs on, no RF, mean vdd current over 90 LO periods after 100 ns | idd_ma |
 | iqtrim | command, I/Q | a short pass at 910 MHz on the sample's typical header and an .ac of the Q output load give the Q gain code (shared by the sample's three points), then the same short pass at this corner with that code | gain_code, step_db and step_dc_db, gain_error_db, phase_departure_deg, phase_error_deg, irr_db |
 
-A sample's code is chosen once, on its typical header, and held at slow and fast. The trim points at tt, slow and fast and the band point at tt therefore need the same block sessions and the same 32-code model search, and `benches/typicalfit.py` runs them once a sample: the first of those points to reach them runs them and stores the result in `build/typical_fit/`, under the SHA-256 of everything that they read (the typical header and the netlist less their comment lines, the compiled model, every source under benches/, analysis/, cells/ and model/, and the session settings). The other points wait on a lock for it and read it back, and each point's folder holds a note, typical_fit.txt, that says where its fit was computed. A point whose sessions fail stores nothing, and the next one runs them itself (design note 19).
+A sample's code is chosen once, on its typical header, and held at slow and fast. The trim points at tt, slow and fast and the band point at tt therefore need the same block sessions and the same 32-code model search, and `benches/typicalfit.py` runs them once a sample: the first of those points to reach them runs them and stores the result in `build/typical_fit/`, under the SHA-256 of the project's inputs to them (the typical header and the netlist less their comment lines, the compiled model, every source under benches/, analysis/, cells/ and model/, and the session settings). The kit's model files enter the key only by the paths that the header names, and ngspice not at all, so the store must be emptied (`make clean`) after a change of kit or simulator. The other points wait on a lock for it and read it back, and each point's folder holds a note, typical_fit.txt, that says where its fit was computed. A point whose sessions fail stores nothing, and the next one runs them itself (design note 19).
 
 No row reads the twotone bench, because gain and IIP3 are judged on the trim bench's fifteen two-tone runs (five samples at each corner, each with the code it holds), so `signoff run` notes it as not run. signoff's own table of the CI run counts 15 values each for gain and iip3.
 

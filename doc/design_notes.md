@@ -192,7 +192,7 @@ Both changes are kept. The model's own conv record keeps its settling equal to t
 
 The clean-clone CI run of commit a371037 took 196.8 CPU minutes on 8 cores, against the plan's aim of 150, and a 2-core machine would need about 100 minutes for it, against the 90 that leave room for the I/Q configuration. Its run folders showed where the time went. A sample's code is chosen on its typical header and held at slow and fast, so the trim points at slow and fast ran the tt point's block sessions (about 3 CPU minutes) and 32-code model search (0.8 minutes) once more on the same typical header and the same netlist, and the band point at tt ran them a fourth time. Their decks differed only in the folders' paths, and their printed figures were equal.
 
-`benches/typicalfit.py` now runs them once a sample and stores the code, the fitted parameters and the model's 32 figures under the SHA-256 of everything they read, the header and the netlist taken without their comment lines. The trim and band benches ask it for the fit. A point that finds the result stored reads it back, and one that finds another point running the sessions waits on that key's lock. If a fit fails, nothing is stored and the next point runs the sessions itself, so a point never waits on a run that has stopped. Each point's folder holds typical_fit.txt, which names the folder where its fit was computed and how long the point waited. The band bench takes its fit from its own typical header, which at tt differs from signoff's header only in its comment line.
+`benches/typicalfit.py` now runs them once a sample and stores the code, the fitted parameters and the model's 32 figures under the SHA-256 of the project's inputs to them, the header and the netlist taken without their comment lines. The kit's model files enter the key only by their paths, and ngspice not at all. The trim and band benches ask it for the fit. A point that finds the result stored reads it back, and one that finds another point running the sessions waits on that key's lock. If a fit fails, nothing is stored and the next point runs the sessions itself, so a point never waits on a run that has stopped. Each point's folder holds typical_fit.txt, which names the folder where its fit was computed and how long the point waited. The band bench takes its fit from its own typical header, which at tt differs from signoff's header only in its comment line.
 
 A first cut was checked with `signoff sim` on samples 1 and 2, with trim at tt and slow and band at tt started side by side. The trim points shared their fits, and every figure they printed equalled the CI run of a371037. The band points ran their own, because the key then read the netlist's comment line, which names the bench, so the key now leaves comment lines out. Then the whole `.ci/run` was run on a clean clone with an empty HOME (commit 9b6e52d, 8 cores). The table compares that run with the CI run of a371037.
 
@@ -215,7 +215,7 @@ Other shortenings were weighed against that run and not made. Leaving the gate t
 
 ## 20. Gain step read low with the LO stopped
 
-The first iqtrim took the gain load's step from an .ac of the whole Q channel with the LO amplitude at zero. It read 0.048 to 0.050 dB a code at 10 MHz on samples 1 and 2 at tt, where iqconv runs at gain codes 0, 8 and 15 gave about 0.06. With the LO stopped, both switches sit half on, and for a differential signal their common source is a virtual ground, so each output sees the switch's own drain resistance, about 2 kOhm, beside its load. The output then read 645 ohm where the load alone is about 950 ohm, and every step shrank with it. While the LO runs, one switch of the pair is off most of the time and the other is cascoded by the tail, which loads the output far less.
+The first iqtrim took the gain load's step from an .ac of the whole Q channel with the LO amplitude at zero. It read 0.048 to 0.050 dB a code at 10 MHz on samples 1 and 2 at tt, where scratch runs of the I/Q fixture at gain codes 0, 8 and 15 gave about 0.06. With the LO stopped, both switches sit half on, and for a differential signal their common source is a virtual ground, so each output sees the switch's own drain resistance, about 2 kOhm, beside its load. The output then read 645 ohm where the load alone is about 950 ohm, and every step shrank with it. While the LO runs, one switch of the pair is off most of the time and the other is cascoded by the tail, which loads the output far less.
 
 The load deck now brings the Q channel's switch gates out of the fixture and holds them at 0 V, so the outputs see only R_L and C_L with the trim units, the gain load with its switches, the 0.5 pF next stage and the wiring. The step then reads 0.063 dB a code at 10 MHz and 0.072 at DC at tt. That is about 3% above the step of the running channel, because the running pair still loads the output a little. An error of 3% in the step moves the ratio of error to step by 0.2 codes at the end of the range, so it can change the chosen code only where the error lies near a half step.
 
