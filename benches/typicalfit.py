@@ -6,8 +6,9 @@
 # need the same block sessions and 32-code model search on the typical
 # header, and the I/Q trim points the same typical gain code. The first
 # point to get here runs them and stores the result under the SHA-256 of the
-# project's inputs to them (the kit's files only by path). The others wait on that key's lock and read it back. A
-# failed run is never stored, so the next point reruns it.
+# project's inputs to them (the kit's files only by path). The others wait on
+# that key's lock and read it back. A failed run is never stored, so the next
+# point reruns it.
 
 import fcntl
 import glob
