@@ -9,7 +9,7 @@ TOOLS   := ngspice openvaf magic netgen klayout signoff taskset
 STAMP   := build/requirements.stamp
 LOGS    := build/logs
 
-.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 resolution settling block-timing iq-before crossings tempco model-curve model-band plots test pytest signoff clean
+.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 resolution settling block-timing iq-before iq-trim crossings tempco model-curve model-band plots test pytest signoff clean
 
 all: tables gds osdi
 
@@ -82,6 +82,11 @@ block-timing: tools all
 # I/Q errors at slow and fast with gain code 8 and then the held code
 iq-before: tools all
 	signoff sim signoff/records/iqbefore.toml iqtrim --corner slow,fast --samples 5 -j 8 --out build/iq_before
+
+# IIP2 trim of both I/Q channels at tt: each channel's model code, then one two-tone run
+iq-trim: tools all
+	signoff sim signoff/records/iqiip2.toml iqiip2 --corner tt --samples 5 -j 5 --out build/iq_trim
+	$(PYTHON) -m analysis.trimsummary iq build/iq_trim signoff/records/iq_trim.md --command "make iq-trim"
 
 # Conv and supply at the corner crossings, outside CI
 crossings: tools $(STAMP)

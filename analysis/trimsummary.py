@@ -23,8 +23,18 @@ RECORD_FIGURES = ("code", "code_search", "iip2_dbm", "iip2_bound", "iip2_untrimm
                   "iip2_untrimmed_bound", "offset_before_mv", "offset_after_mv", "im2_inphase_uv",
                   "im2_quadrature_uv", "im2_untrimmed_inphase_uv", "im2_untrimmed_quadrature_uv",
                   "same_draw", "line_best_code", "line_code")
+IQ_CHANNELS = ("i", "q")
+IQ_STARTS = ("250ns", "450ns")
+IQ_CHANNEL_FIGURES = ("code", "iip2_dbm", "iip2_bound", "iip3_dbm", "gain_db", "offset_mv", "drift_uv",
+                      "model_iip2_dbm", "model_iip2_untrimmed_dbm", "same_draw") + tuple(
+    f"{name}_{start}" for start in IQ_STARTS for name in ("iip2_dbm", "iip2_bound", "drift_uv"))
+IQ_FIGURES = ("gain_code",) + tuple(f"{channel}_{name}" for channel in IQ_CHANNELS for name in IQ_CHANNEL_FIGURES)
+IQ_FLAGS = ("iip2_bound", "same_draw") + tuple(f"iip2_bound_{start}" for start in IQ_STARTS)
 INTEGERS = ("code", "code_search", "line_code", "iip2_bound", "iip2_untrimmed_bound", "iip2_line_code_bound",
-            "same_draw")
+            "same_draw", "gain_code") + tuple(f"{channel}_{name}" for channel in IQ_CHANNELS
+                                              for name in ("code",) + IQ_FLAGS)
+FLAGS = ("iip2_bound", "iip2_untrimmed_bound", "iip2_line_code_bound", "same_draw") + tuple(
+    f"{channel}_{name}" for channel in IQ_CHANNELS for name in IQ_FLAGS)
 
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 SAMPLE_FOLDER = re.compile(r"(\w+)_sample_(\d+)")
@@ -74,7 +84,7 @@ def read_log(path, required):
     missing = [name for name in required if name not in figures]
     if missing:
         raise SummaryError(f"{path}: no {', '.join(missing)}")
-    for name in ("iip2_bound", "iip2_untrimmed_bound", "iip2_line_code_bound", "same_draw"):
+    for name in FLAGS:
         if name in figures and figures[name] not in (0, 1):
             raise SummaryError(f"{path}: {name} = {figures[name]} is not 0 or 1")
     return figures
@@ -272,6 +282,82 @@ def samples_markdown(samples, command, folder, commit):
     return "\n".join(lines)
 
 
+def iq_markdown(samples, command, folder, commit):
+    count = len(samples)
+    lines = preamble(f"IIP2 trim of both I/Q channels, {count} mismatch samples at tt", command, folder, commit)
+    lines += [
+        "## 1. Samples",
+        "",
+        "Each channel of mixer_iq was trimmed with the model's code, from block sessions on that channel "
+        "inside mixer_iq with the other channel's LO running, and both codes were then run together on one "
+        "two-tone record at the Q gain code of the I/Q gain trim, read over 1 us from 0.65 us. The table "
+        "below gives one sample and channel a row, IIP2 and IIP3 in dBm, gain in dB, the DC offset in mV "
+        "and the drift read across the window in uV. A figure marked ≥ is a bound.",
+        "",
+    ]
+    rows = []
+    misses = []
+    for sample, figures in samples.items():
+        for channel in IQ_CHANNELS:
+            def get(name):
+                return figures[f"{channel}_{name}"]
+            if get("iip2_dbm") < IIP2_MIN_DBM:
+                misses.append(f"sample {sample} {channel.upper()} "
+                              f"({shown_iip2(get('iip2_dbm'), get('iip2_bound'))} dBm)")
+            rows.append((sample, channel.upper(), figures["gain_code"], get("code"),
+                         shown_iip2(get("iip2_dbm"), get("iip2_bound")), f"{get('model_iip2_dbm'):.1f}",
+                         f"{get('model_iip2_untrimmed_dbm'):.1f}", f"{get('iip3_dbm'):.2f}",
+                         f"{get('gain_db'):.2f}", f"{get('offset_mv'):.2f}", f"{get('drift_uv'):.1f}",
+                         get("same_draw")))
+    lines += table(("sample", "channel", "Q gain code", "code", "IIP2", "model IIP2", "model IIP2 at 16", "IIP3",
+                    "gain", "offset", "drift", "same_draw"), rows)
+    values = [figures[f"{channel}_iip2_dbm"] for figures in samples.values() for channel in IQ_CHANNELS]
+    low, middle, high = spread(values)
+    lines += [
+        "",
+        "## 2. IIP2",
+        "",
+        f"Over both channels of the {count} samples the IIP2 runs from {low:.1f} to {high:.1f} dBm, "
+        f"median {middle:.1f} dBm.",
+        "",
+    ]
+    if misses:
+        lines += [f"Misses under {IIP2_MIN_DBM:g} dBm: {', '.join(misses)}.", ""]
+    else:
+        lines += [f"No channel falls under {IIP2_MIN_DBM:g} dBm.", ""]
+    lines += [
+        "## 3. Window start",
+        "",
+        "The same record read over 1 us windows from 0.25 us (the single-channel bench's start), 0.45 us "
+        "and 0.65 us: IIP2 in dBm and the drift across each window in uV.",
+        "",
+    ]
+    rows = []
+    for sample, figures in samples.items():
+        for channel in IQ_CHANNELS:
+            row = [sample, channel.upper()]
+            for suffix in [f"_{start}" for start in IQ_STARTS] + [""]:
+                row += [shown_iip2(figures[f"{channel}_iip2_dbm{suffix}"], figures[f"{channel}_iip2_bound{suffix}"]),
+                        f"{figures[f'{channel}_drift_uv{suffix}']:.1f}"]
+            rows.append(row)
+    lines += table(("sample", "channel", "IIP2 from 0.25 us", "drift", "IIP2 from 0.45 us", "drift",
+                    "IIP2 from 0.65 us", "drift"), rows)
+    lines += [
+        "",
+        "## 4. Gain balance at the trimmed codes",
+        "",
+        "The Q channel's two-tone gain less the I channel's, with both IIP2 codes trimmed and the Q gain code "
+        "of the I/Q gain trim, which was chosen with both IIP2 codes at 16. The tones sit 4 and 5 MHz above "
+        "the LO, not at the gain trim's 10 MHz.",
+        "",
+    ]
+    lines += table(("sample", "Q gain code", "I code", "Q code", "Q less I (dB)"),
+                   [(sample, figures["gain_code"], figures["i_code"], figures["q_code"],
+                     f"{figures['q_gain_db'] - figures['i_gain_db']:+.3f}") for sample, figures in samples.items()])
+    lines.append("")
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -279,8 +365,9 @@ def samples_markdown(samples, command, folder, commit):
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m analysis.trimsummary",
                                      description="Markdown summary of a trim run folder.")
-    parser.add_argument("kind", choices=("record", "samples"),
-                        help="record: the trim record's figures; samples: IIP2 over the samples")
+    parser.add_argument("kind", choices=("record", "samples", "iq"),
+                        help="record: the trim record's figures; samples: IIP2 over the samples; "
+                             "iq: both channels of the I/Q mixer")
     parser.add_argument("folder", help="signoff run folder (--out of signoff sim)")
     parser.add_argument("out", help="Markdown file to write")
     parser.add_argument("--command", required=True, help="command named in the file's first lines")
@@ -293,6 +380,9 @@ def main(argv=None):
     try:
         if args.kind == "record":
             text = record_markdown(read_record_run(args.folder), args.command, args.folder, commit_state(root))
+        elif args.kind == "iq":
+            text = iq_markdown(read_run(args.folder, bench="iqiip2", required=IQ_FIGURES), args.command,
+                               args.folder, commit_state(root))
         else:
             text = samples_markdown(read_run(args.folder), args.command, args.folder, commit_state(root))
         Path(args.out).write_text(text)

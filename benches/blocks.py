@@ -4,6 +4,8 @@
 
 import os
 import re
+from dataclasses import dataclass
+from typing import Callable
 
 import numpy as np
 
@@ -85,6 +87,22 @@ def exposed_fixture(netlist, steps=None):
     return text
 
 
+@dataclass(frozen=True)
+class Target:
+    """The channel that the block sessions measure.
+
+    fixture(netlist, steps) gives the fixture with the channel's tail and LO
+    gates as the pins t, gp and gn, its outputs as outp and outn and its
+    trim sources as Vt4 to Vt0. mlp is the ngspice path of the channel's LO
+    pair device MLP, whose draw the sessions print.
+    """
+    fixture: Callable
+    mlp: str
+
+
+MIXER = Target(exposed_fixture, "@m.xdut.xlo.xmlp")
+
+
 def stepped_code(text, steps):
     """Trim sources as piecewise-linear steps from one code to the next."""
     edge = 20e-12
@@ -118,7 +136,7 @@ def lead_periods(lead, lo_freq):
     return round(lead * lo_freq)
 
 
-def lo_control(lo_freq, switched=False, lead=0.0):
+def lo_control(lo_freq, switched=False, lead=0.0, mlp=MIXER.mlp):
     period = 1 / lo_freq
     step = period / LO_STEPS
     stop = lo_periods(switched, lead_periods(lead, lo_freq)) * period
@@ -135,7 +153,7 @@ echo "vsupply = $&vsupply"
 
 * Mismatch draws
 let m1r = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
-let mlp = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]
+let mlp = 1000*{mlp}.msky130_fd_pr__nfet_01v8[delvto]
 echo "m1r_delvto_mv = $&m1r"
 echo "mlp_delvto_mv = $&mlp"
 .endc
@@ -143,7 +161,7 @@ echo "mlp_delvto_mv = $&mlp"
 """
 
 
-def forced_control(levels, lo_freq):
+def forced_control(levels, lo_freq, mlp=MIXER.mlp):
     vsupply = levels["vsupply"]
     lines = [f"""
 {CONTROL}
@@ -224,7 +242,7 @@ alter vxn = {levels["vop_n"]:.9g}
 
 * Mismatch draws
 let m1r = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
-let mlp = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]
+let mlp = 1000*{mlp}.msky130_fd_pr__nfet_01v8[delvto]
 echo "m1r_delvto_mv = $&m1r"
 echo "mlp_delvto_mv = $&mlp"
 .endc
@@ -285,9 +303,9 @@ wrdata gate_im3.dat v(rf) idiff
 """
 
 
-def deck(header, netlist, lo_freq, control, steps=None):
+def deck(header, netlist, lo_freq, control, steps=None, target=MIXER):
     return (f"meilo-mixer model block benches\n.include {header}\n.include {netlist}\n"
-            f"{exposed_fixture(netlist, steps)}\n.param lo_freq={lo_freq:.12g}\n{FORCING}\n{control}")
+            f"{target.fixture(netlist, steps)}\n.param lo_freq={lo_freq:.12g}\n{FORCING}\n{control}")
 
 
 def window(record, lo_freq, end_period=None):
@@ -306,7 +324,8 @@ def read_sweep(path):
     return {"x": rows[:, 0], "ixp": rows[:, 1], "ixn": rows[:, 2], "tail": rows[:, 3]}
 
 
-def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True, pair_tones=True):
+def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True, pair_tones=True,
+               target=MIXER):
     """The block sessions at one LO frequency; returns what they measured.
 
     lead (s) runs the LO that much longer before each transient session's
@@ -314,13 +333,14 @@ def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True
     gate_tones the gate-tone session is left out, and the model's cubic term
     then comes from the DC sweep, for the record that checks what it costs.
     Without pair_tones the pair-IM2 session is left out as well, and the
-    model carries no pair IM2.
+    model carries no pair IM2. target names the channel that they measure.
     """
     period = 1 / lo_freq
     first = lead_periods(lead, lo_freq) + LO_SETTLE_PERIODS + LO_WINDOW_PERIODS
     switch = first * period
-    log = simulate(os.path.join(folder, "lo"), deck(header, netlist, lo_freq, lo_control(lo_freq, True, lead),
-                                                    [(0, BASE_CODE), (switch, SWITCH_CODE)]))
+    log = simulate(os.path.join(folder, "lo"),
+                   deck(header, netlist, lo_freq, lo_control(lo_freq, True, lead, target.mlp),
+                        [(0, BASE_CODE), (switch, SWITCH_CODE)], target))
     record = read_record(os.path.join(folder, "lo", "lo.dat"), ("rf", "gp", "gn", "outp", "outn", "t"))
     span = window(record, lo_freq, first)
     switched = window(record, lo_freq)
@@ -341,7 +361,8 @@ def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True
     draws = {name: printed(log, name, folder) for name in ("m1r_delvto_mv", "mlp_delvto_mv")}
 
     forced = os.path.join(folder, "forced")
-    log = simulate(forced, deck(header, netlist, lo_freq, forced_control(levels, lo_freq)))
+    log = simulate(forced, deck(header, netlist, lo_freq, forced_control(levels, lo_freq, target.mlp),
+                                target=target))
     for name in draws:
         if abs(printed(log, name, forced) - draws[name]) > 1e-9:
             raise BenchError(f"the two block sessions drew different {name}")
@@ -371,11 +392,11 @@ def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True
     if not pair_tones:
         if gate_tones:
             measured["gate_im3"] = run_gate_im3(os.path.join(folder, "gate_im3"), header, netlist, levels,
-                                                lo_freq, lead)
+                                                lo_freq, lead, target)
         return measured
     gm = transconductance(measured)
     tones = os.path.join(folder, "pair_im2")
-    simulate(tones, deck(header, netlist, lo_freq, pair_im2_control(levels, lo_freq, gm, lead)))
+    simulate(tones, deck(header, netlist, lo_freq, pair_im2_control(levels, lo_freq, gm, lead), target=target))
     measured["pair_im2"] = {
         "amplitude": gm * GATE_AMPLITUDE,
         "beat": PAIR_TONES[1] - PAIR_TONES[0],
@@ -383,13 +404,13 @@ def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True
     }
     if gate_tones:
         measured["gate_im3"] = run_gate_im3(os.path.join(folder, "gate_im3"), header, netlist, levels, lo_freq,
-                                            lead)
+                                            lead, target)
     return measured
 
 
-def run_gate_im3(folder, header, netlist, levels, lo_freq, lead=0.0):
+def run_gate_im3(folder, header, netlist, levels, lo_freq, lead=0.0, target=MIXER):
     """Held-output current at the IF tones and IM3 products of two gate tones."""
-    simulate(folder, deck(header, netlist, lo_freq, gate_im3_control(levels, lo_freq, lead)))
+    simulate(folder, deck(header, netlist, lo_freq, gate_im3_control(levels, lo_freq, lead), target=target))
     record = read_record(os.path.join(folder, "gate_im3.dat"), ("rf", "idiff"))
     count = round(PAIR_WINDOW / record.step)
     span = slice(len(record) - count - 1, len(record) - 1)
@@ -422,9 +443,9 @@ def beat_phasors(path):
             for side in ("p", "n")}
 
 
-def run_lo(folder, header, netlist, lo_freq):
+def run_lo(folder, header, netlist, lo_freq, target=MIXER):
     """The running-LO session alone, for another LO frequency."""
-    log = simulate(folder, deck(header, netlist, lo_freq, lo_control(lo_freq)))
+    log = simulate(folder, deck(header, netlist, lo_freq, lo_control(lo_freq, mlp=target.mlp), target=target))
     record = read_record(os.path.join(folder, "lo.dat"), ("rf", "gp", "gn", "outp", "outn", "t"))
     span = window(record, lo_freq)
     return {

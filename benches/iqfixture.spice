@@ -53,11 +53,14 @@ XMRS iref irefd 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
 
 * LOs from 50 ohm each side
 * The EMF is 10% above 0.3 V to allow for the coupling divider at the pins.
-* The Q LO lags the I LO by 90 degrees.
+* The Q LO lags the I LO by 90 degrees: it starts a quarter period later,
+* from its mean as the I LO does, and is then the I LO's phase less 90
+* degrees. A Q source of phase -90 from t = 0 would start at its peak and
+* leave the Q channel's block sessions reading a start-up transient.
 Vlop  lopsrc  0 sin(0 {lo_amp} {lo_freq} 0 0 0)
 Vlon  lonsrc  0 sin(0 {lo_amp} {lo_freq} 0 0 180)
-Vloqp loqpsrc 0 sin(0 {lo_amp} {lo_freq} 0 0 -90)
-Vloqn loqnsrc 0 sin(0 {lo_amp} {lo_freq} 0 0 90)
+Vloqp loqpsrc 0 sin(0 {lo_amp} {lo_freq} {0.25/lo_freq} 0 0)
+Vloqn loqnsrc 0 sin(0 {lo_amp} {lo_freq} {0.25/lo_freq} 0 180)
 Rlop  lopsrc  lop  50
 Rlon  lonsrc  lon  50
 Rloqp loqpsrc loqp 50

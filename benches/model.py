@@ -9,7 +9,7 @@ sys.path.insert(0, os.getcwd())
 
 from analysis.model_fit import model_parameters
 from analysis.twotone import format_figures
-from benches.blocks import run_blocks
+from benches.blocks import MIXER, run_blocks
 from benches.modelruns import conv_gain
 from benches.runs import ROOT, BenchError, environment, fixture, printed, run_command, simulate
 
@@ -28,9 +28,9 @@ def conv_deck(header, netlist):
     return "meilo-mixer model bench, transistor conv\n" + body.replace(".endc", draw, 1)
 
 
-def fitted(env, header, folder, lead=0.0, gate_tones=True, pair_tones=True):
+def fitted(env, header, folder, lead=0.0, gate_tones=True, pair_tones=True, target=MIXER):
     measured = run_blocks(folder, header, env["SIGNOFF_NETLIST"], lead=lead, gate_tones=gate_tones,
-                          pair_tones=pair_tones)
+                          pair_tones=pair_tones, target=target)
     fit = model_parameters(measured)
     fit["draws"] = measured["draws"]
     fit["vsupply"] = measured["levels"]["vsupply"]

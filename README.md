@@ -94,6 +94,8 @@ The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the sky130A kit u
 | `make resolution` | the trim of the five samples at tt on 2 us records |
 | `make settling` | one 1.65 us two-tone run at the model's code for samples 1 to 3 at tt and 1 and 2 at slow, read from windows starting at 0.25 to 0.65 us |
 | `make block-timing` | the model's code and parameters on the five samples at tt from the CI block sessions, with the LO run 0.4 us longer first, and without the gate tones |
+| `make iq-before` | the iqtrim bench at slow and fast on the five samples, with a window at gain code 8 before the step to the held code |
+| `make iq-trim` | each channel of `mixer_iq` trimmed for IIP2 on the five samples at tt, from block sessions on that channel and the model's search, and confirmed in one two-tone run of both channels, summarized in `signoff/records/iq_trim.md` |
 | `make crossings` | conv and supply at the six corner crossings |
 | `make tempco` | held-code IIP2 at slow and fast with the kit's res_xhigh_po coefficient |
 | `make model-curve` | model IIP2 at all 32 codes against transistor two-tone runs at six codes, samples 1 and 2 at tt |
