@@ -17,7 +17,7 @@ sys.path.insert(0, os.getcwd())
 from analysis.iq import CHANNELS, GAIN_HELD
 from analysis.twotone import Record, format_figures, measure_twotone, read_record
 from benches.blocks import Target, stepped_code
-from benches.iqtrim import FIXTURE, exact, typical_code
+from benches.iqtrim import FIXTURE, brought_out, typical_code
 from benches.model import fitted
 from benches.modelruns import best_code, twotone_figures
 from benches.runs import (CONTROL, BenchError, environment, fixture, printed, run_command, simulate,
@@ -76,19 +76,11 @@ def channel_fixture(netlist, channel, steps=None, gain=GAIN_HELD):
     """
     if channel not in CHANNELS:
         raise BenchError(f"no channel {channel!r} in mixer_iq")
-    text = fixture(netlist, FIXTURE)
-    text = exact(r"^(\.subckt iq_channel [^\n]*(?:\n\+[^\n]*)*? vdd vss)$", r"\1 t gp gn", text,
-                 "the iq_channel port list")
-    text = exact(r"^(\.subckt mixer_iq [^\n]*(?:\n\+[^\n]*)*? iref vdd vss)$", r"\1 ti gpi gni tq gpq gnq", text,
-                 "the mixer_iq port list")
-    text = exact(r"^(\+ igain3 igain2 igain1 igain0 vbp vbn vcm vdd vss) iq_channel$", r"\1 ti gpi gni iq_channel",
-                 text, "the I channel instance")
-    text = exact(r"^(\+ qgain3 qgain2 qgain1 qgain0 vbp vbn vcm vdd vss) iq_channel$", r"\1 tq gpq gnq iq_channel",
-                 text, "the Q channel instance")
     judged = ["t", "gp", "gn"]
     other = [OTHER[name] for name in judged]
     added = " ".join(judged + other if channel == "i" else other + judged)
-    text = exact(r"^(\+ [^\n]* iref vdd 0) mixer_iq$", rf"\1 {added} mixer_iq", text, "the XDUT instance")
+    text = brought_out(fixture(netlist, FIXTURE), "t gp gn", "ti gpi gni", "tq gpq gnq", "ti gpi gni tq gpq gnq",
+                       added)
 
     names = {f"out{channel}p": "outp", f"out{channel}n": "outn"}
     for bit in range(5):

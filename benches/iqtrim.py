@@ -86,6 +86,25 @@ def exact(pattern, replace, text, what):
     return text
 
 
+def brought_out(text, pins, i_pins, q_pins, top_ports, dut_pins):
+    """The fixture with channel nodes brought out as pins.
+
+    pins are iq_channel's new ports, i_pins and q_pins the nodes that the I
+    and Q instances tie to them, top_ports mixer_iq's new ports and dut_pins
+    the nodes that XDUT ties to those. Only port lists change, so ngspice
+    draws the same mismatch as in the fixture itself.
+    """
+    text = exact(r"^(\.subckt iq_channel [^\n]*(?:\n\+[^\n]*)*? vdd vss)$", rf"\1 {pins}", text,
+                 "the iq_channel port list")
+    text = exact(r"^(\.subckt mixer_iq [^\n]*(?:\n\+[^\n]*)*? iref vdd vss)$", rf"\1 {top_ports}", text,
+                 "the mixer_iq port list")
+    text = exact(r"^(\+ igain3 igain2 igain1 igain0 vbp vbn vcm vdd vss) iq_channel$", rf"\1 {i_pins} iq_channel",
+                 text, "the I channel instance")
+    text = exact(r"^(\+ qgain3 qgain2 qgain1 qgain0 vbp vbn vcm vdd vss) iq_channel$", rf"\1 {q_pins} iq_channel",
+                 text, "the Q channel instance")
+    return exact(r"^(\+ [^\n]* iref vdd 0) mixer_iq$", rf"\1 {dut_pins} mixer_iq", text, "the XDUT instance")
+
+
 def load_fixture(netlist):
     """The fixture with the Q channel's switch gates brought out and held at 0 V.
 
@@ -93,16 +112,7 @@ def load_fixture(netlist):
     and C_L with the trim units, the gain load with its switches, the 0.5 pF
     next stage and the wiring.
     """
-    text = fixture(netlist, FIXTURE)
-    text = exact(r"^(\.subckt iq_channel [^\n]*(?:\n\+[^\n]*)*? vdd vss)$", r"\1 gp gn", text,
-                 "the iq_channel port list")
-    text = exact(r"^(\.subckt mixer_iq [^\n]*(?:\n\+[^\n]*)*? iref vdd vss)$", r"\1 qgp qgn", text,
-                 "the mixer_iq port list")
-    text = exact(r"^(\+ igain3 igain2 igain1 igain0 vbp vbn vcm vdd vss) iq_channel$", r"\1 igp ign iq_channel",
-                 text, "the I channel instance")
-    text = exact(r"^(\+ qgain3 qgain2 qgain1 qgain0 vbp vbn vcm vdd vss) iq_channel$", r"\1 qgp qgn iq_channel",
-                 text, "the Q channel instance")
-    text = exact(r"^(\+ [^\n]* iref vdd 0) mixer_iq$", r"\1 qgp qgn mixer_iq", text, "the XDUT instance")
+    text = brought_out(fixture(netlist, FIXTURE), "gp gn", "igp ign", "qgp qgn", "qgp qgn", "qgp qgn")
     return text + "Vqgp qgp 0 0\nVqgn qgn 0 0\n"
 
 

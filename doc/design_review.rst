@@ -239,8 +239,9 @@ bench or run that now covers it.
        on the typical header that the sample's three points share. In the
        clean-clone CI run of commit 648ff09 the configuration took 31.1 CPU
        minutes, and the whole CI 23.6 minutes and 157.0 CPU minutes on 8
-       cores (README). The 2-core run with the I/Q configuration is not
-       recorded yet and stands in ``signoff/pending``.
+       cores (README). The clean-clone ``.ci/run`` of commit 7420854 on
+       two cores (``taskset -c 0,1``) took 96.0 minutes with the I/Q
+       configuration, against 110 (README).
    * - R17
      - A bench that expects the Q output to lag reads 180 degrees on a
        correct design, and one that takes the magnitude of the difference

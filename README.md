@@ -179,11 +179,13 @@ With `signoff/iq.toml` added, the whole `.ci/run` of commit 648ff09 (clean clone
 | fault q_lo_swapped (iq_phase_tt, one iqconv run) | 1 | 2.1 |
 | I/Q configuration in all | | 31.1 |
 
-That is inside the plan's 55 CPU minutes for the I/Q configuration and the 210 for the whole of CI. The whole CI with the I/Q configuration has not been run on two cores yet, so its 110-minute limit there is not shown, and it stands in `signoff/pending`.
+That is inside the plan's 55 CPU minutes for the I/Q configuration and the 210 for the whole of CI.
+
+The whole `.ci/run` of commit 7420854, with the I/Q configuration, was run once on two cores (`taskset -c 0,1`, clean clone, empty HOME, CI=true). It took 96.0 minutes, inside the 110 that a 2-core machine's 120 leave, and closed with SIGNOFF PASS on all three configurations, every fault caught and 370 pytest cases passed. Under six cores the three configurations run side by side on both cores. signoff started 1.3 minutes into the run, the core's checks ended 7.5 minutes in, the I/Q rows and fault 50.3 minutes in, and the mixer's rows (89.3 minutes) and faults (5.4 minutes) 96.0 minutes in. The other six cores ran the `make iq-trim` record and scratch runs for most of that time, so the machine's busy time is no measure of this run, and its run folders give wall times shared between three configurations, not each item's CPU. The commits after 7420854 add no run to CI: they add pytest cases, the `make iq-trim` record and the Q LO's start in the I/Q fixture (design note 25), and the block sessions of the single-channel mixer write the same decks, text for text.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are each channel's IIP2 trim in the I/Q variant (`make iq-trim` is not built, so the I/Q rows run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, and the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9).
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the Q channel of sample 3 in the I/Q variant, which reads 44.0 dBm at the end of its trim range in `make iq-trim` (the I/Q rows themselves run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, and the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9).
 
 The records outside CI are recorded here with their commits. `make trim-record`, `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make block-timing` ran at commit a371037. `make trim30` ran at commit a371037 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 10 figures printed as bounds), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
 

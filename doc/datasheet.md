@@ -398,4 +398,19 @@ The second table gives each trimmed sample at each corner at the 10 MHz output. 
 | 5 | slow | 7 | -0.041 | 0.019 | 0.07 | -0.11 | 52.3 | 57.0 | 0.0617 | 0.0738 |
 | 5 | fast | 7 | -0.050 | 0.010 | -0.02 | -0.12 | 50.7 | 58.3 | 0.0637 | 0.0691 |
 
-The worst gain error after trim is 0.022 dB at tt (row 0.05 dB) and 0.024 dB held at slow and fast (row 0.07 dB). The worst phase departure is 0.62 degrees at tt and 0.75 degrees at slow, both on sample 4, which keeps code 8 (row 1 degree), and the worst image rejection is 45.2 dB at tt and 43.6 dB at slow (row 40 dB). Each channel's IIP2 trim in `mixer_iq` is not built yet (`make iq-trim`), and it stands in the pending list.
+The worst gain error after trim is 0.022 dB at tt (row 0.05 dB) and 0.024 dB held at slow and fast (row 0.07 dB). The worst phase departure is 0.62 degrees at tt and 0.75 degrees at slow, both on sample 4, which keeps code 8 (row 1 degree), and the worst image rejection is 45.2 dB at tt and 43.6 dB at slow (row 40 dB). The CI run of commit 66552be, whose fixture starts the Q LO a quarter period late (design note 25), gives the same figures to the digits shown.
+
+### 10.4 IIP2 trim of each channel
+
+`make iq-trim` trims each channel of `mixer_iq` on the five samples at tt. The block sessions run on that channel inside `mixer_iq` with the other channel's LO running, the model is fitted to them, and its 32-code search picks the code. One two-tone run of both channels at both codes and the Q gain code then gives the figures below, read over 1 us from 0.65 us (design note 24). The record was made on the tree of commit 66552be (extracted core, schematic boost, LO buffer, bias and gain load), and `signoff/records/iq_trim.md` holds it in full. A figure marked ≥ is a bound.
+
+| Sample | Q gain code | I code | I IIP2 (dBm) | I model IIP2 at 16 (dBm) | Q code | Q IIP2 (dBm) | Q model IIP2 at 16 (dBm) | IIP3 I, Q (dBm) | Gain I, Q (dB) | Q less I (dB) | same_draw |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 7 | 20 | 55.4 | 45.0 | 9 | 57.0 | 42.1 | -0.19, -0.14 | 16.01, 16.00 | -0.014 | 1, 1 |
+| 2 | 8 | 10 | 49.9 | 41.7 | 10 | 50.8 | 42.5 | -0.66, -0.58 | 15.95, 15.97 | +0.022 | 1, 1 |
+| 3 | 9 | 18 | 48.9 | 50.3 | 0 | 44.0 | 31.2 | -0.58, -0.57 | 15.86, 15.87 | +0.007 | 1, 1 |
+| 4 | 8 | 20 | ≥ 57.2 | 44.4 | 12 | 50.6 | 46.3 | -0.33, -0.50 | 15.85, 15.84 | -0.008 | 1, 1 |
+| 5 | 7 | 16 | 55.4 | 63.9 | 15 | 46.0 | 57.5 | -0.16, -0.16 | 16.01, 16.03 | +0.018 | 1, 1 |
+
+Nine of the ten channels reach 45 dBm. The Q channel of sample 3 reads 44.0 dBm at code 0, the end of the trim range, and the model reads 44.0 dBm there as well, so the asymmetry of that channel lies beyond the range. It stands in the pending list. The I codes equal the single-channel mixer's model codes on the same samples within one code (20, 10, 18, 20, 16 against 21, 10, 18, 21, 16).
+
