@@ -250,11 +250,13 @@ bench or run that now covers it.
      - The LO phases are pinned (Q 90 degrees after I), each channel's phase
        is taken against absolute time, and the signed departure wrapped into
        (-180, 180] degrees is printed.
-     - The fixture's LO sources (lop 0, lon 180, loqp -90 and loqn +90
-       degrees), ``analysis/iq.py`` and ``tests/test_iq.py``: a leading Q
-       reads 0 and a lagging Q 180 on synthetic sines, and the departure
-       wraps into (-180, 180]. iqconv at tt reads a departure of 0.0006
-       degrees, and the swapped Q LO -179.999.
+     - The fixture's LO sources (lop 0 and lon 180 degrees; loqp and loqn
+       at 0 and 180 degrees a quarter period late, so -90 and +90 degrees
+       from then on, design note 25), ``analysis/iq.py`` and
+       ``tests/test_iq.py``: a leading Q reads 0 and a lagging Q 180 on
+       synthetic sines, and the departure wraps into (-180, 180]. iqconv
+       at tt reads a departure of 0.0006 degrees in the CI runs of 648ff09
+       and 66552be, and the swapped Q LO -179.999 (648ff09).
    * - R18
      - At fast a sample with 0.10 dB of gain error and 1 degree of phase
        error passes a held gain row of 0.1 dB and has an image rejection of

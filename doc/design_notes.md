@@ -242,10 +242,10 @@ The last split is kept. The I/Q configuration finishes on its own two cores abou
 
 ## 24. I/Q two-tone read while the shared bias settles
 
-The first `make iq-trim` read each channel's two-tone figures over the single-channel bench's window, 1 us from 0.25 us. On samples 1 and 2 at tt every IIP2 came out as a bound (34.4 to 46.9 dBm), because the drift read across the window was 8 to 34 uV against 1 to 4 uV on the single-channel mixer (note 16). A scratch run of the I/Q fixture with the LO alone (sample 1 at tt, both IIP2 codes 21, schematic cells with the extracted core, 1.5 us) showed the cause. vbp now drives both boosts' gates through the bias's filter and recovers from the LO's start with a time constant of about 0.19 us, against the single channel's 0.11 us. It still moved by 22 uV from 0.25 to 0.35 us and by 13 uV in the next 0.1 us, and M1's gain and the IF tones followed it. The record now runs 1.65 us and is read from 0.65 us, and the same record is also read from 0.25 and 0.45 us. Read from 0.65 us, the drift on all five samples is 0.0 to 4.0 uV. The bias is not changed for this, because a running receiver never sees the LO start.
+The first `make iq-trim` read each channel's two-tone figures over the single-channel bench's window, 1 us from 0.25 us. On samples 1 and 2 at tt every IIP2 came out as a bound (34.4 to 46.9 dBm), because the drift read across the window was 8 to 34 uV against 1 to 4 uV on the single-channel mixer (note 16). A scratch run of the I/Q fixture with the LO alone (sample 1 at tt, both IIP2 codes 21, schematic cells with the extracted core, 1.5 us) showed the cause. vbp now drives both boosts' gates through the bias's filter and recovers from the LO's start with a time constant of about 0.19 us, against the single channel's 0.11 us. It still moved by 22 uV from 0.25 to 0.35 us and by 13 uV in the next 0.1 us, and M1's gain and the IF tones followed it. The record now runs 1.65 us and is read from 0.65 us, and the same record is also read from 0.25 and 0.45 us. Read from 0.65 us, the drift on the five samples is 0.07 to 3.6 uV in the record of commit 66552be (design note 25's fixture), against 4.4 to 16 uV of Q drift from 0.45 and 0.25 us on sample 3. The bias is not changed for this, because a running receiver never sees the LO start.
 
 ## 25. Q channel's block sessions read the Q LO's start
 
 The first full `make iq-trim` (five samples at tt, run on the uncommitted tree just before commit 66552be, with the Q LO starting at its peak) chose Q codes of 5, 6, 0, 8 and 10 against I codes of 21, 10, 18, 21 and 16, and the fitted Q channels had systematic offsets from the I channels. kpair came out at -1.5 to -3.7 in every Q channel, against -0.8 to +1.0 in the I channels and in the single-channel mixer on the same samples. kdrain came out at 83 to 88 mV/V, against 97 to 104. The Q channel of sample 3 needed a code below 0. Its model IIP2 at code 0 was 39.8 dBm, and the transistors read 44.2 dBm there.
 
-The Q LO sources had phases of -90 and +90 degrees from t = 0, so the Q LO started at its peak while the I LO started at its mean. The block sessions open their windows 50 ns after the start (note 17), so the Q channel's sessions read a different start-up from the I channel's. The block sessions were rerun in scratch runs with the Q LO sources delayed by a quarter period, phase 0 and 180 degrees, so that they start from their mean and then lag the I LO by exactly 90 degrees. Sample 1's Q kpair then moved from -1.82 to -0.69 and its kdrain from 83.2 to 96.4 mV/V. Sample 3's Q kpair moved from -3.75 to -2.76 and its kdrain from 87.5 to 101.8 mV/V. Sample 1's I channel moved by under 1% (kpair 1.035 to 1.029, kdrain 97.5 to 97.1 mV/V). The fixture's Q LO sources now start that way. The I/Q rows read their windows after 0.1 us or more, where both starts have settled.
+The Q LO sources had phases of -90 and +90 degrees from t = 0, so the Q LO started at its peak while the I LO started at its mean. The block sessions open their windows 50 ns after the start (note 17), so the Q channel's sessions read a different start-up from the I channel's. The block sessions were rerun in scratch runs with the Q LO sources delayed by a quarter period, phase 0 and 180 degrees, so that they start from their mean and then lag the I LO by exactly 90 degrees. Sample 1's Q kpair then moved from -1.82 to -0.69 and its kdrain from 83.2 to 96.4 mV/V. Sample 3's Q kpair moved from -3.75 to -2.76 and its kdrain from 87.5 to 101.8 mV/V. Sample 1's I channel moved by under 1% (kpair 1.035 to 1.029, kdrain 97.5 to 97.1 mV/V). The fixture's Q LO sources now start that way. The I/Q rows read their windows after 0.1 us or more. In the clean-clone CI run of 66552be they moved from those of 648ff09 by at most 0.0002 degrees of phase and 0.012 dB of image rejection, with no figure changed at the digits that the datasheet shows.
