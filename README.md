@@ -181,7 +181,7 @@ With `signoff/iq.toml` added, the whole `.ci/run` of commit 648ff09 (clean clone
 
 That is inside the plan's 55 CPU minutes for the I/Q configuration and the 210 for the whole of CI.
 
-The whole `.ci/run` of commit 7420854, with the I/Q configuration, was run once on two cores (`taskset -c 0,1`, clean clone, empty HOME, CI=true). It took 96.0 minutes, inside the 110 that a 2-core machine's 120 leave, and closed with SIGNOFF PASS on all three configurations, every fault caught and 370 pytest cases passed. Under six cores the three configurations run side by side on both cores. signoff started 1.3 minutes into the run, the core's checks ended 7.5 minutes in, the I/Q rows and fault 50.3 minutes in, and the mixer's rows (89.3 minutes) and faults (5.4 minutes) 96.0 minutes in. The other six cores ran the `make iq-trim` record and scratch runs for most of that time, so the machine's busy time is no measure of this run, and its run folders give wall times shared between three configurations, not each item's CPU. The commits after 7420854 add no run to CI: they add pytest cases, the `make iq-trim` record and the Q LO's start in the I/Q fixture (design note 25), and the block sessions of the single-channel mixer write the same decks, text for text.
+The whole `.ci/run` of commit 7420854, with the I/Q configuration, was run once on two cores (`taskset -c 0,1`, clean clone, empty HOME, CI=true). It took 96.0 minutes, inside the 110 that a 2-core machine's 120 leave, and closed with SIGNOFF PASS on all three configurations, every fault caught and 370 pytest cases passed. Under six cores the three configurations run side by side on both cores. signoff started 1.3 minutes into the run, the core's checks ended 7.5 minutes in, the I/Q rows and fault 50.3 minutes in, and the mixer's rows (89.3 minutes) and faults (5.4 minutes) 96.0 minutes in. The other six cores ran the `make iq-trim` record and scratch runs for most of that time, so the machine's busy time is no measure of this run, and its run folders give wall times shared between three configurations, not each item's CPU. The clean-clone `.ci/run` of commit 727e09b (8 cores, empty HOME, machine otherwise idle) took 23.9 minutes of wall time and 158.9 busy CPU minutes and closed with SIGNOFF PASS on all three configurations, every fault caught and 385 pytest cases passed. Its mixer and core values.csv equal those of 648ff09 byte for byte, and its I/Q values.csv equals that of 66552be. Its I/Q rows took 29.9 CPU minutes (iqconv 6.4, iqsupply 1.4, iqtrim 22.0), summed over the ngspice runs of its run folders. The commits after 7420854 add no run to CI: they add pytest cases, the `make iq-trim` record and the Q LO's start in the I/Q fixture (design note 25), and the block sessions of the single-channel mixer write the same decks, text for text.
 
 ## 3. Open items
 
