@@ -9,7 +9,7 @@ TOOLS   := ngspice openvaf magic netgen klayout signoff taskset
 STAMP   := build/requirements.stamp
 LOGS    := build/logs
 
-.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 resolution settling block-timing iq-before iq-trim crossings tempco model-curve model-band plots test pytest signoff clean
+.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 band resolution settling block-timing iq-before iq-trim crossings tempco model-curve model-band plots test pytest signoff clean
 
 all: tables gds osdi
 
@@ -65,6 +65,10 @@ trim30: tools all
 	signoff sim signoff/records/trim30.toml trim --corner tt --samples $(TRIM30_SAMPLES) -j 8 --out build/trim30
 	$(PYTHON) -m analysis.trimsummary samples build/trim30 signoff/records/trim30.md --command "make trim30"
 	$(PYTHON) doc/plots.py hist build/trim30 doc/trim30.png
+
+# Model IIP2 across the band on the five samples at tt, as the trim points at tt run it
+band: tools all
+	signoff sim signoff/records/band.toml band --corner tt --samples 5 -j 5 --out build/band
 
 # Trimmed samples on 2 us records, for the resolution of the IIP2 figures
 resolution: tools all
@@ -122,26 +126,31 @@ test: tools rebuild gds osdi pytest signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# Configurations side by side, each to $(LOGS)/NAME.log, then the logs in turn
-# Cores for the configurations side by side
+# Configurations, each to $(LOGS)/NAME.log, then the logs in turn
 # signoff runs as many points at once as it sees cores, so configurations
 # side by side put two or three runs on a core, which cost about a quarter
-# more CPU on 8 cores. From six cores on, the I/Q configuration keeps to the
-# last quarter of the cores and the others share the rest.
-CORE_SPLIT := $(shell $(PYTHON) -c "import os; c = sorted(os.sched_getaffinity(0)); k = len(c) // 4 if len(c) >= 6 else 0; cut = len(c) - k; print(','.join(map(str, c[:cut])), ','.join(map(str, c[cut:] or c)))")
+# more CPU. From six cores on, the I/Q configuration keeps to the last
+# quarter of the cores and the others share the rest, side by side. Below
+# six cores the configurations run one after another, each on every core.
+CORE_SPLIT := $(shell $(PYTHON) -c "import os; c = sorted(os.sched_getaffinity(0)); k = len(c) // 4 if len(c) >= 6 else 0; cut = len(c) - k; print(','.join(map(str, c[:cut])), ','.join(map(str, c[cut:] or c)), 'yes' if k else 'no')")
 MAIN_CORES := $(word 1,$(CORE_SPLIT))
 IQ_CORES   := $(word 2,$(CORE_SPLIT))
+SIDE       := $(word 3,$(CORE_SPLIT))
 
 signoff: tools $(STAMP)
 	@mkdir -p $(LOGS)
-	@pids=""; \
+	@pids=""; codes=""; \
 	for config in $(CONFIGS); do \
 	  log=$(LOGS)/$$(basename $$config .toml).log; \
 	  cores=$(MAIN_CORES); [ "$$config" = signoff/iq.toml ] && cores=$(IQ_CORES); \
-	  echo "signoff run $$config on cores $$cores > $$log"; \
-	  taskset -c $$cores signoff run $$config >$$log 2>&1 </dev/null & pids="$$pids $$!"; \
+	  echo "signoff run $$config on cores $$cores > $$log ($$(date +%T))"; \
+	  if [ "$(SIDE)" = yes ]; then \
+	    taskset -c $$cores signoff run $$config >$$log 2>&1 </dev/null & pids="$$pids $$!"; \
+	  else \
+	    taskset -c $$cores signoff run $$config >$$log 2>&1 </dev/null; codes="$$codes $$?"; \
+	  fi; \
 	done; \
-	codes=""; failed=""; \
+	failed=""; \
 	for pid in $$pids; do wait $$pid; codes="$$codes $$?"; done; \
 	set -- $$codes; \
 	for config in $(CONFIGS); do \

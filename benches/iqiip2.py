@@ -20,8 +20,8 @@ from benches.blocks import Target, stepped_code
 from benches.iqtrim import FIXTURE, brought_out, typical_code
 from benches.model import fitted
 from benches.modelruns import best_code, twotone_figures
-from benches.runs import (CONTROL, BenchError, environment, fixture, printed, run_command, simulate,
-                          write_typical_header)
+from benches.runs import (CONTROL, BenchError, environment, fixture, printed, require_same_draw, run_command,
+                          simulate, write_typical_header)
 from benches.trim import STEP, TWOTONE, UNTRIMMED_CODE
 
 SEARCH_CODES = list(range(32))
@@ -160,7 +160,8 @@ def main():
         model = models[channel]
         code = codes[channel]
         mlp = printed(log, f"mlp_{channel}_delvto_mv", folder)
-        draws = fits[channel]["draws"]
+        require_same_draw(fits[channel]["draws"], {"m1r_delvto_mv": m1r, "mlp_delvto_mv": mlp},
+                          f"the two-tone run's {channel} channel")
         figures.update({
             f"{channel}_code": code,
             f"{channel}_iip2_dbm": run["iip2_dbm"],
@@ -173,8 +174,7 @@ def main():
             f"{channel}_drift_uv": run["drift_uv"],
             f"{channel}_model_iip2_dbm": model[code]["iip2_model_dbm"],
             f"{channel}_model_iip2_untrimmed_dbm": model[UNTRIMMED_CODE]["iip2_model_dbm"],
-            f"{channel}_same_draw": int(abs(draws["m1r_delvto_mv"] - m1r) < 1e-6
-                                        and abs(draws["mlp_delvto_mv"] - mlp) < 1e-6),
+            f"{channel}_same_draw": 1,
         })
         for start in EARLIER:
             early = measure_twotone(channel_record(record, channel), **dict(TWOTONE, settle=start))

@@ -11,9 +11,8 @@ sys.path.insert(0, os.getcwd())
 
 from analysis.iq import gain_code, measure_iq, step_from_impedance
 from analysis.twotone import format_figures, read_record
-from benches.runs import (CONTROL, BenchError, environment, fixture, printed, run_command, simulate,
-                          write_typical_header)
-from benches.typicalfit import stored
+from benches.runs import (CONTROL, BenchError, corner_shift, environment, fixture, printed, require_same_draw,
+                          run_command, simulate, write_typical_header)
 
 FIXTURE = "benches/iqfixture.spice"
 HELD_CODE = 8
@@ -168,15 +167,20 @@ def short_pass(folder, header, netlist, first, second=None):
 
 
 def typical_code(env, header):
-    """The Q gain code from the typical header's short pass and output load."""
-    def compute():
-        folder = env["SIGNOFF_DIR"]
-        typical = short_pass(os.path.join(folder, "typical_pass"), header, env["SIGNOFF_NETLIST"], HELD_CODE)
-        steps = load_steps(os.path.join(folder, "typical_load"), header, env["SIGNOFF_NETLIST"])
-        error = typical["before"]["gain_error_signed_db"]
-        return {"code": gain_code(error, steps["step_db"]), "error_db": error, "before": typical["before"],
-                "draw": typical["draw"], "step_db": steps["step_db"], "step_dc_db": steps["step_dc_db"]}
-    return stored("iq_gain_code", env, header, compute)
+    """The Q gain code from this point's own short pass and output load on the typical header."""
+    folder = env["SIGNOFF_DIR"]
+    typical = short_pass(os.path.join(folder, "typical_pass"), header, env["SIGNOFF_NETLIST"], HELD_CODE)
+    steps = load_steps(os.path.join(folder, "typical_load"), header, env["SIGNOFF_NETLIST"])
+    error = typical["before"]["gain_error_signed_db"]
+    return {"code": gain_code(error, steps["step_db"]), "error_db": error, "before": typical["before"],
+            "draw": typical["draw"], "step_db": steps["step_db"], "step_dc_db": steps["step_dc_db"]}
+
+
+def check_draw(chosen, corner, shift=None):
+    """Stop unless the corner's pass drew M1R as the typical pass that chose its code did."""
+    require_same_draw({"m1r_delvto_mv": chosen["draw"]}, {"m1r_delvto_mv": corner["draw"]},
+                      "the corner's short pass", shift)
+    return 1
 
 
 def main(argv=None):
@@ -235,8 +239,9 @@ def main(argv=None):
         "irr_db": after["irr_db"],
         "irr_bound": after["irr_bound"],
     })
-    if env["SIGNOFF_CORNER"] == "tt":
-        figures["same_draw"] = int(abs(chosen["draw"] - corner["draw"]) < 1e-6)
+    shift = corner_shift(os.path.join(folder, "draw_shift"), header, env["SIGNOFF_HEADER"],
+                         env["SIGNOFF_NETLIST"], fixture(env["SIGNOFF_NETLIST"], FIXTURE), ["m1r_delvto_mv"])
+    figures["same_draw"] = check_draw(chosen, corner, shift)
     print("\n".join(format_figures(figures)))
     return 0
 

@@ -7,11 +7,19 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from analysis.model_fit import model_parameters
+import copy
+
+from analysis.model_fit import harmonics, model_parameters
 from analysis.twotone import format_figures
-from benches.blocks import MIXER, run_blocks
-from benches.modelruns import conv_gain
-from benches.runs import ROOT, BenchError, environment, fixture, printed, run_command, simulate
+from benches.blocks import MIXER, run_blocks, run_lo
+from benches.modelruns import band_worst, best_code, conv_gain, twotone_figures
+from benches.runs import DRAWS, ROOT, BenchError, environment, fixture, printed, require_same_draw, run_command, simulate
+
+SEARCH_CODES = list(range(32))
+
+# Band of the IIP2 stretch row, the trim made at TRIM_LO
+TRIM_LO = 900e6
+BAND = (880e6, 900e6, 920e6, 940e6)
 
 
 def conv_deck(header, netlist):
@@ -35,6 +43,51 @@ def fitted(env, header, folder, lead=0.0, gate_tones=True, pair_tones=True, targ
     fit["draws"] = measured["draws"]
     fit["vsupply"] = measured["levels"]["vsupply"]
     return fit
+
+
+def model_search(env, header, lead=0.0, tag="", gate_tones=True):
+    """Code of least model IM2 on the judged stimulus, from this point's own block sessions.
+
+    Returns the code, the fitted parameters and the model's figures at every
+    code.
+    """
+    folder = env["SIGNOFF_DIR"]
+    fit = fitted(env, header, os.path.join(folder, "blocks" + tag), lead, gate_tones)
+    figures = twotone_figures(os.path.join(folder, "model_search" + tag), fit, fit["vsupply"], SEARCH_CODES)
+    return best_code(figures), fit, figures
+
+
+def band_figures(env, fit, code, search):
+    """Model IIP2 at the held code across the band, each LO frequency with its own gate drive."""
+    folder = env["SIGNOFF_DIR"]
+    figures = {}
+    band = {}
+    for lo_freq in BAND:
+        label = f"{lo_freq / 1e6:.0f}"
+        if lo_freq == TRIM_LO:
+            iip2 = search[code]["iip2_model_dbm"]
+        else:
+            running = run_lo(os.path.join(folder, f"lo_{label}"), env["SIGNOFF_HEADER"],
+                             env["SIGNOFF_NETLIST"], lo_freq)
+            require_same_draw(fit["draws"], running["draws"], f"the LO session at {label} MHz")
+            shifted = copy.deepcopy(fit)
+            shifted["lo"] = {side: harmonics(running["lo"]["time"], running["lo"][f"g{side}"], lo_freq)
+                             for side in ("p", "n")}
+            result = twotone_figures(os.path.join(folder, f"model_{label}"), shifted, fit["vsupply"],
+                                     [code], lo_freq)
+            iip2 = result[code]["iip2_model_dbm"]
+        figures[f"iip2_band_{label}_dbm"] = iip2
+        band[lo_freq] = iip2
+    worst_lo, figures["iip2_band_min_dbm"] = band_worst(band)
+    figures["band_worst_lo_mhz"] = worst_lo / 1e6
+    return figures
+
+
+def check_conv_draw(fit, log, folder):
+    """Stop unless the transistor conv run drew M1R and MLP as the block sessions did."""
+    draws = {name: printed(log, name, folder) for name in DRAWS}
+    require_same_draw(fit["draws"], draws, "the transistor conv run")
+    return 1
 
 
 def parameter_figures(fit):
@@ -78,12 +131,11 @@ def main():
     conv = os.path.join(folder, "conv")
     log = simulate(conv, conv_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
     transistor_gain = printed(log, "gain_db", conv)
-    same_draw = all(abs(printed(log, name, conv) - fit["draws"][name]) < 1e-6
-                    for name in ("m1r_delvto_mv", "mlp_delvto_mv"))
+    same_draw = check_conv_draw(fit, log, conv)
 
     figures = parameter_figures(fit)
     figures.update({
-        "same_draw": int(same_draw),
+        "same_draw": same_draw,
         "gain_model_db": model_gain,
         "gain_transistor_db": transistor_gain,
         "gain_error_db": abs(model_gain - transistor_gain),

@@ -22,8 +22,90 @@ set wr_vecnames
 option numdgt=12"""
 
 
+# Devices whose mismatch draws every session prints, the M1 replica in bias
+# and an LO pair device, in mV of delvto
+DRAWS = ("m1r_delvto_mv", "mlp_delvto_mv")
+DRAW_TOLERANCE = 1e-6
+
+# Draws compared across a corner's shift are each printed to six digits
+SHIFTED_DRAW_TOLERANCE = 1e-3
+
+# Devices whose draws are printed, by the path of their model instance
+DRAW_PROBES = {"m1r_delvto_mv": "@m.xdut.xbias.xm1r", "mlp_delvto_mv": "@m.xdut.xlo.xmlp"}
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def require_same_draw(sessions, run, what, shift=None):
+    """Stop unless run drew each device as the sessions that feed it did.
+
+    The model's code is chosen from block sessions on the typical header and
+    held at every corner, which holds only while each sample keeps one draw.
+    shift, from corner_shift(), is what the run's corner adds to each
+    printed delvto when the sessions ran on another corner.
+    """
+    tolerance = SHIFTED_DRAW_TOLERANCE if shift else DRAW_TOLERANCE
+    for name, value in sessions.items():
+        if name not in run:
+            raise BenchError(f"{what} printed no {name}")
+        expected = value + (shift[name] if shift else 0.0)
+        if not abs(run[name] - expected) < tolerance:
+            raise BenchError(f"{what} drew {name} = {run[name]:.9g} where the sessions that feed it "
+                             f"drew {value:.9g}" + (f" and the corner adds {shift[name]:.9g}" if shift else ""))
+
+
+def kit_lines(header):
+    """A header's lines less comments and spacing."""
+    try:
+        text = open(header).read()
+    except OSError as err:
+        raise BenchError(f"cannot read {header}: {err.strerror}") from None
+    return [" ".join(line.split()) for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def without_mismatch(header, path):
+    """A copy of header with the kit's mismatch switched off."""
+    lines = kit_lines(header)
+    switched = [k for k, line in enumerate(lines) if line.upper() == ".PARAM MC_MM_SWITCH=1"]
+    if len(switched) != 1:
+        raise BenchError(f"{header} holds {len(switched)} lines '.param MC_MM_SWITCH=1', not one")
+    lines[switched[0]] = ".param MC_MM_SWITCH=0"
+    with open(path, "w") as handle:
+        handle.write("* header without mismatch, for the corner's shift of the printed draws\n")
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def corner_shift(folder, typical, corner, netlist, fixture_text, names):
+    """What the corner header adds to each printed delvto, or None when both headers are one kit.
+
+    delvto carries the corner's threshold shift as well as the mismatch draw,
+    so a held corner's run prints other values than the typical sessions for
+    the same draw. The difference, read with mismatch off, must be the shift.
+    """
+    if kit_lines(typical) == kit_lines(corner):
+        return None
+    values = {}
+    for tag, header in (("typical", typical), ("corner", corner)):
+        run = os.path.join(folder, tag)
+        os.makedirs(run, exist_ok=True)
+        quiet = without_mismatch(header, os.path.join(run, "header.spice"))
+        probes = "\n".join(f"let delvto = 1000*{DRAW_PROBES[name]}.msky130_fd_pr__nfet_01v8[delvto]\n"
+                           f'echo "{name} = $&delvto"' for name in names)
+        log = simulate(run, f"""meilo-mixer draws with mismatch off
+.include {quiet}
+.include {netlist}
+{fixture_text}
+{CONTROL}
+op
+{probes}
+.endc
+.end
+""")
+        values[tag] = {name: printed(log, name, run) for name in names}
+    return {name: values["corner"][name] - values["typical"][name] for name in names}
 
 
 def environment(names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_SEED")):
@@ -118,11 +200,14 @@ def simulate_timed(folder, deck, osdi=False):
                                    stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(os.path.join(folder, "cpu_seconds"), "w") as handle:
+        handle.write(f"{cpu:.2f}\n")
     text = open(os.path.join(folder, "run.log")).read()
     errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
     if code != 0 or errors:
         raise BenchError(f"ngspice failed in {folder}: " + (errors[0] if errors else f"exit {code}"))
-    return text, usage.ru_utime + usage.ru_stime
+    return text, cpu
 
 
 def simulate(folder, deck, osdi=False):

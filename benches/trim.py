@@ -11,10 +11,9 @@ sys.path.insert(0, os.getcwd())
 from analysis.search import choose_code, measure_imbalance, zero_crossing_code
 from analysis.trimline import line_best_code, nearest_code
 from analysis.twotone import format_figures, measure_twotone, read_record
-from benches.model import parameter_figures
-from benches.runs import (CONTROL, BenchError, environment, fixture, printed, run_command, simulate,
-                          write_typical_header)
-from benches.typicalfit import model_search
+from benches.model import band_figures, model_search, parameter_figures
+from benches.runs import (CONTROL, DRAWS, BenchError, corner_shift, environment, fixture, printed,
+                          require_same_draw, run_command, simulate, write_typical_header)
 
 ROOT = os.getcwd()
 UNTRIMMED_CODE = 16
@@ -110,8 +109,8 @@ def twotone(env, code, settings):
     figures = measure_twotone(read_record(os.path.join(folder, "twotone.dat"), ("rf", "outp", "outn")),
                               **settings)
     figures["switch_share"] = printed(log, "switch_share", folder)
-    figures["m1r_delvto_mv"] = printed(log, "m1r_delvto_mv", folder)
-    figures["mlp_delvto_mv"] = printed(log, "mlp_delvto_mv", folder)
+    for name in DRAWS:
+        figures[name] = printed(log, name, folder)
     return figures
 
 
@@ -141,12 +140,12 @@ def model_figures(model, code):
     }
 
 
-def same_draw(fit, run, search_draw=None):
-    """1 when the blocks (and the search) drew M1R and MLP as the two-tone run did."""
-    same = [abs(fit["draws"][name] - run[name]) < 1e-6 for name in ("m1r_delvto_mv", "mlp_delvto_mv")]
+def check_draws(fit, run, search_draw=None, shift=None):
+    """Stop unless the two-tone run drew M1R and MLP as the blocks (and the search) did."""
+    require_same_draw(fit["draws"], run, "the two-tone run", shift)
     if search_draw is not None:
-        same.append(abs(search_draw - run["m1r_delvto_mv"]) < 1e-6)
-    return int(all(same))
+        require_same_draw({"m1r_delvto_mv": search_draw}, run, "the two-tone run against the search")
+    return 1
 
 
 def phasor(run):
@@ -157,14 +156,24 @@ def phasor(run):
 # CI mode
 # ----------------------------------------------------------------------------
 
+def shift_of(env, header):
+    """The corner's shift of the printed draws against the typical header's."""
+    return corner_shift(os.path.join(env["SIGNOFF_DIR"], "draw_shift"), header, env["SIGNOFF_HEADER"],
+                        env["SIGNOFF_NETLIST"], fixture(env["SIGNOFF_NETLIST"]), DRAWS)
+
+
 def ci_figures(env, header):
     code, fit, model = model_search(env, header)
+
+    # The band's LO sessions at tt, with the code just chosen
+    band = band_figures(env, fit, code, model) if env["SIGNOFF_CORNER"] == "tt" else {}
+
     trimmed = twotone(env, code, TWOTONE)
     figures = {"code": code}
     figures.update(trimmed_figures(trimmed))
     figures.update(model_figures(model, code))
-    if env["SIGNOFF_CORNER"] == "tt":
-        figures["same_draw"] = same_draw(fit, trimmed)
+    figures["same_draw"] = check_draws(fit, trimmed, shift=shift_of(env, header))
+    figures.update(band)
     return figures
 
 
@@ -225,7 +234,7 @@ def record_figures(env, header, settings, line_run=True):
         figures["iip2_line_code_dbm"] = run_at(line_code)["iip2_dbm"]
         figures["iip2_line_code_bound"] = run_at(line_code)["iip2_bound"]
     figures.update(model_figures(model, code))
-    figures["same_draw"] = same_draw(fit, trimmed, draw_search)
+    figures["same_draw"] = check_draws(fit, trimmed, draw_search)
     return figures
 
 
@@ -261,8 +270,8 @@ def settling_figures(env, header):
         match = [other for other in SETTLING_STARTS if abs(other - later) < 1e-12]
         if match:
             figures[f"im2_move_uv_{round(start * 1e9)}ns"] = abs(phasors[match[0]] - phasors[start])
-    if env["SIGNOFF_CORNER"] == "tt":
-        figures["same_draw"] = int(abs(fit["draws"]["m1r_delvto_mv"] - printed(log, "m1r_delvto_mv", folder)) < 1e-6)
+    figures["same_draw"] = check_draws(fit, {name: printed(log, name, folder) for name in DRAWS},
+                                       shift=shift_of(env, header))
     return figures
 
 

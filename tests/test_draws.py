@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# test_draws.py  Mismatch-draw checks of the trim, model and I/Q trim benches
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+os.chdir(REPO)
+
+from benches import iqtrim, model, trim  # noqa: E402
+from benches.runs import BenchError, require_same_draw  # noqa: E402
+
+SESSIONS = {"m1r_delvto_mv": -2.41837065, "mlp_delvto_mv": 1.07212934}
+OTHER = {"m1r_delvto_mv": 3.90551427, "mlp_delvto_mv": -0.52318802}
+
+
+# Shared comparison
+
+def test_equal_draws_pass():
+    require_same_draw(SESSIONS, dict(SESSIONS), "run")
+
+
+@pytest.mark.parametrize("sessions, run", [(SESSIONS, OTHER), (OTHER, SESSIONS)])
+def test_unequal_draws_stop_in_both_orders(sessions, run):
+    with pytest.raises(BenchError, match="drew m1r_delvto_mv"):
+        require_same_draw(sessions, run, "run")
+
+
+@pytest.mark.parametrize("name", ["m1r_delvto_mv", "mlp_delvto_mv"])
+def test_one_device_drawn_otherwise_stops(name):
+    run = dict(SESSIONS, **{name: SESSIONS[name] + 1e-3})
+    with pytest.raises(BenchError, match=f"drew {name}"):
+        require_same_draw(SESSIONS, run, "run")
+
+
+def test_a_missing_draw_stops():
+    with pytest.raises(BenchError, match="printed no mlp_delvto_mv"):
+        require_same_draw(SESSIONS, {"m1r_delvto_mv": SESSIONS["m1r_delvto_mv"]}, "run")
+
+
+def test_a_nan_draw_stops():
+    with pytest.raises(BenchError, match="drew m1r_delvto_mv"):
+        require_same_draw(SESSIONS, dict(SESSIONS, m1r_delvto_mv=float("nan")), "run")
+
+
+# Each bench's own comparison
+
+def test_trim_stops_on_a_two_tone_run_drawn_otherwise():
+    fit = {"draws": SESSIONS}
+    assert trim.check_draws(fit, dict(SESSIONS, iip2_dbm=55.0)) == 1
+    with pytest.raises(BenchError, match="two-tone run"):
+        trim.check_draws(fit, dict(OTHER, iip2_dbm=55.0))
+
+
+def test_trim_record_stops_on_a_search_drawn_otherwise():
+    fit = {"draws": SESSIONS}
+    with pytest.raises(BenchError, match="against the search"):
+        trim.check_draws(fit, dict(SESSIONS), search_draw=OTHER["m1r_delvto_mv"])
+
+
+CONV_LOG = "gain_db = 16.5\nm1r_delvto_mv = {m1r_delvto_mv}\nmlp_delvto_mv = {mlp_delvto_mv}\n"
+
+
+@pytest.mark.parametrize("sessions, run", [(SESSIONS, OTHER), (OTHER, SESSIONS)])
+def test_model_stops_on_a_conv_run_drawn_otherwise(tmp_path, sessions, run):
+    assert model.check_conv_draw({"draws": sessions}, CONV_LOG.format(**sessions), str(tmp_path)) == 1
+    with pytest.raises(BenchError, match="transistor conv run"):
+        model.check_conv_draw({"draws": sessions}, CONV_LOG.format(**run), str(tmp_path))
+
+
+def test_model_conv_log_without_a_draw_stops(tmp_path):
+    with pytest.raises(BenchError, match="no mlp_delvto_mv"):
+        model.check_conv_draw({"draws": SESSIONS}, "m1r_delvto_mv = 1.0\n", str(tmp_path))
+
+
+@pytest.mark.parametrize("typical, corner", [(-2.4, 3.9), (3.9, -2.4)])
+def test_iqtrim_stops_on_a_corner_pass_drawn_otherwise(typical, corner):
+    with pytest.raises(BenchError, match="corner's short pass"):
+        iqtrim.check_draw({"draw": typical}, {"draw": corner})
+    assert iqtrim.check_draw({"draw": typical}, {"draw": typical}) == 1
