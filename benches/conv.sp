@@ -7,9 +7,9 @@ meilo-mixer conv bench
 * About -30 dBm at the gate, code 16
 .param rf_amp1=10.5m
 
-* 0.15 us settling, then one 4 MHz period on a T_LO/40 grid
+* 0.1 us settling, then one 4 MHz period on a T_LO/40 grid
 .options interp
-.tran 27.7777777778p 0.4u
+.tran 27.7777777778p 0.35u
 
 .control
 set num_threads=1
@@ -24,8 +24,8 @@ save v(rf) v(outp) v(outn) v(xdut.t) v(iref) i(vdd)
 run
 
 * Coherent window
-let first = 5400
-let last = 14399
+let first = 3600
+let last = 12599
 let tw = time[first,last]
 let vd = v(outp)[first,last] - v(outn)[first,last]
 let vg = v(rf)[first,last]

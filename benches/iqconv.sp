@@ -7,9 +7,9 @@ meilo-mixer iqconv bench
 * About -30 dBm at the gate, IIP2 codes 16, gain codes 8
 .param rf_amp1=10.5m
 
-* 0.15 us settling, then one 4 MHz period on a T_LO/40 grid
+* 0.1 us settling, then one 4 MHz period on a T_LO/40 grid
 .options interp
-.tran 27.7777777778p 0.4u
+.tran 27.7777777778p 0.35u
 
 .control
 set num_threads=1
@@ -22,8 +22,8 @@ run
 wrdata iqconv.dat v(rf) v(outip) v(outin) v(outqp) v(outqn)
 
 * Window
-let first = 5400
-let last = 14399
+let first = 3600
+let last = 12599
 
 * Headroom
 let tmin_i = vecmin(v(xdut.xi.t)[first,last])

@@ -16,7 +16,7 @@ TWOTONE_AMPLITUDE = 18.2e-3
 
 # Record lengths, as in the transistor benches
 CONV_STEPS_PER_LO = 40
-CONV_SETTLE = 0.15e-6
+CONV_SETTLE = 0.1e-6
 CONV_WINDOW = 0.25e-6
 TWOTONE_STEPS_PER_LO = 80
 TWOTONE_SETTLE = 0.25e-6

@@ -91,6 +91,7 @@ The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the sky130A kit u
 | `make trim` | the trim bench on the five mismatch samples at tt |
 | `make trim-record` | the trim record of the five samples at tt, with the transistor search, code 16 and the trim line, summarized in `signoff/records/trim_record.md` |
 | `make trim30` | the CI trim of 30 fixed-seed samples at tt, summarized in `signoff/records/trim30.md` with an IIP2 histogram |
+| `make band` | the band's running-LO sessions and model alone on the five samples at tt, as the trim points at tt run them |
 | `make resolution` | the trim of the five samples at tt on 2 us records |
 | `make settling` | one 1.65 us two-tone run at the model's code for samples 1 to 3 at tt and 1 and 2 at slow, read from windows starting at 0.25 to 0.65 us |
 | `make block-timing` | the model's code and parameters on the five samples at tt from the CI block sessions, with the LO run 0.4 us longer first, and without the gate tones |
@@ -115,23 +116,22 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 | twotone | deck, `make typical` and records only | 904 and 905 MHz at -25 dBm each, code 16, 1 us window after 0.25 us | gain_db, iip3_dbm, iip2_dbm with its bound flag, offset_mv, floor_dbc with the drift read, the IM2 phasor |
 | noise | deck | .noise at 904 MHz with the switches frozen, an estimate | nf_dsb_db |
 | model | command | block benches without the tail tones, then the model's and the transistors' conversion gain | gain_error_db with both gains, the model's parameters |
-| band | command | the sample's typical fit and model search (shared with its trim points), the model's code at 900 MHz, the model at 880 to 940 MHz with the LO run at each | iip2_min_dbm |
-| trim | command | block benches and the model's 32-code search on the sample's typical header, run once a sample and shared by its points, one two-tone run at this corner with the model's code | code, gain_db, iip3_dbm, iip2_dbm, offset_after_mv, floor_dbc, drift_uv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16 |
+| trim | command | block benches and the model's 32-code search on the sample's typical header, then one two-tone run at this corner with the model's code; at tt also the running LO at 880, 920 and 940 MHz and the model there at that code | code, gain_db, iip3_dbm, iip2_dbm, offset_after_mv, floor_dbc, drift_uv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16, and at tt iip2_band_min_dbm |
 | iqconv | deck, I/Q | 904 MHz at -30 dBm at the shared gate, IIP2 codes 16, gain codes 8, 0.15 us settling and one 4 MHz period | gain_i_db, gain_q_db, gain_min_db, gain_error_db, phase_departure_deg, phase_error_deg, irr_db, tail_min_i_v, tail_min_q_v |
 | iqsupply | deck, I/Q | both LOs on, no RF, mean vdd current over 90 LO periods after 100 ns | idd_ma |
-| iqtrim | command, I/Q | a short pass at 910 MHz on the sample's typical header and an .ac of the Q output load give the Q gain code (shared by the sample's three points), then the same short pass at this corner with that code | gain_code, step_db and step_dc_db, gain_error_db, phase_departure_deg, phase_error_deg, irr_db |
+| iqtrim | command, I/Q | a short pass at 910 MHz on the sample's typical header and an .ac of the Q output load give the Q gain code, then the same short pass at this corner with that code | gain_code, step_db and step_dc_db, gain_error_db, phase_departure_deg, phase_error_deg, irr_db |
 
-A sample's code is chosen once, on its typical header, and held at slow and fast. The trim points at tt, slow and fast and the band point at tt therefore need the same block sessions and the same 32-code model search, and `benches/typicalfit.py` runs them once a sample: the first of those points to reach them runs them and stores the result in `build/typical_fit/`, under the SHA-256 of the project's inputs to them (the typical header and the netlist less their comment lines, the compiled model, every source under benches/, analysis/, cells/ and model/, and the session settings). The kit's model files enter the key only by the paths that the header names, and ngspice not at all, so the store must be emptied (`make clean`) after a change of kit or simulator. The other points wait on a lock for it and read it back, and each point's folder holds a note, typical_fit.txt, that says where its fit was computed. A point whose sessions fail stores nothing, and the next one runs them itself (design note 19).
+A sample's code is chosen on its typical header and held at slow and fast. Every trim point therefore runs the block sessions and the model's 32-code search on a typical header of its own (the kit's tt_mm section with the sample's seed, 27 C and 1.8 V), in its own run folder, and so does every iqtrim point with its typical pass and output load. No point reads a result that another point or an earlier run computed, so a held point's cost includes the sample's whole typical chain. The trim point at tt also runs the band: the running LO at 880, 920 and 940 MHz on its own header and the model at the chosen code at each, and the stretch row iip2_band reads its iip2_band_min_dbm. `make band` runs the same sessions alone.
 
 No row reads the twotone bench, because gain and IIP3 are judged on the trim bench's fifteen two-tone runs (five samples at each corner, each with the code it holds), so `signoff run` notes it as not run. signoff's own table of the CI run counts 15 values each for gain and iip3.
 
 The two-tone post reads the differential output's drift across its window, as the mean over the window's last 50 ns less the mean over the 50 ns before it, and counts the leak |D| / pi that such a drift puts into the 1 MHz IM2 bin in the floor. A figure that the mixer's settling could set is then printed as a bound.
 
-The command benches write their own decks. They leave out every schematic cell that signoff's netlist supplies, so the drawn core is never replaced by its schematic, and they load the model through a `.spiceinit` of their own. The block benches are the bench fixture with the core's tail and gates brought out as pins, so each sample keeps its own mismatch draw. The model and trim benches print same_draw = 1 when the draws of M1R (in bias) and of the LO pair device MLP in the block benches equal those of their transistor runs, and the band bench stops if one of its later LO sessions draws otherwise.
+The command benches write their own decks. They leave out every schematic cell that signoff's netlist supplies, so the drawn core is never replaced by its schematic, and they load the model through a `.spiceinit` of their own. The block benches are the bench fixture with the core's tail and gates brought out as pins, so each sample keeps its own mismatch draw. The trim, model and iqtrim benches stop with an error when a run draws another mismatch than the block sessions or typical pass that feed it, comparing the delvto of M1R (in bias) and of the LO pair device MLP. At slow and fast the corner's run prints the corner's threshold shift as well as the draw, so the point reads that shift from two operating points of the fixture with the kit's mismatch switched off, one on each header, and compares the draws less that shift. A point that passes prints same_draw = 1.
 
 Four faults are planted, each as a patch applied to a copy. switch_gates_one_phase ties both switch gates to one LO phase and is caught by function_tt. tail_wire_load_2p types the tail's wire load as 2 pF in place of 20 fF, which moves the model's tail pole from 27 to about 206 ps and its gain with it, and is caught by model_gain, because the model's gain then parts from the transistors' by 0.56 to 0.67 dB (the CI run). trim_unit_wrong_output, in `signoff/core.toml`, puts one unit's output on the wrong load and is caught by LVS. q_lo_swapped, in `signoff/iq.toml`, swaps the Q LO buffer's inputs, so the Q output lags the I output, and is caught by iq_phase_tt (a departure of -179.999 degrees).
 
-The records outside CI use configurations in `signoff/records/`, which include the locked rows. `make model-band` therefore also prints the iip2_band row as not measured, because that record prints transistor figures and no iip2_min_dbm.
+The records outside CI use configurations in `signoff/records/`, which include the locked rows. `make model-band` and `make band` therefore also print the iip2_band row as not measured, because it reads the trim bench.
 
 The times below are read from the run folders of the CI run of commit 9b6e52d, with eight runs side by side on 8 cores and one ngspice thread a run, as the wall time from each deck to its log.
 
