@@ -19,14 +19,12 @@ HELD_CODE = 8
 
 # Short stimulus
 # A 910 MHz tone puts the judged output at 10 MHz, so one output period
-# fits a 0.1 us window. Against 0.1 us of settling, 50 ns moved the gain
-# and phase errors by at most 0.0031 dB and 0.017 degrees on five samples
-# at tt and two at slow, and no gain code.
+# fits a 0.1 us window.
 LO_FREQ = 900e6
 RF_FREQ = 910e6
 RF_AMPLITUDE = "10.5m"
 STEP = "27.7777777778p"
-SETTLE = 0.05e-6
+SETTLE = 0.1e-6
 WINDOW = 0.1e-6
 
 # Code step in the record's corner run

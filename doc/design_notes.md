@@ -213,6 +213,8 @@ The change is kept. Three trim points at slow waited 157 to 176 s for the fit of
 
 Other shortenings were weighed against that run and not made. Leaving the gate tones out of the trim and band benches moved sample 3's code (design note 17), so it was not kept. After the change, the block sessions cost about 15 CPU minutes a run (tail tones at two codes about 7.4, running LO 4.2), the model search 3.8, and the model fault 5.6. Settling the pair-IM2 session (note 17) would now cost about 25 CPU minutes, not 100, and it has not been tried. A shorter session or a coarser search step would move the fitted parameters, and it would have to be shown at tt and slow to move neither a code nor model_gain, for at most a few minutes. With the run inside its budget, none of these was tried.
 
+The store was later removed (design note 26). A point that reads another point's result depends on which point ran first, and the key left out the kit's model files and ngspice, so a stale entry would have given a wrong held code with no error. Every trim point now runs its sample's block sessions and model search on its own typical header in its own run folder, every iqtrim point runs its own typical pass and output load, and the band's LO sessions run inside the trim points at tt.
+
 ## 20. Gain step read low with the LO stopped
 
 The first iqtrim took the gain load's step from an .ac of the whole Q channel with the LO amplitude at zero. It read 0.048 to 0.050 dB a code at 10 MHz on samples 1 and 2 at tt, where scratch runs of the I/Q fixture at gain codes 0, 8 and 15 gave about 0.06. With the LO stopped, both switches sit half on, and for a differential signal their common source is a virtual ground, so each output sees the switch's own drain resistance, about 2 kOhm, beside its load. The output then read 645 ohm where the load alone is about 950 ohm, and every step shrank with it. While the LO runs, one switch of the pair is off most of the time and the other is cascoded by the tail, which loads the output far less.
