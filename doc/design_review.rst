@@ -16,7 +16,10 @@ R12). R13 was found in the trim records of the drawn core, before the model
 was built, and R14 and R15 in the model's trim records once it was. A third
 review read those records with the plan for the I/Q channel (R16 to R18),
 and a fourth read a clean-clone CI run point by point with the plan to judge
-gain and IIP3 on the trim points (R19 to R23). Each finding below was shown
+gain and IIP3 on the trim points (R19 to R23). A fifth read the CI run of
+adc37a8 point by point with the plan for a CI in which no point reads
+another's result, the model's code on the transistors' null and the drawn
+LO buffer, boost and bias (R24 to R32). Each finding below was shown
 with a failing case. The table gives the case, its severity, the fix and the
 bench or run that now covers it.
 
@@ -153,7 +156,7 @@ bench or run that now covers it.
        per-sample tables of the extracted core, which say that the draws
        differ from the schematic's. The model's block benches are the
        fixture with pins brought out, so they keep the sample's draw, and
-       the model, trim and band benches print same_draw.
+       the model, trim and iqtrim benches stop on a draw that differs (R28).
    * - R11
      - The kit's KLayout deck appeared to allow the slotted 0.19 by 2.0 um
        head contacts of a poly resistor only under RPM, and res_xhigh_po
@@ -175,7 +178,9 @@ bench or run that now covers it.
        commit 9b6e52d took 20.5 minutes and 132.5 CPU minutes on 8 cores,
        with the block sessions and the 32-code search (about 3.5 minutes)
        run once a sample and shared by its trim and band points (design
-       note 19).
+       note 19). Since every point runs its own (R24), the clean-clone CI
+       run of 9772a28 took 35.6 minutes and 230.3 CPU minutes (design note
+       26).
    * - R13
      - On mismatch sample 1 at tt (schematic, seed 1), codes 20, 21, 22 and
        23 read 50.0, 53.2, 57.7 and 58.6 dBm, and the 940 and 950 MHz
@@ -236,7 +241,8 @@ bench or run that now covers it.
      - ``signoff/iq.toml``: its fault q_lo_swapped is bound to
        iq_phase_tt, one iqconv run at tt, and is caught there (179.999
        degrees against 1). iqtrim takes its code from a 0.2 us short pass
-       on the typical header that the sample's three points share. In the
+       on the typical header, which each of a sample's three points runs
+       itself since R24. In the
        clean-clone CI run of commit 648ff09 the configuration took 31.1 CPU
        minutes, and the whole CI 23.6 minutes and 157.0 CPU minutes on 8
        cores (README). The clean-clone ``.ci/run`` of commit 7420854 on
@@ -280,13 +286,12 @@ bench or run that now covers it.
        rows for a stretch row.
      - Moderate
      - The band keeps a bench of its own.
-     - The band bench in ``signoff/mixer.toml``, printed as the stretch row
-       iip2_band. Its LO sessions at 880, 920 and 940 MHz run in the band
-       bench alone. The block fit and model search at 900 MHz are the
-       sample's typical fit, which the trim points at tt, slow and fast
-       share with it (design note 19). In the clean-clone CI run of commit
-       9b6e52d the band's own sessions took 5.0 CPU minutes over its five
-       points.
+     - Superseded by R25: the band's LO sessions at 880, 920 and 940 MHz
+       run inside the trim points at tt, and a failed session fails that
+       point. In the clean-clone CI run of 9772a28 every band session ran,
+       and iip2_band_min_dbm equalled the band bench's iip2_min_dbm of the
+       run of adc37a8 on every sample. ``make band`` runs the sessions
+       alone.
    * - R21
      - The plan's budget added to 169 CPU minutes where it promised 150, and
        a 2-core machine runs the model fault's three points one after
@@ -298,9 +303,10 @@ bench or run that now covers it.
        README with each item's share: 20.5 minutes of wall time and 132.5
        CPU minutes on 8 cores, and 70.5 minutes on two cores
        (``taskset -c 0,1``), where the faults took the last 6.3 minutes.
-       Each sample's block fit and model search now run once and are shared
-       by its trim and band points, which took the run from 196.8 to 132.5
-       CPU minutes with every printed figure unchanged (design note 19).
+       Each sample's block fit and model search then ran once and were
+       shared by its trim and band points, which took the run from 196.8 to
+       132.5 CPU minutes with every printed figure unchanged (design note
+       19). R24 removed that sharing.
    * - R22
      - The I/Q gain step taken at DC is worth only 0.88 of itself at the
        judged 10 MHz output, so a sample can keep 0.05 dB of gain error after
@@ -330,3 +336,87 @@ bench or run that now covers it.
        pytest cases of the drift read (a ramp, decays under and over the
        IM2, and the IM3 at its own bin). ``make trim-record`` and ``make
        model-curve`` rerun on the settled bench (commit 343a84c).
+   * - R24
+     - The trim points at slow and fast, the band points and the iqtrim
+       points read a fit or a typical pass that another point stored in
+       ``build/typical_fit/`` under a key that left out the kit's model
+       files and ngspice, so a stale entry would give a wrong held code
+       with no error.
+     - Serious
+     - The store is removed. Every trim and iqtrim point runs its sample's
+       typical chain on its own typical header in its own run folder.
+     - The run folders of the clean-clone CI run of 9772a28, where each of
+       the 15 trim points holds its own ``blocks`` and ``model_search`` and
+       each of the 15 iqtrim points its own ``typical_pass`` and
+       ``typical_load``. Its values.csv of core, mixer and iq equals that
+       of a clean-clone run of adc37a8 byte for byte, and every figure that
+       both runs' trim, model, conv and iqtrim points print is equal
+       (design note 26).
+   * - R25
+     - The plan's 200 CPU minutes could not be reached from the measured
+       levers.
+     - Serious
+     - The band's LO sessions run inside the trim points at tt, and each
+       other lever is kept only where it holds its figures.
+     - Design note 26: the two-tone's and the block sessions' doubled step
+       and both cheaper model searches moved figures or codes, and 50 ns of
+       I/Q settling moved two phases by more than 0.02 degrees. Only 0.1 us
+       of conv and iqconv settling was kept. The clean-clone CI run of
+       3658763 took 225.4 CPU minutes and 35.4 minutes on 8 cores and 115.9
+       minutes on two, so ci_time stands in the pending list.
+   * - R26
+     - A transistor confirmation of the code inside every held and band
+       point would cost about 190 CPU minutes.
+     - Serious
+     - CI holds the model's code, and the model is repaired until its code
+       is the transistors' nearest.
+     - Not covered yet. model_trim_line stands in the pending list.
+   * - R27
+     - The drawn blocks' fingers and checks were left out of the budget.
+     - Serious
+     - The drawn blocks enter CI only with a 2-core run inside 110 minutes
+       or with ci_time pending.
+     - Not covered yet: the LO buffer, boost and bias are not drawn.
+   * - R28
+     - same_draw was printed by trim at tt, model and iqtrim, but no row
+       read it, so a draw mismatch passed CI.
+     - Moderate
+     - The trim, model and iqtrim benches stop with an error when a run
+       draws otherwise than the sessions or the typical pass that feed it.
+       At slow and fast the corner's threshold shift, read from two
+       operating points with the kit's mismatch switched off, is taken out
+       of the printed delvto first.
+     - ``tests/test_draws.py``: unequal draws in both orders, one device
+       drawn otherwise, a missing and a NaN draw, each of which must stop,
+       through each bench's own comparison. In the CI run of 9772a28 all 33
+       trim, model and iqtrim points passed the check, those at slow after
+       a shift of 19.81 mV on M1R and 21.82 mV on MLP.
+   * - R29
+     - The boost's row had no real load.
+     - Moderate
+     - The boost's bench gets its own supply source and the core, LO
+       buffer and bias as its load under the running LO.
+     - Not covered yet: the boost is not drawn.
+   * - R30
+     - Drawing the LO buffer, boost and bias would break every device probe
+       of the benches.
+     - Serious
+     - Every probe moves to labelled nets and bench-side sources before any
+       of these blocks gets its layout key.
+     - Not covered yet: the probes have not moved.
+   * - R31
+     - Records taken before the blocks are drawn go stale.
+     - Minor
+     - The records are measured again after the blocks are drawn.
+     - Not covered yet.
+   * - R32
+     - On 2 cores the three configurations ran side by side, six
+       simulations on two cores, and the run's CPU time rose from 180.5 to
+       217 minutes.
+     - Serious
+     - Below six cores the Makefile runs the configurations one after
+       another, each on every core.
+     - The clean-clone CI run of 3658763 on two cores (``taskset -c 0,1``):
+       115.9 minutes with the configurations one after another and no core
+       running two simulations, against 110. ci_time stands in the pending
+       list.

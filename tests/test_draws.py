@@ -12,6 +12,7 @@ sys.path.insert(0, str(REPO))
 os.chdir(REPO)
 
 from benches import iqtrim, model, trim  # noqa: E402
+from benches import runs  # noqa: E402
 from benches.runs import BenchError, require_same_draw  # noqa: E402
 
 SESSIONS = {"m1r_delvto_mv": -2.41837065, "mlp_delvto_mv": 1.07212934}
@@ -82,3 +83,64 @@ def test_iqtrim_stops_on_a_corner_pass_drawn_otherwise(typical, corner):
     with pytest.raises(BenchError, match="corner's short pass"):
         iqtrim.check_draw({"draw": typical}, {"draw": corner})
     assert iqtrim.check_draw({"draw": typical}, {"draw": typical}) == 1
+
+
+# Draws across a corner's threshold shift
+
+SHIFT = {"m1r_delvto_mv": 19.8135, "mlp_delvto_mv": 21.8216}
+SLOW = {"m1r_delvto_mv": 21.7626, "mlp_delvto_mv": 26.4348}
+TYPICAL = {"m1r_delvto_mv": 1.9491, "mlp_delvto_mv": 4.61316}
+
+
+def test_shifted_draws_pass_within_the_printed_digits():
+    require_same_draw(TYPICAL, SLOW, "run", SHIFT)
+
+
+@pytest.mark.parametrize("name", ["m1r_delvto_mv", "mlp_delvto_mv"])
+def test_shifted_draws_stop_on_another_draw(name):
+    run = dict(SLOW, **{name: SLOW[name] + 0.05})
+    with pytest.raises(BenchError, match="the corner adds"):
+        require_same_draw(TYPICAL, run, "run", SHIFT)
+
+
+def test_unshifted_corner_draws_stop():
+    with pytest.raises(BenchError, match="drew m1r_delvto_mv"):
+        require_same_draw(TYPICAL, SLOW, "run")
+
+
+HEADER = """* slow sample 1
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.include /kit/parameters_fet_ss.spice
+.option seed=1 
+.temp -40
+"""
+
+
+def test_without_mismatch_switches_only_the_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    quiet = runs.without_mismatch(str(header), str(tmp_path / "quiet.spice"))
+    lines = runs.kit_lines(quiet)
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert ".param MC_MM_SWITCH=1" not in lines
+    assert lines[1:] == runs.kit_lines(str(header))[1:]
+
+
+def test_without_mismatch_refuses_a_header_without_the_switch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".param MC_MM_SWITCH=1\n", ""))
+    with pytest.raises(BenchError, match="holds 0 lines"):
+        runs.without_mismatch(str(header), str(tmp_path / "quiet.spice"))
+
+
+def test_headers_that_differ_in_comments_and_spacing_need_no_shift(tmp_path):
+    first, second = tmp_path / "a.spice", tmp_path / "b.spice"
+    first.write_text(HEADER)
+    second.write_text(HEADER.replace("* slow sample 1", "* typical header").replace("seed=1 ", "seed=1"))
+    assert runs.corner_shift(str(tmp_path / "shift"), str(first), str(second), "unused", "", ["m1r_delvto_mv"]) is None
+
+
+def test_a_missing_header_stops(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        runs.kit_lines(str(tmp_path / "missing.spice"))

@@ -34,7 +34,7 @@ The core (M1, the switching pair and both trimmed loads) is drawn in common cent
 
 ## Results
 
-Every row of the specification is met in the whole `.ci/run` of commit 9b6e52d on a clean clone with an empty HOME (the CI run), where `signoff run` closed with SIGNOFF PASS on both configurations, on 8 cores and on two. Its table of rows equals that of the CI run of a371037, which the datasheet's figures name. The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
+Every row of the specification is met in the whole `.ci/run` of commit 3658763 on a clean clone beside a copy of shared/, with an empty HOME and CI=true (the CI run), where `signoff run` closed with SIGNOFF PASS on all three configurations on 8 cores and on two. Its table of rows equals that of the CI run of a371037, which the datasheet's figures name, to the digits shown, and values.csv differs from it only in the conv and model_gain figures, which moved by at most 0.0011 dB when conv's settling was cut to 0.1 us (design note 26). The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
 
 | Row | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every row of the specification is met in the whole `.ci/run` of commit 9b6e52d o
 | iip2_band (stretch) | IIP2 after trim, 880 to 940 MHz | at least 40 dBm | 61.3 dBm | tt, sample 5 | model |
 | noise_figure (stretch) | DSB noise figure from 200 ohm, estimate | at most 12 dB | 5.01 dB | fast | .noise with the switches frozen, extracted core |
 
-The I/Q variant's rows are the project's own, in `signoff/iq.toml`, and all are met in the clean-clone CI run of commit 648ff09 on 8 cores (SIGNOFF PASS, fault caught). The figures at the 10 MHz output come from iqtrim's short pass with each sample's gain code, and the IIP2 codes are 16 in both channels.
+The I/Q variant's rows are the project's own, in `signoff/iq.toml`, and all are met in the CI run (SIGNOFF PASS, fault caught). The figures at the 10 MHz output come from iqtrim's short pass with each sample's gain code, and the IIP2 codes are 16 in both channels.
 
 | Row | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The I/Q variant's rows are the project's own, in `signoff/iq.toml`, and all are 
 | iq_gain | smaller channel gain, iqconv | at least 10 dB | 14.65 dB | fast | extracted core |
 | iq_gain_error | gain error after trim, five samples | at most 0.05 dB | 0.022 dB | tt, sample 2 | extracted core |
 | iq_gain_held | gain error with the tt code held, five samples | at most 0.07 dB | 0.024 dB | slow, sample 2 | extracted core |
-| iq_phase_tt | phase departure, no mismatch | at most 1 degree | 0.0006 degrees | tt | extracted core |
+| iq_phase_tt | phase departure, no mismatch | at most 1 degree | 0.0044 degrees | tt | extracted core |
 | iq_phase_error | phase departure, five samples | at most 1 degree | 0.75 degrees | slow, sample 4 | extracted core |
 | iq_irr | image rejection, five samples | at least 40 dB | 43.6 dB | slow, sample 4 | extracted core |
 | iq_supply | supply current, both LOs running | at most 6.5 mA | 5.66 mA | tt | extracted core |
@@ -66,7 +66,7 @@ The I/Q variant's rows are the project's own, in `signoff/iq.toml`, and all are 
 
 The held figures at slow are bounds because the two-tone post counts the output's drift across its window in the floor, and at slow the record still reads 9 to 18 uV of drift 0.25 us after the LO starts (datasheet section 9).
 
-The three planted faults are caught: switch_gates_one_phase by function_tt, tail_wire_load_2p by model_gain and trim_unit_wrong_output by LVS.
+The four planted faults are caught: switch_gates_one_phase by function_tt, tail_wire_load_2p by model_gain, trim_unit_wrong_output by LVS and q_lo_swapped by iq_phase_tt.
 
 ![mixer_core layout](doc/layout.png)
 
@@ -87,7 +87,7 @@ The project needs ngspice, OpenVAF, Magic, netgen and KLayout, the sky130A kit u
 |---|---|
 | `make` | installs the Python packages of `requirements.txt` into the first `python3` on the path, once (stamped in `build/requirements.stamp`, as for every command below), then builds the gm/ID tables, the core's GDS (`make gds`) and the model (`make osdi`, OpenVAF into `build/model/mixer.osdi`) |
 | `make typical` | checks the tools and the sky130A kit under `PDK_ROOT` (`make tools`, as `make test` and the bench commands below do) and stops at once naming any that is missing, then runs conv, supply, twotone and noise at tt and prints their figures |
-| `make test` | checks the tools, rebuilds, runs the pytest cases, then `signoff run` on every configuration in `signoff/` side by side, each into `build/logs/NAME.log`; it prints the logs one after another, fails if any run failed, then prints `signoff/pending` |
+| `make test` | checks the tools, rebuilds, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, each into `build/logs/NAME.log`, side by side from six cores on and one after another below; it prints the logs one after another, fails if any run failed, then prints `signoff/pending` |
 | `make trim` | the trim bench on the five mismatch samples at tt |
 | `make trim-record` | the trim record of the five samples at tt, with the transistor search, code 16 and the trim line, summarized in `signoff/records/trim_record.md` |
 | `make trim30` | the CI trim of 30 fixed-seed samples at tt, summarized in `signoff/records/trim30.md` with an IIP2 histogram |
@@ -133,60 +133,52 @@ Four faults are planted, each as a patch applied to a copy. switch_gates_one_pha
 
 The records outside CI use configurations in `signoff/records/`, which include the locked rows. `make model-band` and `make band` therefore also print the iip2_band row as not measured, because it reads the trim bench.
 
-The times below are read from the run folders of the CI run of commit 9b6e52d, with eight runs side by side on 8 cores and one ngspice thread a run, as the wall time from each deck to its log.
+The times below are read from the run folders of the CI run on 8 cores, with eight runs side by side and one ngspice thread a run. Runs that the command benches make are timed by their own CPU seconds (each folder's cpu_seconds), and decks that signoff runs by the wall time from deck to log.
 
-| Run | Time |
+| Run | CPU time |
 |---|---|
-| conv, extracted core | 66 to 71 s |
-| one two-tone run (1.25 us), extracted core | 353 to 376 s at tt, 372 to 435 s at slow, 311 to 319 s at fast |
-| block sessions of one sample | running LO 43 to 59 s, held 3 to 7 s, tail tones at two codes 86 to 91 s, gate tones 39 to 42 s |
-| the model's 32-code search | 44 to 47 s |
-| the band's running LO at one frequency | 16 to 20 s |
-| core drc, lvs and pex together | 10 s |
+| conv, extracted core | 76 to 83 s |
+| one two-tone run (1.25 us), extracted core | 366 to 371 s at tt, 389 to 406 s at slow, 322 to 338 s at fast |
+| block sessions of one trim point, on its typical header | running LO 32 to 42 s, held 3 to 5 s, tail tones at two codes 83 to 108 s, gate tones 44 to 54 s |
+| the model's 32-code search | 48 to 58 s |
+| the band's running LO at one frequency | 19 to 22 s |
+| the corner's draw shift, two operating points | under 1 s |
+| core drc, lvs and pex together | 11 s |
 
-The whole `.ci/run` of commit 9b6e52d was run on a clean clone with an empty HOME, once on 8 cores and once on two (`taskset -c 0,1`). Both runs closed with SIGNOFF PASS on both configurations and gave the same table of rows and the same values.csv.
+The whole `.ci/run` of commit 3658763 was run on a clean clone beside a copy of shared/, with an empty HOME and CI=true, once on 8 cores and once on two (`taskset -c 0,1`), with no other simulation on the machine, but for a few seconds of checks on other cores during the 2-core run. Both closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 387 pytest cases passed, and gave the same values.csv.
 
-On 8 cores the run took 20.5 minutes of wall time, and the machine was busy for 132.5 CPU minutes (read from /proc/stat, with no other simulation running). The build and the pytest cases took the first 1.2 minutes. `signoff/core.toml` and `signoff/mixer.toml` then ran side by side. The core's checks finished 1.2 minutes later, the mixer's rows 17.4 minutes later, and the mixer's faults took 1.9 minutes after its rows.
+On 8 cores the run took 35.4 minutes of wall time, and the machine was busy for 225.4 CPU minutes (read from /proc/stat). The build and the pytest cases took the first 1.4 minutes. The core and the mixer then ran on cores 0 to 5 and the I/Q configuration on cores 6 and 7 beside them. The core's checks took 1.4 minutes, the I/Q rows 23.0 minutes and its fault 1.9, and the mixer's rows 31.8 minutes and its faults 2.3.
 
-On two cores the run took 70.5 minutes. The build and the pytest cases took 1.1 minutes, the core's checks finished 3.2 minutes after them, and the mixer's rows took 63.2 minutes. The faults took 6.3 minutes after the rows, with one core each, so the model fault's three points ran one after another. The machine's busy time is no measure for this run, because other simulations used the other six cores during it.
+On two cores the run took 115.9 minutes, 5.9 more than the 110 that the plan allows and inside the 120 of a 2-core machine's CI. Below six cores the Makefile runs the configurations one after another, each on both cores, so no core ran two simulations. The build and the pytest cases took the first 1.2 minutes, the core's checks 1.5 minutes, the I/Q rows 22.4 minutes and its fault 1.9, and the mixer's rows 82.7 minutes and its faults 6.2. A fault gets half of the cores, so during the mixer's faults one core ran the model fault's three points one after another while the other had finished the function fault. The machine was busy for 219.1 CPU minutes.
 
-The table gives each item's share in both runs, summed over the ngspice runs in its points' run folders.
+The table gives each item's share, summed over the ngspice runs in its points' run folders.
 
 | Item | Points | CPU minutes, 8 cores | CPU minutes, 2 cores |
 |---|---|---|---|
-| trim at tt (block benches, 32-code model search, one two-tone run) | 5 | 49.3 | 46.2 |
-| trim held at slow (one two-tone run, with the fit of the tt point) | 5 | 32.6 | 33.6 |
-| trim held at fast | 5 | 26.2 | 27.8 |
-| band (running LO at 880, 920 and 940 MHz and the model there, with the fit of the tt point) | 5 | 5.0 | 5.0 |
-| model bench | 3 | 6.6 | 7.4 |
-| conv, supply and noise (each noise run under a second) | 7 | 3.8 | 4.8 |
-| core conv | 3 | 3.3 | 4.9 |
-| faults, function_tt once and model_gain at three corners | 4 | 6.3 | 7.0 |
-| build, pytest, core drc, lvs and pex | | about 2.5 | about 2 |
-| total | | about 135.6 | about 138.7 |
+| trim at tt: block sessions, 32-code search, band's running LO and model at 880, 920 and 940 MHz, two-tone | 5 | 57.1 | 55.1 |
+| trim held at slow: block sessions and search on the typical header, draw shift, two-tone at slow | 5 | 52.5 | 52.0 |
+| trim held at fast: the same, two-tone at fast | 5 | 46.0 | 45.2 |
+| model bench | 3 | 6.1 | 6.2 |
+| conv, supply and noise | 7 | 4.5 | 2.8 |
+| core conv | 3 | 3.9 | 2.2 |
+| mixer faults, function_tt once and model_gain at three corners | 4 | 7.4 | 6.8 |
+| iqconv | 3 | 7.4 | 6.6 |
+| iqsupply | 1 | 1.6 | 1.1 |
+| iqtrim: typical pass and load, then the corner's pass and load (at tt only where the code is not 8) and draw shift | 15 | 34.9 | 35.0 |
+| fault q_lo_swapped, one iqconv run | 1 | 1.9 | 1.9 |
+| build, pytest, core drc, lvs and pex | | about 2.2 | about 2.1 |
+| total | | about 225.4 | about 217.1 |
 
-Each sample's block sessions and model search run once, at whichever of its trim and band points reaches them first, and the others read the stored fit (design note 19). On 8 cores, three trim points at slow waited 157 to 176 s for a fit that a tt point beside them was running, which kept a core idle for that long but cost no CPU. Every figure that the trim, band, model and conv points printed, and signoff's table and values.csv, equal those of the CI run of a371037, which took 28.9 minutes and 196.8 CPU minutes before the fit was shared. The CI run of bd5d9fe took 34.5 minutes and 217 CPU minutes on 8 cores and 122.1 minutes on two.
+The conv, supply, noise, iqconv and iqsupply decks are timed by wall time, which on 8 cores includes waiting for a busy core, so their shares fall on two cores. The rest are CPU seconds.
 
-CI was therefore inside the plan's budget of 150 CPU minutes and the specification's 30 minutes on 8 cores, and inside the 90 minutes that the plan allows the I mixer on two cores, before the I/Q configuration entered it.
+Every trim point runs its sample's block sessions (about 3.0 CPU minutes) and the model's 32-code search (about 0.9) on its own typical header, so a held point at slow or fast costs the whole typical chain as well as its two-tone run, and every iqtrim point runs its own typical pass. Against the clean-clone run of adc37a8 made on the same machine the same day (28.0 minutes and 181.2 CPU minutes, failing only the lock, which had changed), that is about 45 CPU minutes more. The clean-clone run of 9772a28, with every point on its own and nothing shortened yet, took 35.6 minutes and 230.3 CPU minutes, and its values.csv equals that of adc37a8 byte for byte (design note 26).
 
-With `signoff/iq.toml` added, the whole `.ci/run` of commit 648ff09 (clean clone, empty HOME, 8 cores) took 23.6 minutes of wall time and 156.95 busy CPU minutes, and closed with SIGNOFF PASS on all three configurations, every fault caught and 370 pytest cases passed. The Makefile runs the I/Q configuration on the last quarter of the cores (cores 6 and 7 here) and the mixer and the core beside it on the rest, because three configurations that each see every core put two or three runs on a core (design note 23). The build and pytest took 1.3 minutes, the core's checks 1.5 more, the I/Q rows 15.2 minutes and its fault 2.2, and the mixer's rows 20.4 minutes and its faults 1.9, so the run ended 22.4 minutes after signoff started. The mixer's table and values.csv equal those of 9b6e52d. The table gives the I/Q configuration's share, summed over the ngspice runs in its run folders.
-
-| Item | Points | CPU minutes, 8 cores |
-|---|---|---|
-| iqconv | 3 | 7.4 |
-| iqsupply | 1 | 1.0 |
-| iqtrim (typical pass and load once a sample, one pass at each corner) | 15 | 20.6 |
-| fault q_lo_swapped (iq_phase_tt, one iqconv run) | 1 | 2.1 |
-| I/Q configuration in all | | 31.1 |
-
-That is inside the plan's 55 CPU minutes for the I/Q configuration and the 210 for the whole of CI.
-
-The whole `.ci/run` of commit 7420854, with the I/Q configuration, was run once on two cores (`taskset -c 0,1`, clean clone, empty HOME, CI=true). It took 96.0 minutes, inside the 110 that a 2-core machine's 120 leave, and closed with SIGNOFF PASS on all three configurations, every fault caught and 370 pytest cases passed. Under six cores the three configurations run side by side on both cores. signoff started 1.3 minutes into the run, the core's checks ended 7.5 minutes in, the I/Q rows and fault 50.3 minutes in, and the mixer's rows (89.3 minutes) and faults (5.4 minutes) 96.0 minutes in. The other six cores ran the `make iq-trim` record and scratch runs for most of that time, so the machine's busy time is no measure of this run, and its run folders give wall times shared between three configurations, not each item's CPU. The clean-clone `.ci/run` of commit 727e09b (8 cores, empty HOME, machine otherwise idle) took 23.9 minutes of wall time and 158.9 busy CPU minutes and closed with SIGNOFF PASS on all three configurations, every fault caught and 385 pytest cases passed. Its mixer and core values.csv equal those of 648ff09 byte for byte, and its I/Q values.csv equals that of 66552be. Its I/Q rows took 29.9 CPU minutes (iqconv 6.4, iqsupply 1.4, iqtrim 22.0), summed over the ngspice runs of its run folders. The commits after 7420854 add no run to CI: they add pytest cases, the `make iq-trim` record and the Q LO's start in the I/Q fixture (design note 25), and the block sessions of the single-channel mixer write the same decks, text for text.
+CI is therefore over the plan's 200 CPU minutes and the specification's 30 minutes on 8 cores, and over the 110 minutes that the plan allows on two cores, though inside a 2-core machine's 120. Of the levers in sight only 0.1 us of settling for conv and iqconv held its figures. The two-tone's and the block sessions' doubled step and both cheaper model searches moved figures or codes, and 50 ns of settling for the I/Q short pass moved two phase departures at slow by more than 0.02 degrees (design note 26). The machine's speed also moves between runs by more than those levers save: the clean-clone run of 4205cf8, with the same trim decks, took 16 to 20% more CPU for its two-tone runs than the run of 9772a28, and 41.6 minutes and 261.7 CPU minutes. ci_time stands in `signoff/pending` with these figures.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the Q channel of sample 3 in the I/Q variant, which reads 44.0 dBm at the end of its trim range in `make iq-trim` (the I/Q rows themselves run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, and the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9).
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the Q channel of sample 3 in the I/Q variant, which reads 44.0 dBm at the end of its trim range in `make iq-trim` (the I/Q rows themselves run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and CI's time, which is over its budget on 8 cores since every point runs its own typical chain (section 2).
 
 The records outside CI are recorded here with their commits. `make trim-record`, `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make block-timing` ran at commit a371037. `make trim30` ran at commit a371037 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 10 figures printed as bounds), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
 
-Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.
+`make band` is new and has not been run on its own; its sessions run in every trim point at tt of the CI run. The records above were not rerun after the store's removal, which changed no deck that they write. Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.

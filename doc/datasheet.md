@@ -299,12 +299,12 @@ vos is then solved so that the model's mean split under the measured gate wavefo
 
 ### 8.3 Agreement
 
-The model bench runs the block benches, the model's conversion gain and the transistors' conv bench at each corner with no mismatch, and prints the magnitude of the difference (the model_gain row, at most 0.5 dB). The figures are from the CI run.
+The model bench runs the block benches, the model's conversion gain and the transistors' conv bench at each corner with no mismatch, and prints the magnitude of the difference (the model_gain row, at most 0.5 dB). The figures are from the clean-clone CI run of commit 3658763, where conv and the model's conv record settle for 0.1 us. The CI run of a371037, with 0.15 us, read differences of 0.068, 0.045 and 0.078 dB.
 
 | Corner | Model gain (dB) | Transistor gain, conv (dB) | Difference (dB) | Limit (dB) |
 |---|---|---|---|---|
 | tt | 16.526 | 16.594 | 0.068 | at most 0.5 |
-| slow | 18.134 | 18.179 | 0.045 | at most 0.5 |
+| slow | 18.134 | 18.180 | 0.046 | at most 0.5 |
 | fast | 15.081 | 15.159 | 0.078 | at most 0.5 |
 
 The parameters at tt, no mismatch, were gm 12.03 mS, a2 12.4 mA/V^2, a3 -188 mA/V^3 (the gate tones' IM3 48.1 dB under the fundamental), gdip 2.3%, pair current 0.811 mA, vsw 124.7 mV, vos 0.21 mV, kdrain 99 mV/V (69 mV/V from the static sweep), tau_tail 28.0 ps, loads 943 and 946 ohm at code 16 and 6.12 pF. The model bench leaves out the pair's IM2, which makes no fundamental (design note 18). The trim bench's blocks give kpair of -1.0 to 1.1 per A and kpair_g of 6200 to 6800 per A and S on the five samples at tt (`make block-timing`, commit a371037).
@@ -368,13 +368,13 @@ The step is about 3% larger than the running channel's, because the running pair
 
 ### 10.3 Results
 
-The rows of the I/Q variant are judged in `signoff/iq.toml`. The first table gives iqconv with no mismatch (IIP2 codes 16, gain codes 8) and iqsupply, from the clean-clone CI run of commit 648ff09 on the extracted core.
+The rows of the I/Q variant are judged in `signoff/iq.toml`. The first table gives iqconv with no mismatch (IIP2 codes 16, gain codes 8, 0.1 us of settling) and iqsupply, from the clean-clone CI run of commit 3658763 on the extracted core.
 
 | Corner | Gain, I (dB) | Gain, Q (dB) | Gain error (dB) | Phase departure (deg) | Image rejection (dB) | Tail minimum (V) |
 |---|---|---|---|---|---|---|
-| tt | 16.058 | 16.059 | 0.001 | 0.0006 | 86.4 | 0.704 |
-| slow | 17.626 | 17.628 | 0.001 | 0.0018 | 81.4 | 0.440 |
-| fast | 14.651 | 14.651 | 0.000 | -0.0001 | 95.0 | 0.983 |
+| tt | 16.060 | 16.059 | 0.001 | 0.0044 | 80.6 | 0.704 |
+| slow | 17.629 | 17.626 | 0.002 | 0.0064 | 76.3 | 0.440 |
+| fast | 14.651 | 14.651 | 0.001 | 0.0022 | 87.3 | 0.983 |
 
 The supply current of both channels and the bias is 5.66 mA at tt, against 6.5 mA. The gain load at code 8 costs each channel about 0.5 dB against the single-channel mixer.
 
@@ -398,7 +398,7 @@ The second table gives each trimmed sample at each corner at the 10 MHz output. 
 | 5 | slow | 7 | -0.041 | 0.019 | 0.07 | -0.11 | 52.3 | 57.0 | 0.0617 | 0.0738 |
 | 5 | fast | 7 | -0.050 | 0.010 | -0.02 | -0.12 | 50.7 | 58.3 | 0.0637 | 0.0691 |
 
-The worst gain error after trim is 0.022 dB at tt (row 0.05 dB) and 0.024 dB held at slow and fast (row 0.07 dB). The worst phase departure is 0.62 degrees at tt and 0.75 degrees at slow, both on sample 4, which keeps code 8 (row 1 degree), and the worst image rejection is 45.2 dB at tt and 43.6 dB at slow (row 40 dB). The CI run of commit 66552be, whose fixture starts the Q LO a quarter period late (design note 25), gives the same figures to the digits shown.
+The worst gain error after trim is 0.022 dB at tt (row 0.05 dB) and 0.024 dB held at slow and fast (row 0.07 dB). The worst phase departure is 0.62 degrees at tt and 0.75 degrees at slow, both on sample 4, which keeps code 8 (row 1 degree), and the worst image rejection is 45.2 dB at tt and 43.6 dB at slow (row 40 dB). The CI runs of commit 66552be, whose fixture starts the Q LO a quarter period late (design note 25), and of commit 3658763, where every iqtrim point runs its own typical pass, give the same figures to the digits shown.
 
 ### 10.4 IIP2 trim of each channel
 

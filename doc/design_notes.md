@@ -251,3 +251,24 @@ The first `make iq-trim` read each channel's two-tone figures over the single-ch
 The first full `make iq-trim` (five samples at tt, run on the uncommitted tree just before commit 66552be, with the Q LO starting at its peak) chose Q codes of 5, 6, 0, 8 and 10 against I codes of 21, 10, 18, 21 and 16, and the fitted Q channels had systematic offsets from the I channels. kpair came out at -1.5 to -3.7 in every Q channel, against -0.8 to +1.0 in the I channels and in the single-channel mixer on the same samples. kdrain came out at 83 to 88 mV/V, against 97 to 104. The Q channel of sample 3 needed a code below 0. Its model IIP2 at code 0 was 39.8 dBm, and the transistors read 44.2 dBm there.
 
 The Q LO sources had phases of -90 and +90 degrees from t = 0, so the Q LO started at its peak while the I LO started at its mean. The block sessions open their windows 50 ns after the start (note 17), so the Q channel's sessions read a different start-up from the I channel's. The block sessions were rerun in scratch runs with the Q LO sources delayed by a quarter period, phase 0 and 180 degrees, so that they start from their mean and then lag the I LO by exactly 90 degrees. Sample 1's Q kpair then moved from -1.82 to -0.69 and its kdrain from 83.2 to 96.4 mV/V. Sample 3's Q kpair moved from -3.75 to -2.76 and its kdrain from 87.5 to 101.8 mV/V. Sample 1's I channel moved by under 1% (kpair 1.035 to 1.029, kdrain 97.5 to 97.1 mV/V). The fixture's Q LO sources now start that way. The I/Q rows read their windows after 0.1 us or more. In the clean-clone CI run of 66552be they moved from those of 648ff09 by at most 0.0002 degrees of phase and 0.012 dB of image rejection, with no figure changed at the digits that the datasheet shows.
+
+## 26. CI over its budget once every point runs its own typical chain
+
+Design note 19's store let the trim points at slow and fast, the band points and the iqtrim points at slow and fast read a fit or a typical pass that another point had computed. The store was removed, and every point now runs what it needs on its own typical header in its own run folder (section 4 of the README). The clean-clone CI run of commit 9772a28 (8 cores, empty HOME, CI=true, beside a copy of shared/) was made before any bench was shortened. It closed with SIGNOFF PASS on core, mixer and iq, and its values.csv of all three configurations equals that of a clean-clone run of adc37a8 byte for byte. All 326 figures that the trim, model and conv points of both runs print under the same names are equal, and so are all 215 of the I/Q points. The band's figures moved into the trim points at tt unchanged (iip2_band_min_dbm 64.18, 62.20, 62.35, 67.20 and 61.34 dBm on samples 1 to 5). The codes stayed 21, 10, 18, 21 and 16, and the tail_wire_load_2p fault still read gain errors of 0.637, 0.671 and 0.566 dB. The run took 35.6 minutes of wall time and 230.3 busy CPU minutes, against 28.0 and 181.2 for the run of adc37a8 on the same machine the same day. The plan allows 200 CPU minutes and 30 minutes of wall time.
+
+The levers below were each tried on the decks that the CI run of adc37a8 wrote for sample 3 at tt (extracted core, code 18), run outside signoff, and the promising ones on more samples. CPU times of runs made side by side are compared only with runs made beside them.
+
+| Lever | Check | Result | Kept |
+|---|---|---|---|
+| two-tone maximum step T_LO/40 | IM2 phasor within 0.3 uV | ngspice's interp then wrote a broken grid (61988 rows for 90001, the gate at -41 V), so the output was put on the grid with linearize, which at the base step gives the base figures to every digit. 14% less CPU (328 against 380 s), but the phasor moved from (-21.44 + 0.16j) to (-8.13 - 1.78j) uV, IIP3 from -0.489 to -0.561 dBm and the floor from -100.6 to -94.2 dBc. The phasor taken from the simulator's own points read (-8.20 - 5.29j) uV, so the move comes from the integration, not the interpolation. T_LO/20 took 342 s | no |
+| block sessions' maximum step T_LO/40 | parameters within 2%, code unchanged | 14 to 24% less CPU a session, but kpair_g moved 13.8%, vos 10.2%, kpair 5.5% and a3 5.0%, and the code moved from 18 to 19 | no |
+| model search on a T_LO/40 grid | code unchanged | 38.7 against 47.2 s, code 18 moved to 16 | no |
+| model search as 32 model instances in one transient | code unchanged | 10 against 53 s, but the IM2 at each code moved by 0.3 to 7.4 uV and the code from 18 to 19 | no |
+| I/Q short pass with 50 ns of settling in place of 0.1 us | gain error within 0.005 dB, phase within 0.02 degrees, code unchanged | 35% less CPU a pass (61 against 94 s, sample 1 at tt). Five samples at tt and two at slow held (0.0031 dB, 0.017 degrees), but the CI run of 4205cf8 moved the phase departure of samples 3 and 4 at slow by 0.021 and 0.026 degrees | no, removed again |
+| I/Q short pass maximum step T_LO/20 or T_LO/30, with 50 ns of settling | as above | 43 and 47 s a pass, phase moved up to 0.035 and 0.022 degrees | no |
+| conv and iqconv with 0.1 us of settling in place of 0.15, and the model's conv record with them | gain within 0.01 dB, model_gain within 0.01 dB, I/Q gain error within 0.005 dB and phase within 0.02 degrees | 12.5% less simulated time. conv gain moved by at most 0.0011 dB, tail minimum not at all, model_gain by at most 0.0006 dB, the iqconv gain error by 0.0039 dB and its phase by 0.0047 degrees, at tt, slow and fast | yes |
+| configurations one after another below six cores | no core runs two simulations | the 2-core run of the README | yes |
+
+The model's IM2 is uneven from code to code. On sample 3 the single-code runs took 96147 accepted and 8507 rejected time points for the 90000-point grid, and the IM2 magnitude departs from a straight line in the code by 1 to 2 uV, so a solver change that moves every code by a few microvolts can move the code of least IM2 near a null. This matters for the model's code on the transistors' null (model_trim_line) more than for CI's cost.
+
+The machine's speed also moved between runs. The clean-clone CI run of 4205cf8 ran the same trim two-tone decks as the run of 9772a28 and took 16 to 20% more CPU for them (37.1 against 31.8 CPU minutes at tt), so its 261.7 busy CPU minutes and 41.6 minutes of wall time measure the machine as much as the change. The levers that were kept cut about 3.5 CPU minutes of simulated work, which is inside that spread. The clean-clone CI run of 3658763, with conv and iqconv at 0.1 us and the I/Q short pass back at 0.1 us, took 35.4 minutes and 225.4 CPU minutes on 8 cores and 115.9 minutes on two, with the configurations one after another on both cores. Both runs gave the same values.csv, which differs from that of 9772a28 only in the conv, model_gain and iqconv figures named above. CI therefore stays over the plan's 200 CPU minutes, 30 minutes on 8 cores and 110 minutes on two, and ci_time stands in the pending list with these figures. On two cores the mixer's faults left one core idle for most of their 6.2 minutes, which a start of the next configuration beside them could fill, and that has not been tried.
