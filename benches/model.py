@@ -2,18 +2,18 @@
 # model.py  Model parameters, then model and transistor conversion gain
 # ----------------------------------------------------------------------------
 
+import copy
 import os
 import sys
 
 sys.path.insert(0, os.getcwd())
 
-import copy
-
 from analysis.model_fit import harmonics, model_parameters
 from analysis.twotone import format_figures
 from benches.blocks import MIXER, run_blocks, run_lo
 from benches.modelruns import band_worst, best_code, conv_gain, twotone_figures
-from benches.runs import DRAWS, ROOT, BenchError, environment, fixture, printed, require_same_draw, run_command, simulate
+from benches.runs import (DRAWS, ROOT, BenchError, environment, fixture, printed, require_same_draw, run_command,
+                          simulate)
 
 SEARCH_CODES = list(range(32))
 
