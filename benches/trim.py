@@ -43,6 +43,13 @@ RESOLUTION = dict(flo=900e6, f1=904e6, f2=905e6, settle=0.25e-6, window=2e-6,
                   floor_min=8.5e6, floor_max=20.5e6, floor_offgrid=1e6, floor_guard=2e6)
 TWOTONE_STEPS_SETTLE = 18000
 
+# At slow (ss, 1.62 V, -40 C) the bias nodes vbp and vcm still recover from
+# the LO's start 0.25 us after it, with a time constant of about 0.1 us, and
+# the outputs' drift across the window reads 9 to 18 uV. From 0.35 us it
+# reads under 0.5 uV and the IM2 phasor moves by 0.3 uV or less for a window
+# 0.1 us later (design note 28), so the held record at slow opens there.
+SLOW_SETTLE = 0.35e-6
+
 # Settling record: one run long enough for the window to start up to 0.4 us
 # after the CI window, read at each start below
 SETTLING_STARTS = (0.25e-6, 0.35e-6, 0.45e-6, 0.55e-6, 0.65e-6)
@@ -72,16 +79,18 @@ echo "m1r_delvto_mv = $&delvto"
 """
 
 
-def twotone_deck(header, netlist, code, window):
+def twotone_deck(header, netlist, code, window, settle=TWOTONE["settle"]):
     body = open(os.path.join(ROOT, "benches/twotone.sp")).read()
     body = body.split("\n", 1)[1].replace("$ROOT", ROOT)
     body = body.replace(f".include {ROOT}/benches/fixture.spice",
                         f".include {header}\n.include {netlist}\n{fixture(netlist)}\n.param code={code}")
 
-    # Longer window for the resolution record
+    # Longer window for the resolution record, later start for the slow corner
+    first = round(settle / float(STEP[:-1]) * 1e12)
     steps = round(window / float(STEP[:-1]) * 1e12)
-    stop = (TWOTONE_STEPS_SETTLE + steps) * float(STEP[:-1]) * 1e-12
-    for old, new in ((" 1.25u ", f" {stop:.6g} "), ("let last = 89999", f"let last = {TWOTONE_STEPS_SETTLE + steps - 1}")):
+    stop = (first + steps) * float(STEP[:-1]) * 1e-12
+    for old, new in ((" 1.25u ", f" {stop:.6g} "), (f"let first = {TWOTONE_STEPS_SETTLE}", f"let first = {first}"),
+                     ("let last = 89999", f"let last = {first + steps - 1}")):
         if old not in body:
             raise BenchError(f"benches/twotone.sp has no '{old.strip()}' to set the window")
         body = body.replace(old, new)
@@ -102,9 +111,14 @@ def search(env, header):
     return choose_code(imbalance[low], imbalance[high], low, high), crossing, imbalance, draws[low]
 
 
+def held_settings(corner):
+    """The two-tone window of the trim point at a corner."""
+    return dict(TWOTONE, settle=SLOW_SETTLE) if corner == "slow" else TWOTONE
+
+
 def twotone(env, code, settings):
     folder = os.path.join(env["SIGNOFF_DIR"], f"twotone_{code}")
-    deck = twotone_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, settings["window"])
+    deck = twotone_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code, settings["window"], settings["settle"])
     log = simulate(folder, deck)
     figures = measure_twotone(read_record(os.path.join(folder, "twotone.dat"), ("rf", "outp", "outn")),
                               **settings)
@@ -168,7 +182,7 @@ def ci_figures(env, header):
     # The band's LO sessions at tt, with the code just chosen
     band = band_figures(env, fit, code, model) if env["SIGNOFF_CORNER"] == "tt" else {}
 
-    trimmed = twotone(env, code, TWOTONE)
+    trimmed = twotone(env, code, held_settings(env["SIGNOFF_CORNER"]))
     figures = {"code": code}
     figures.update(trimmed_figures(trimmed))
     figures.update(model_figures(model, code))

@@ -370,7 +370,10 @@ bench or run that now covers it.
      - Serious
      - CI holds the model's code, and the model is repaired until its code
        is the transistors' nearest.
-     - Not covered yet. model_trim_line stands in the pending list.
+     - Not covered yet. model_trim_line stands in the pending list, and
+       design note 27 records eleven attempts at the model on the five
+       samples, none of which puts more of them on the transistors'
+       nearest code than the model as built (samples 1, 2 and 5).
    * - R27
      - The drawn blocks' fingers and checks were left out of the budget.
      - Serious

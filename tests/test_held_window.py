@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# test_held_window.py  The trim point's two-tone window at each corner
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from benches import modelrecord, trim  # noqa: E402
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* no cell supplied\n")
+    return str(path)
+
+
+def steps(seconds):
+    return round(seconds / float(trim.STEP[:-1]) * 1e12)
+
+
+@pytest.mark.parametrize("corner", ["tt", "fast"])
+def test_tt_and_fast_keep_the_window_at_a_quarter_microsecond(corner):
+    assert trim.held_settings(corner) == trim.TWOTONE
+    assert trim.held_settings(corner)["settle"] == pytest.approx(0.25e-6)
+
+
+def test_slow_opens_its_window_later_and_keeps_the_rest():
+    held = trim.held_settings("slow")
+    assert held["settle"] == pytest.approx(0.35e-6)
+    assert {key: value for key, value in held.items() if key != "settle"} == \
+        {key: value for key, value in trim.TWOTONE.items() if key != "settle"}
+
+
+def test_default_deck_is_the_bench_as_written(netlist):
+    deck = trim.twotone_deck("header.spice", netlist, 21, trim.TWOTONE["window"])
+    assert ".tran 13.8888888889p 1.25e-06 0 13.8888888889p" in deck
+    assert "let first = 18000" in deck
+    assert "let last = 89999" in deck
+
+
+def test_slow_deck_runs_longer_and_averages_over_its_own_window(netlist):
+    deck = trim.twotone_deck("header.spice", netlist, 21, trim.TWOTONE["window"], trim.SLOW_SETTLE)
+    first = steps(0.35e-6)
+    assert first == 25200
+    assert ".tran 13.8888888889p 1.35e-06 0 13.8888888889p" in deck
+    assert f"let first = {first}" in deck
+    assert f"let last = {first + steps(1e-6) - 1}" in deck
+    assert "let first = 18000" not in deck
+
+
+def test_model_record_still_finds_the_lines_it_rewrites(netlist):
+    # modelrecord rewrites the default deck's window lines; they must still be there
+    deck = trim.twotone_deck("header.spice", netlist, 21, trim.TWOTONE["window"])
+    assert "let first = 18000" in deck
+    assert f"let last = {steps(trim.TWOTONE['window']) + 17999}" in deck
+    assert modelrecord.twotone_deck is trim.twotone_deck
