@@ -34,7 +34,7 @@ The core (M1, the switching pair and both trimmed loads) is drawn in common cent
 
 ## Results
 
-Every row of the specification is met in the whole `.ci/run` of commit 3658763 on a clean clone beside a copy of shared/, with an empty HOME and CI=true (the CI run), where `signoff run` closed with SIGNOFF PASS on all three configurations on 8 cores and on two. Its table of rows equals that of the CI run of a371037, which the datasheet's figures name, to the digits shown, and values.csv differs from it only in the conv and model_gain figures, which moved by at most 0.0011 dB when conv's settling was cut to 0.1 us (design note 26). The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
+Every row of the specification is met in the whole `.ci/run` of commit 6fa9844 on a clean clone beside a copy of shared/, with an empty HOME and CI=true (the CI run), where `signoff run` closed with SIGNOFF PASS on all three configurations on 8 cores and on two. Its values.csv differs from that of the CI run of 3658763 only in the held two-tone figures at slow, whose window now opens at 0.35 us (design note 28): the held IIP2, IIP3 by at most 0.005 dB and gain by at most 0.00002 dB. That of 3658763 differs from the CI run of a371037, which most of the datasheet's figures name, only in the conv and model_gain figures, which moved by at most 0.0011 dB when conv's settling was cut to 0.1 us (design note 26). The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
 
 | Row | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every row of the specification is met in the whole `.ci/run` of commit 3658763 o
 | gain | conversion gain of the trimmed samples, 15 points | at least 10 dB | 15.02 dB | fast, sample 3 | extracted core, code from the model |
 | iip3 | IIP3 of the trimmed samples, 15 points | at least -5 dBm | -0.49 dBm | tt, sample 3 | extracted core, code from the model |
 | iip2_trimmed | IIP2 after trim, five samples | at least 45 dBm | 49.8 dBm | tt, sample 3 | extracted core, code from the model |
-| iip2_held | IIP2 with the tt code held, five samples | at least 35 dBm | > 43.1 dBm | slow, sample 2 | extracted core, code from the model |
+| iip2_held | IIP2 with the tt code held, five samples | at least 35 dBm | 45.9 dBm | slow, sample 3 | extracted core, code from the model |
 | supply_current | supply current, LO running | at most 4 mA | 3.02 mA | tt | extracted core |
 | model_gain | model against transistor conversion gain | at most 0.5 dB | 0.078 dB | fast | model and extracted core |
 | iip2_band (stretch) | IIP2 after trim, 880 to 940 MHz | at least 40 dBm | 61.3 dBm | tt, sample 5 | model |
@@ -64,7 +64,7 @@ The I/Q variant's rows are the project's own, in `signoff/iq.toml`, and all are 
 | core drc, lvs, pex | `mixer_core` alone | no violation, match | no violation, 101 devices and 13 ports match, 424.9 fF of wiring | | drawn core |
 | core function | conversion gain of the core with schematic surroundings | at least 10 dB | 15.16 dB | fast | extracted core |
 
-The held figures at slow are bounds because the two-tone post counts the output's drift across its window in the floor, and at slow the record still reads 9 to 18 uV of drift 0.25 us after the LO starts (datasheet section 9).
+The two-tone post counts the output's drift across its window in the floor. At slow the bias nodes still recover 0.25 us after the LO starts and the record read 9 to 18 uV of drift there, so the held record at slow opens its window at 0.35 us, and four of its five figures are measured, not bounds (datasheet section 9, design note 28). At fast samples 4 and 5 are still bounds (held_fast in `signoff/pending`).
 
 The four planted faults are caught: switch_gates_one_phase by function_tt, tail_wire_load_2p by model_gain, trim_unit_wrong_output by LVS and q_lo_swapped by iq_phase_tt.
 
@@ -116,7 +116,7 @@ Every row of the specification is held in `signoff/mixer.toml`, a configuration 
 | twotone | deck, `make typical` and records only | 904 and 905 MHz at -25 dBm each, code 16, 1 us window after 0.25 us | gain_db, iip3_dbm, iip2_dbm with its bound flag, offset_mv, floor_dbc with the drift read, the IM2 phasor |
 | noise | deck | .noise at 904 MHz with the switches frozen, an estimate | nf_dsb_db |
 | model | command | block benches without the tail tones, then the model's and the transistors' conversion gain | gain_error_db with both gains, the model's parameters |
-| trim | command | block benches and the model's 32-code search on the sample's typical header, then one two-tone run at this corner with the model's code; at tt also the running LO at 880, 920 and 940 MHz and the model there at that code | code, gain_db, iip3_dbm, iip2_dbm, offset_after_mv, floor_dbc, drift_uv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16, and at tt iip2_band_min_dbm |
+| trim | command | block benches and the model's 32-code search on the sample's typical header, then one two-tone run at this corner with the model's code, its window from 0.35 us at slow; at tt also the running LO at 880, 920 and 940 MHz and the model there at that code | code, gain_db, iip3_dbm, iip2_dbm, offset_after_mv, floor_dbc, drift_uv, the IM2 phasor, the model's IIP2 and offset at its code and at code 16, and at tt iip2_band_min_dbm |
 | iqconv | deck, I/Q | 904 MHz at -30 dBm at the shared gate, IIP2 codes 16, gain codes 8, 0.15 us settling and one 4 MHz period | gain_i_db, gain_q_db, gain_min_db, gain_error_db, phase_departure_deg, phase_error_deg, irr_db, tail_min_i_v, tail_min_q_v |
 | iqsupply | deck, I/Q | both LOs on, no RF, mean vdd current over 90 LO periods after 100 ns | idd_ma |
 | iqtrim | command, I/Q | a short pass at 910 MHz on the sample's typical header and an .ac of the Q output load give the Q gain code, then the same short pass at this corner with that code | gain_code, step_db and step_dc_db, gain_error_db, phase_departure_deg, phase_error_deg, irr_db |
@@ -133,17 +133,19 @@ Four faults are planted, each as a patch applied to a copy. switch_gates_one_pha
 
 The records outside CI use configurations in `signoff/records/`, which include the locked rows. `make model-band` and `make band` therefore also print the iip2_band row as not measured, because it reads the trim bench.
 
-The times below are read from the run folders of the CI run on 8 cores, with eight runs side by side and one ngspice thread a run. Runs that the command benches make are timed by their own CPU seconds (each folder's cpu_seconds), and decks that signoff runs by the wall time from deck to log.
+The times below are read from the run folders of the clean-clone CI run of 3658763 on 8 cores, with eight runs side by side and one ngspice thread a run, and the two-tone row also from that of 6fa9844. Runs that the command benches make are timed by their own CPU seconds (each folder's cpu_seconds), and decks that signoff runs by the wall time from deck to log.
 
 | Run | CPU time |
 |---|---|
 | conv, extracted core | 76 to 83 s |
-| one two-tone run (1.25 us), extracted core | 366 to 371 s at tt, 389 to 406 s at slow, 322 to 338 s at fast |
+| one two-tone run (1.25 us, 1.35 us at slow from 6fa9844), extracted core | 366 to 371 s at tt, 389 to 406 s at slow, 322 to 338 s at fast (3658763); 377 to 398 s at tt, 440 to 456 s at slow, 350 to 391 s at fast (6fa9844) |
 | block sessions of one trim point, on its typical header | running LO 32 to 42 s, held 3 to 5 s, tail tones at two codes 83 to 108 s, gate tones 44 to 54 s |
 | the model's 32-code search | 48 to 58 s |
 | the band's running LO at one frequency | 19 to 22 s |
 | the corner's draw shift, two operating points | under 1 s |
 | core drc, lvs and pex together | 11 s |
+
+The whole `.ci/run` of commit 6fa9844, whose held record at slow opens its window 0.1 us later, was run in the same way, once on 8 cores and once on two, with no other simulation on the machine. Both closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 401 pytest cases passed, and gave the same values.csv. On 8 cores it took 38.2 minutes of wall time and 248.2 busy CPU minutes. The core's checks ended after 1.3 minutes, the I/Q configuration after 30.2 and the mixer after 36.8. Its trim points took 58.2, 58.5 and 52.2 CPU minutes at tt, slow and fast, against 57.1, 52.5 and 46.0 in the run of 3658763. The later window adds 0.1 us to each of the five slow runs of 1.25 us, about 3 CPU minutes, and decks that did not change took 2 to 21% more CPU than in the run of 3658763 (the fast two-tone runs 31.0 against 27.6 CPU minutes, iqtrim 42.1 against 34.9), so most of the rise is the machine's speed. On two cores (`taskset -c 0,1`, configurations one after another) it took 130.5 minutes and 248.3 busy CPU minutes, over the 120 minutes of a 2-core machine's CI. The core's checks took 1.8 minutes, the I/Q configuration 32.1 against 24.3 in the 2-core run of 3658763 and the mixer 94.9 against 88.9. Decks that did not change ran slower than in that run: the iqtrim decks took 48.4 CPU minutes against 35.0 and the trim points at tt 60.4 against 55.1, and the trim points at fast 46.9 against 45.2, so the machine ran 4 to 38% slower than then, and the slow window's 3 CPU minutes add about 1.5 minutes on two cores.
 
 The whole `.ci/run` of commit 3658763 was run on a clean clone beside a copy of shared/, with an empty HOME and CI=true, once on 8 cores and once on two (`taskset -c 0,1`), with no other simulation on the machine, but for a few seconds of checks on other cores during the 2-core run. Both closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 387 pytest cases passed, and gave the same values.csv.
 
@@ -173,12 +175,12 @@ The conv, supply, noise, iqconv and iqsupply decks are timed by wall time, which
 
 Every trim point runs its sample's block sessions (about 3.0 CPU minutes) and the model's 32-code search (about 0.9) on its own typical header, so a held point at slow or fast costs the whole typical chain as well as its two-tone run, and every iqtrim point runs its own typical pass. Against the clean-clone run of adc37a8 made on the same machine the same day (28.0 minutes and 181.2 CPU minutes, failing only the lock, which had changed), that is about 45 CPU minutes more. The clean-clone run of 9772a28, with every point on its own and nothing shortened yet, took 35.6 minutes and 230.3 CPU minutes, and its values.csv equals that of adc37a8 byte for byte (design note 26).
 
-CI is therefore over the plan's 200 CPU minutes and the specification's 30 minutes on 8 cores, and over the 110 minutes that the plan allows on two cores, though inside a 2-core machine's 120. Of the levers in sight only 0.1 us of settling for conv and iqconv held its figures. The two-tone's and the block sessions' doubled step and both cheaper model searches moved figures or codes, and 50 ns of settling for the I/Q short pass moved two phase departures at slow by more than 0.02 degrees (design note 26). The machine's speed also moves between runs by more than those levers save: the clean-clone run of 4205cf8, with the same trim decks, took 16 to 20% more CPU for its two-tone runs than the run of 9772a28, and 41.6 minutes and 261.7 CPU minutes. ci_time stands in `signoff/pending` with these figures.
+CI is therefore over the plan's 200 CPU minutes and the specification's 30 minutes on 8 cores, and over the 110 minutes that the plan allows on two cores. The run of 3658763 was inside a 2-core machine's 120 minutes, and that of 6fa9844, on a slower day, was not (130.5 minutes). Of the levers in sight only 0.1 us of settling for conv and iqconv held its figures. The two-tone's and the block sessions' doubled step and both cheaper model searches moved figures or codes, and 50 ns of settling for the I/Q short pass moved two phase departures at slow by more than 0.02 degrees (design note 26). The machine's speed also moves between runs by more than those levers save: the clean-clone run of 4205cf8, with the same trim decks, took 16 to 20% more CPU for its two-tone runs than the run of 9772a28, and 41.6 minutes and 261.7 CPU minutes. ci_time stands in `signoff/pending` with these figures.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the Q channel of sample 3 in the I/Q variant, which reads 44.0 dBm at the end of its trim range in `make iq-trim` (the I/Q rows themselves run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10%, the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and CI's time, which is over its budget on 8 cores since every point runs its own typical chain (section 2).
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the Q channel of sample 3 in the I/Q variant, which reads 44.0 dBm at the end of its trim range in `make iq-trim` (the I/Q rows themselves run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10% and whose code is the transistors' nearest on samples 1, 2 and 5 only, after eleven more attempts at the model that put no more samples on it (design note 27), the held figures at fast, where samples 4 and 5 are still bounds (design note 28), the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and CI's time, which is over its budget on 8 cores since every point runs its own typical chain (section 2).
 
 The records outside CI are recorded here with their commits. `make trim-record`, `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make block-timing` ran at commit a371037. `make trim30` ran at commit a371037 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 10 figures printed as bounds), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
 
-`make band` is new and has not been run on its own; its sessions run in every trim point at tt of the CI run. The records above were not rerun after the store's removal, which changed no deck that they write. Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.
+`make trim-record`, `make model-curve` and `make trim30` were not rerun for the slow window, which none of them reads, and the model and every deck that they run at tt are unchanged since the commits named above, so the trim30 record still gives neither each sample's transistor search code nor the count at 60 dBm. Read from its committed table, 8 of the 30 samples reach 60 dBm or more (bounds counted as their bound) and 21 reach 55. `make band` is new and has not been run on its own; its sessions run in every trim point at tt of the CI run. The records above were not rerun after the store's removal, which changed no deck that they write. Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.

@@ -92,19 +92,19 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 | | slow | 17.93 | 18.08 | 18.12 | at least 10 |
 | | fast | 15.02 | 15.11 | 15.15 | at least 10 |
 | IIP3 (dBm) | tt | -0.49 | -0.33 | -0.23 | at least -5 |
-| | slow | -0.37 | -0.19 | -0.12 | at least -5 |
+| | slow | -0.37 | -0.19 | -0.11 | at least -5 |
 | | fast | 0.16 | 0.56 | 0.71 | at least -5 |
 | IIP2 (dBm) | tt, trimmed | 49.8 | > 61.5 | 66.7 | at least 45 |
-| | slow, held | > 43.1 | > 45.7 | > 49.2 | at least 35 |
+| | slow, held | 45.9 | 49.3 | > 62.4 | at least 35 |
 | | fast, held | 51.7 | > 54.2 | 54.3 | at least 35 |
 | DC offset after trim (mV) | tt | -11.18 | 3.85 | 15.12 | none |
-| | slow | -10.60 | 3.61 | 15.14 | none |
+| | slow | -10.61 | 3.61 | 15.14 | none |
 | | fast | -11.32 | 4.22 | 14.92 | none |
 | switch share | tt | 0.385 | 0.395 | 0.402 | none |
 | | slow | 0.369 | 0.379 | 0.388 | none |
 | | fast | 0.411 | 0.419 | 0.426 | none |
 
-The gain and iip3 rows read these fifteen points, and signoff's own table of the CI run counts 15 values for each. Four of the five held figures at slow and two at fast (samples 4 and 5) are bounds set by the drift read of section 9, not by the IM2 bin.
+The gain and iip3 rows read these fifteen points, and signoff's own table of the CI run counts 15 values for each. The held record at slow now opens its window at 0.35 us (section 9), and at tt and fast at 0.25 us, so the slow rows of IIP2, IIP3 and DC offset come from the clean-clone CI run of commit 6fa9844 (extracted core), where every other figure of the table read as in the CI run. One held figure at slow (sample 1) and two at fast (samples 4 and 5) are bounds set by the drift read of section 9, not by the IM2 bin. With the window at 0.25 us, as in the CI runs of a371037 and 3658763, four of the five at slow were bounds (43.1 to 49.2 dBm), and the IIP3 at slow read up to 0.005 dB lower.
 
 ### 3.3 Corner crossings
 
@@ -129,15 +129,15 @@ Each sample's code is chosen by the behavioural model (section 8) on the sample'
 
 ### 4.2 Results
 
-The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The trimmed and held figures come from the CI run, the figures at code 16 and the line from `make trim-record` (commit 343a84c, `signoff/records/trim_record.md`), whose runs at the model's code gave the CI run's figures to the printed digit. The model's figures are its own.
+The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The trimmed and held figures come from the CI run, the held figures at slow from the clean-clone CI run of commit 6fa9844 (section 3.2), the figures at code 16 and the line from `make trim-record` (commit 343a84c, `signoff/records/trim_record.md`), whose runs at the model's code gave the CI run's figures to the printed digit. The model's figures are its own.
 
 | Sample | Model's code | IIP2 at code 16 (dBm) | Model's IIP2 at 16 (dBm) | IIP2 trimmed (dBm) | Model's IIP2 at its code (dBm) | Held, slow (dBm) | Held, fast (dBm) | Band, model (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 21 | 45.1 | 44.2 | > 63.7 | 66.9 | > 49.2 | 54.3 | 64.2 |
-| 2 | 10 | 42.9 | 42.0 | > 61.5 | 66.0 | > 43.1 | 51.7 | 62.2 |
+| 1 | 21 | 45.1 | 44.2 | > 63.7 | 66.9 | > 62.4 | 54.3 | 64.2 |
+| 2 | 10 | 42.9 | 42.0 | > 61.5 | 66.0 | 45.9 | 51.7 | 62.2 |
 | 3 | 18 | 44.7 | 49.0 | 49.8 | 63.3 | 45.9 | 54.3 | 62.3 |
-| 4 | 21 | 47.4 | 42.8 | 56.5 | 68.9 | > 45.7 | > 54.2 | 67.2 |
-| 5 | 16 | 66.7 | 62.5 | 66.7 | 62.5 | > 43.8 | > 54.0 | 61.3 |
+| 4 | 21 | 47.4 | 42.8 | 56.5 | 68.9 | 62.3 | > 54.2 | 67.2 |
+| 5 | 16 | 66.7 | 62.5 | 66.7 | 62.5 | 49.3 | > 54.0 | 61.3 |
 
 The DC offset before and after trim at tt and the transistors' IM2 phasors come from the same record. The best code is that of the line through the phasors at code 16 and at the model's code (code 17 where the model chose 16). Every sample prints same_draw = 1.
 
@@ -326,11 +326,11 @@ ngspice drops the temperature coefficient of res_xhigh_po (about -2.5e-3 per K i
 
 ngspice's res_xhigh_po body is a behavioural resistor that makes no noise in .noise, so the noise estimate misses about 5% of the load noise.
 
-The two-tone records start their 1 us window 0.25 us after the LO starts. The mixer settles in that time (design note 16): when the window starts 0.2 us later, the trimmed IM2 phasor moves by 0.06 to 0.27 uV on samples 1 to 3 at tt and by 0.53 and 0.71 uV on samples 1 and 2 at slow (`make settling`, commit 343a84c). The gate bias recovers through R_B and the coupling capacitor, so an application with a coupling capacitor larger than the benches' 5 pF settles more slowly (20 pF took about 0.4 us). The post reads the output's drift across the window and counts its leak into the IM2 bin in the floor. That read still gives 1 to 4 uV on settled records at tt, from the IF tones' own settling and the simulator's error, so a trimmed IM2 under about 10 uV is printed as a bound, and trimmed IIP2 is resolved to about 60 to 64 dBm at tt. The slow corner reads up to 18 uV at 0.25 us, so its held figures can come out as bounds about 3 dB under the IM2 bin's own figure.
+The two-tone records start their 1 us window 0.25 us after the LO starts. The mixer settles in that time (design note 16): when the window starts 0.2 us later, the trimmed IM2 phasor moves by 0.06 to 0.27 uV on samples 1 to 3 at tt and by 0.53 and 0.71 uV on samples 1 and 2 at slow (`make settling`, commit 343a84c). The gate bias recovers through R_B and the coupling capacitor, so an application with a coupling capacitor larger than the benches' 5 pF settles more slowly (20 pF took about 0.4 us). The post reads the output's drift across the window and counts its leak into the IM2 bin in the floor. That read still gives 1 to 4 uV on settled records at tt, from the IF tones' own settling and the simulator's error, so a trimmed IM2 under about 10 uV is printed as a bound, and trimmed IIP2 is resolved to about 60 to 64 dBm at tt. At slow (ss, 1.62 V, -40 C) the bias nodes vbp, vcm and vbn still recover from the LO's start 0.25 us after it, and the read gave 8.8 to 17.6 uV there, which made four of the five held figures bounds. The held record at slow therefore opens its window at 0.35 us, where the read gives 0.2 to 1.9 uV and the IM2 phasor has moved by 0.71 uV or less (design note 28), at about 8% more CPU for the five slow two-tone runs. At fast the read rings in sign from one start to the next (-3.5, 3.0 and -0.6 uV on sample 4 for starts of 0.25, 0.35 and 0.45 us), so a start of 0.35 us would not clear it. The window at fast stays at 0.25 us, samples 4 and 5 stay bounds there, and held_fast stands in the pending list.
 
 The model's block sessions open their windows 50 ns after the LO starts, before the mixer has settled. With the LO run 0.4 us longer first, the pair's code-dependent IM2 coefficient kpair_g falls by 2.6 to 8.9% on the five samples at tt, the running-LO parameters move by 0.8% or less, and sample 4's code moves from 21 to 22 (`make block-timing`, commit a371037, design note 17). Settling the pair-IM2 session in CI would have cost about 100 CPU minutes when every trim and band point ran its own fit, and about 25 now that each sample's fit runs once (design note 19). It has not been tried, so the sessions keep their timing and the shift stands in the pending list.
 
-The model's trim line is still steeper than the transistors', by 16 and 15% on samples 1 and 2 (`make model-curve`) and by 9 to 29% on samples 1 to 4 of `make trim-record` (the line through code 16 and the model's code, commit 343a84c), against an aim of 10%. Sample 5, whose code is 16, reads 18% flat on the line through codes 16 and 17. The model's code is the line's nearest code on samples 1, 2 and 5 and two codes short on sample 3, where it reads 49.8 dBm against 64.2 dBm at code 20, and one code away on sample 4 (56.5 against more than 62.1 dBm). The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's, and its mechanism was not found (design note 15). The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
+The model's trim line is still steeper than the transistors', by 16 and 15% on samples 1 and 2 (`make model-curve`) and by 9 to 29% on samples 1 to 4 of `make trim-record` (the line through code 16 and the model's code, commit 343a84c), against an aim of 10%. Sample 5, whose code is 16, reads 18% flat on the line through codes 16 and 17. The model's code is the line's nearest code on samples 1, 2 and 5 and two codes short on sample 3, where it reads 49.8 dBm against 64.2 dBm at code 20, and one code away on sample 4 (56.5 against more than 62.1 dBm). The excess sits in the load term, because with the outputs free the transistors' common-mode IM2 at the outputs is about 6% below the model's (design note 15). A tail-current tone at 1 MHz with the LO running shows the running pair loading each output with about 53 uS that the model lacks, so the transistors turn 5% less common-mode current into output voltage and 6.7 to 7.3% less into a differential voltage per code (design note 27). Eleven changes to the model were tried on the five samples at tt (design note 27), among them that conductance, the drain term as a conductance in place of its place in the steering, the pair's IM2 solved on 10 MHz gate tones and the drains' square law. Those that keep the drain term in the steering read IM2 that follows the duty error about 28 uV per percent more than the transistors, which puts samples 3 and 4 off, and those that take it out move samples 1 and 4 off instead. None put more samples on the transistors' nearest code than the model as built, so the model is unchanged. The model's code is confirmed by the transistors on every sample in CI, and `make trim-record` shows how far it lies from the transistors' best code.
 
 The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB against free outputs, so the model's IIP3 reads 0.6 to 0.7 dB below the transistors' (design note 14). On samples 1 and 2 at tt it reads -1.07 and -1.25 dBm against -0.23 and -0.45 dBm (`make model-curve`, commit 343a84c), so it meets the aim of 1 dB.
 

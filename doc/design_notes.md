@@ -279,17 +279,17 @@ On the trim record of commit 343a84c the transistors' line nulls are 20.84, 10.1
 
 What the transistors do that the block sessions do not show:
 
-| Run (transistors, sample) | Transistors | Model as built |
+| Run (transistors, sample) | Transistors | Against |
 |---|---|---|
-| tail-current tone at 1 MHz, LO running, outputs free, common-mode output per ampere (ohm), samples 1, 3, 4 | 451.8, 448.8, 448.0 | 475.5, 472.3, 471.8 |
-| the same, differential output per code (ohm a code), samples 1, 3, 4 | 2.705, 2.695, 2.664 | 2.915, 2.889, 2.875 |
+| tail-current tone at 1 MHz, LO running, outputs free, common-mode output per ampere (ohm), samples 1, 3, 4 | 451.8, 448.8, 448.0 | model (variant A below, whose loads and linearised drain term are the model's as built): 475.5, 472.3, 471.8 |
+| the same, differential output per code (ohm a code), samples 1, 3, 4 | 2.705, 2.695, 2.664 | model (variant A): 2.915, 2.889, 2.875 |
 | gate tones at 904 and 905 MHz from a stiff source (18.2 mV), code 16, IM2 (uV), samples 2, 3, 4 | 50.87 - 2.46j, -37.57 + 1.98j, -29.70 - 0.12j | |
 | the trim record's IM2 at code 16 (5 pF source, 17.84 mV at the gate), scaled to 18.2 mV, samples 2, 3, 4 | 49.82 - 0.95j, -40.29 + 1.89j, -29.96 + 1.93j | |
-| pair IM2 from tail tones at a 1 MHz beat, code 16 (per A), samples 1 to 4 | 1.185, -0.955, 1.062, -0.102 | 1.124, -0.963, 1.075, -0.240 from the 10 MHz session's line |
+| pair IM2 from tail tones at a 1 MHz beat, code 16 (per A), samples 1 to 4 | 1.185, -0.955, 1.062, -0.102 | the CI pair session's line at code 16 (10 MHz beat): 1.124, -0.963, 1.075, -0.240 |
 | IF current tones into the outputs with the gate held, common-mode and differential beat per square volt of IF, at a 10 MHz beat (40 and 50 MHz), samples 2, 3, 4 | 0.027, 0.028, 0.029; 0.0005, 0.0014, 0.0005 | |
 | the same at a 1 MHz beat (4 and 5 MHz) | 0.0012, 0.0012, 0.0013; under 0.0001 | |
 
-The gate network does not cause the miss: a stiff gate drive reads the same IM2 as the bench's source within 2.7 uV. The pair's own IM2 holds from the session's 10 MHz beat to the judged 1 MHz within 0.14 per A, about 5 uV. The loads turn 5% less common-mode current into output voltage in the transistors than in the model, and 7.6% less into a differential voltage per code. The static loads are linear (on sample 3 the slope of a DC sweep of each output's load agrees with its current over voltage to 0.01 uS at code 16, and the square term stays under 0.06 uS a volt at codes 0, 16 and 31), so the missing conductance, about 53 uS a side, comes from the running pair. The drains' own square law acts at the pair session's 10 MHz beat, where the IF tones sit at 40 and 50 MHz, but about 23 times less in common mode, and below what the run resolves differentially, at 1 MHz.
+The gate network does not cause the miss: a stiff gate drive reads the same IM2 as the bench's source within 2.7 uV. The pair's own IM2 holds from the session's 10 MHz beat to the judged 1 MHz within 0.14 per A, about 5 uV. The loads turn 5% less common-mode current into output voltage in the transistors than in the model, and 6.7 to 7.3% less into a differential voltage per code. The static loads are linear (on sample 3 the slope of a DC sweep of each output's load agrees with its current over voltage to 0.01 uS at code 16, and the square term stays under 0.06 uS a volt at codes 0, 16 and 31), so the missing conductance, about 53 uS a side, comes from the running pair. The drains' own square law acts at the pair session's 10 MHz beat, where the IF tones sit at 40 and 50 MHz, but about 23 times less in common mode, and below what the run resolves differentially, at 1 MHz.
 
 Each variant below was run as the model's search on a T_LO/160 grid at codes 6 to 26, and its null is that of the straight line through the search's phasors, which removes the search's scatter from code to code (3.3 uV rms on the T_LO/80 grid of CI, 0.4 uV on T_LO/160). A code is on the null when it is the null's nearest.
 
@@ -308,7 +308,7 @@ Each variant below was run as the model's search on a T_LO/160 grid at codes 6 t
 | as built, the same kpair | 19.78, 10.02, 17.87, 20.81, 15.82 | 2, 5 |
 | E: the drain term linear inside the steering | 20.03, 10.60, 18.26, 20.89, 16.09 | 5 |
 
-C brings the slope within 5% of the transistors' (8.1 to 8.9 uV a code against 7.8 to 8.7) but moves the null of samples 2 and 5 by two codes, because the 10 MHz IM2 is not the 1 MHz IM2: the drains' square law adds to it at 10 MHz and hardly at 1 MHz. D, with that law in the model, flattens the slope to 5.0 to 6.0 uV a code, since the IF swing on each side follows that side's load. Every variant that keeps the drain term in the steering (as built, E) reads IM2 that follows the duty error about 28 uV per percent more than the transistors do, which is what puts samples 3 (duty -0.30%) and 4 (0.91%) off; every variant built on A, which takes it out, moves the codes of samples 1 and 4 off instead. A with the freed kpair, for one, reads 15.2, 17.2 and 3.5 uV less negative IM2 at code 16 than the transistors on samples 1, 3 and 4 (the trim record scaled to 18.2 mV). No variant puts all five samples on the null, none does better than the model as built, and the model is unchanged. The model_trim_line row in the pending list gives these figures.
+C brings the slope within 7% of the transistors' (8.1 to 8.9 uV a code against 7.8 to 8.7) but moves the null of samples 2 and 5 by about two codes, because the 10 MHz IM2 is not the 1 MHz IM2: the drains' square law adds to it at 10 MHz and hardly at 1 MHz. D, with that law in the model, flattens the slope to 5.0 to 6.0 uV a code, since the IF swing on each side follows that side's load. Every variant that keeps the drain term in the steering (as built, E) reads IM2 that follows the duty error about 28 uV per percent more than the transistors do, which is what puts samples 3 (duty -0.30%) and 4 (0.91%) off; every variant built on A, which takes it out, moves the codes of samples 1 and 4 off instead. A with the freed kpair, for one, reads 15.2, 17.2 and 3.5 uV less negative IM2 at code 16 than the transistors on samples 1, 3 and 4 (the trim record scaled to 18.2 mV). No variant puts all five samples on the null, none does better than the model as built, and the model is unchanged. The model_trim_line row in the pending list gives these figures.
 
 ## 28. Held figures at slow read as bounds
 
@@ -330,6 +330,6 @@ At slow (ss, 1.62 V, -40 C) four of the five held IIP2 figures of the CI run of 
 | 5, fast, 16 | IIP2 (dBm) | ≥ 54.04 | ≥ 58.13 | ≥ 65.30 |
 | | drift (uV) | -3.58 | 2.24 | -0.98 |
 
-On sample 2 at slow, the same record with the node voltages saved shows what still moves. The differential output's mean over 1 us windows is steady to 0.7 uV from a start of 0.2 us on, with the tones and with the LO alone. Across the window that opens at 0.25 us, the drift read in the same way is 103 uV on the outputs' common mode, -21.8 uV on vbp, 52.1 uV on vcm and 14.4 uV on vbn, and for the window at 0.35 us -8.8, -7.6, 18.1 and 5.1 uV. The gate moves by under 7 uV and the tail by under 16 uV at every start. The bias nodes thus still recover from the LO's start at 0.25 us, about 2.9 times less each 0.1 us (a time constant of about 0.09 us at slow, against about 0.1 us set by MP0 and the boost's gate filter at tt, note 16), and the 50 ns mean before the window that the post compares with the window's end is taken inside that recovery. The IM2 phasor itself moves by 0.7 uV or less from 0.25 to 0.35 us on the three slow samples, so the bounds came from the drift read and not from the IM2.
+On sample 2 at slow, the same record with the node voltages saved shows what still moves. The differential output's mean over 1 us windows is steady to 0.7 uV from a start of 0.2 us on, with the tones and with the LO alone. Across the window that opens at 0.25 us, the drift read in the same way is 103 uV on the outputs' common mode, -21.8 uV on vbp, 52.1 uV on vcm and 14.4 uV on vbn, and for the window at 0.35 us -8.8, -7.6, 18.1 and 5.1 uV. The gate moves by under 7 uV and the tail by under 16 uV at every start. The bias nodes thus still recover from the LO's start at 0.25 us, about 2.9 times less each 0.1 us (a time constant of about 0.09 us at slow, against about 0.1 us set by MP0 and the boost's gate filter at tt, note 16), and the 50 ns mean before the window that the post compares with the window's end is taken inside that recovery. The IM2 phasor itself moves by 0.71 uV or less from 0.25 to 0.35 us on the three slow samples, so the bounds came from the drift read and not from the IM2.
 
-Speeding vbp and vcm would take more current in MP0 or a smaller filter, which note 16 already cut to 5 kOhm for the reference's noise. The held record at slow therefore opens its window at 0.35 us instead, which costs 0.1 us of simulated time on each of the five slow two-tone runs (about 8% of their CPU). At fast the read alternates in sign from one start to the next (-3.5, 3.0 and -0.6 uV on sample 4), a ringing that a start of 0.35 us does not clear. Sample 4 is measured from 0.45 us but sample 5 is still a bound there, and the window at fast is unchanged. The held figures at fast stand in the pending list as held_fast.
+Speeding vbp and vcm would take more current in MP0 or a smaller filter, which note 16 already cut to 5 kOhm for the reference's noise. The held record at slow therefore opens its window at 0.35 us instead, which costs 0.1 us of simulated time on each of the five slow two-tone runs (about 8% of their CPU). At fast the read alternates in sign from one start to the next (-3.5, 3.0 and -0.6 uV on sample 4), a ringing that a start of 0.35 us does not clear. Sample 4 is measured from 0.45 us but sample 5 is still a bound there, and the window at fast is unchanged. The held figures at fast stand in the pending list as held_fast. In the clean-clone CI run of 6fa9844 the held figures at slow read 62.45 dBm as a bound on sample 1 (drift 1.92 uV against an IM2 of about 6 uV) and 45.94, 45.89, 62.25 and 49.30 dBm measured on samples 2 to 5, with drift reads of 0.17, -0.23, -0.27 and -0.46 uV. Every other figure of the run equals that of 3658763, but for the IIP3 at slow (up to 0.005 dB higher) and its gain (0.00002 dB).
