@@ -335,7 +335,12 @@ bench or run that now covers it.
        samples 1 and 2 at slow, when the window starts 0.2 us later. The
        pytest cases of the drift read (a ramp, decays under and over the
        IM2, and the IM3 at its own bin). ``make trim-record`` and ``make
-       model-curve`` rerun on the settled bench (commit 343a84c).
+       model-curve`` rerun on the settled bench (commit 343a84c). At slow
+       the held record opens its window at 0.35 us, where the bias nodes
+       have recovered (design note 28): ``tests/test_held_window.py`` holds
+       the decks' window at each corner, and the clean-clone CI run of
+       6fa9844 measures four of the five held figures at slow (drift reads
+       of -0.46 to 1.92 uV). At fast two remain bounds (held_fast pending).
    * - R24
      - The trim points at slow and fast, the band points and the iqtrim
        points read a fit or a typical pass that another point stored in
@@ -363,7 +368,10 @@ bench or run that now covers it.
        I/Q settling moved two phases by more than 0.02 degrees. Only 0.1 us
        of conv and iqconv settling was kept. The clean-clone CI run of
        3658763 took 225.4 CPU minutes and 35.4 minutes on 8 cores and 115.9
-       minutes on two, so ci_time stands in the pending list.
+       minutes on two, and that of 6fa9844, with the later window at slow
+       and on a slower machine, 248.2 CPU minutes and 38.2 minutes on 8
+       cores and 130.5 minutes on two, so ci_time stands in the pending
+       list.
    * - R26
      - A transistor confirmation of the code inside every held and band
        point would cost about 190 CPU minutes.

@@ -147,6 +147,18 @@ The times below are read from the run folders of the clean-clone CI run of 36587
 
 The whole `.ci/run` of commit 6fa9844, whose held record at slow opens its window 0.1 us later, was run in the same way, once on 8 cores and once on two, with no other simulation on the machine. Both closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 401 pytest cases passed, and gave the same values.csv. On 8 cores it took 38.2 minutes of wall time and 248.2 busy CPU minutes. The core's checks ended after 1.3 minutes, the I/Q configuration after 30.2 and the mixer after 36.8. Its trim points took 58.2, 58.5 and 52.2 CPU minutes at tt, slow and fast, against 57.1, 52.5 and 46.0 in the run of 3658763. The later window adds 0.1 us to each of the five slow runs of 1.25 us, about 3 CPU minutes, and decks that did not change took 2 to 21% more CPU than in the run of 3658763 (the fast two-tone runs 31.0 against 27.6 CPU minutes, iqtrim 42.1 against 34.9), so most of the rise is the machine's speed. On two cores (`taskset -c 0,1`, configurations one after another) it took 130.5 minutes and 248.3 busy CPU minutes, over the 120 minutes of a 2-core machine's CI. The core's checks took 1.8 minutes, the I/Q configuration 32.1 against 24.3 in the 2-core run of 3658763 and the mixer 94.9 against 88.9. Decks that did not change ran slower than in that run: the iqtrim decks took 48.4 CPU minutes against 35.0 and the trim points at tt 60.4 against 55.1, and the trim points at fast 46.9 against 45.2, so the machine ran 4 to 38% slower than then, and the slow window's 3 CPU minutes add about 1.5 minutes on two cores.
 
+The shares of the command benches in the runs of 6fa9844, summed over the cpu_seconds of their points' run folders, are below. The decks that signoff runs itself (conv, supply, noise, iqconv, iqsupply, the core's conv and the I/Q fault's iqconv) were not summed for this run; in the run of 3658763 they took about 20 CPU minutes on 8 cores (table below), and the rest of each total is theirs and the build's.
+
+| Item | Points | CPU minutes, 8 cores | CPU minutes, 2 cores |
+|---|---|---|---|
+| trim at tt | 5 | 58.2 | 60.4 |
+| trim held at slow, window from 0.35 us | 5 | 58.5 | 58.2 |
+| trim held at fast | 5 | 52.2 | 46.9 |
+| model bench | 3 | 7.2 | 6.2 |
+| mixer faults' command points | 3 | 6.9 | 5.5 |
+| iqtrim | 15 | 42.1 | 48.4 |
+| busy CPU of the whole run (/proc/stat) | | 248.2 | 248.3 |
+
 The whole `.ci/run` of commit 3658763 was run on a clean clone beside a copy of shared/, with an empty HOME and CI=true, once on 8 cores and once on two (`taskset -c 0,1`), with no other simulation on the machine, but for a few seconds of checks on other cores during the 2-core run. Both closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 387 pytest cases passed, and gave the same values.csv.
 
 On 8 cores the run took 35.4 minutes of wall time, and the machine was busy for 225.4 CPU minutes (read from /proc/stat). The build and the pytest cases took the first 1.4 minutes. The core and the mixer then ran on cores 0 to 5 and the I/Q configuration on cores 6 and 7 beside them. The core's checks took 1.4 minutes, the I/Q rows 23.0 minutes and its fault 1.9, and the mixer's rows 31.8 minutes and its faults 2.3.

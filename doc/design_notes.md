@@ -333,3 +333,7 @@ At slow (ss, 1.62 V, -40 C) four of the five held IIP2 figures of the CI run of 
 On sample 2 at slow, the same record with the node voltages saved shows what still moves. The differential output's mean over 1 us windows is steady to 0.7 uV from a start of 0.2 us on, with the tones and with the LO alone. Across the window that opens at 0.25 us, the drift read in the same way is 103 uV on the outputs' common mode, -21.8 uV on vbp, 52.1 uV on vcm and 14.4 uV on vbn, and for the window at 0.35 us -8.8, -7.6, 18.1 and 5.1 uV. The gate moves by under 7 uV and the tail by under 16 uV at every start. The bias nodes thus still recover from the LO's start at 0.25 us, about 2.9 times less each 0.1 us (a time constant of about 0.09 us at slow, against about 0.1 us set by MP0 and the boost's gate filter at tt, note 16), and the 50 ns mean before the window that the post compares with the window's end is taken inside that recovery. The IM2 phasor itself moves by 0.71 uV or less from 0.25 to 0.35 us on the three slow samples, so the bounds came from the drift read and not from the IM2.
 
 Speeding vbp and vcm would take more current in MP0 or a smaller filter, which note 16 already cut to 5 kOhm for the reference's noise. The held record at slow therefore opens its window at 0.35 us instead, which costs 0.1 us of simulated time on each of the five slow two-tone runs (about 8% of their CPU). At fast the read alternates in sign from one start to the next (-3.5, 3.0 and -0.6 uV on sample 4), a ringing that a start of 0.35 us does not clear. Sample 4 is measured from 0.45 us but sample 5 is still a bound there, and the window at fast is unchanged. The held figures at fast stand in the pending list as held_fast. In the clean-clone CI run of 6fa9844 the held figures at slow read 62.45 dBm as a bound on sample 1 (drift 1.92 uV against an IM2 of about 6 uV) and 45.94, 45.89, 62.25 and 49.30 dBm measured on samples 2 to 5, with drift reads of 0.17, -0.23, -0.27 and -0.46 uV. Every other figure of the run equals that of 3658763, but for the IIP3 at slow (up to 0.005 dB higher) and its gain (0.00002 dB).
+
+## 29. CI on two cores over 120 minutes
+
+The clean-clone CI run of 6fa9844 on two cores (`taskset -c 0,1`) took 130.5 minutes, against 115.9 for 3658763 and the 120 minutes that a 2-core machine allows. Both runs gave the same values.csv as their 8-core runs. The later window at slow adds 0.1 us to five two-tone runs, about 3 CPU minutes or 1.5 minutes on two cores. The rest came from the machine: decks that did not change took more CPU than in the 2-core run of 3658763 (iqtrim 48.4 against 35.0 CPU minutes, the trim points at tt 60.4 against 55.1), and the I/Q configuration took 32.1 minutes against 24.3. No lever was added in this change, so the cause stands unfixed and ci_time in the pending list gives these figures.
