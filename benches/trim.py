@@ -46,8 +46,9 @@ TWOTONE_STEPS_SETTLE = 18000
 # At slow (ss, 1.62 V, -40 C) the bias nodes vbp and vcm still recover from
 # the LO's start 0.25 us after it, with a time constant of about 0.1 us, and
 # the outputs' drift across the window reads 9 to 18 uV. From 0.35 us it
-# reads under 0.5 uV and the IM2 phasor moves by 0.3 uV or less for a window
-# 0.1 us later (design note 28), so the held record at slow opens there.
+# reads 0.2 to 1.9 uV on the five samples and the IM2 phasor moves by 0.3 uV
+# or less for a window 0.1 us later on samples 2, 4 and 5 (design note 28),
+# so the held record at slow opens there.
 SLOW_SETTLE = 0.35e-6
 
 # Settling record: one run long enough for the window to start up to 0.4 us
