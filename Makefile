@@ -59,7 +59,8 @@ trim-record: tools all
 	signoff sim signoff/records/trimrecord.toml trim --corner tt --samples 5 -j 5 --out build/trim_record
 	$(PYTHON) -m analysis.trimsummary record build/trim_record signoff/records/trim_record.md --command "make trim-record"
 
-# CI trim of 30 fixed-seed samples at tt, its summary and IIP2 histogram
+# CI trim of 30 fixed-seed samples at tt with the transistor search beside it,
+# its summary and IIP2 histogram
 TRIM30_SAMPLES ?= 30
 trim30: tools all
 	signoff sim signoff/records/trim30.toml trim --corner tt --samples $(TRIM30_SAMPLES) -j 8 --out build/trim30

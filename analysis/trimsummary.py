@@ -13,6 +13,7 @@ from pathlib import Path
 
 IIP2_MIN_DBM = 45.0
 IIP2_AIM_DBM = 55.0
+IIP2_TRIMMED_DBM = 60.0
 LINE_AGREEMENT_DB = 1.0
 
 # Figures every sample's log must hold
@@ -229,6 +230,31 @@ def spread(values):
     return min(values), statistics.median(values), max(values)
 
 
+def search_columns(samples):
+    """Lines on the model's code against the transistor search's, where every sample has one."""
+    searched = [sample for sample, figures in samples.items() if "code_search" in figures]
+    if not searched:
+        return []
+    if len(searched) != len(samples):
+        missing = ", ".join(str(sample) for sample in samples if sample not in searched)
+        raise SummaryError(f"no code_search where the other samples have one, on sample {missing}")
+    for sample, figures in samples.items():
+        if "code_crossing" not in figures:
+            raise SummaryError(f"sample {sample} has a code_search but no code_crossing")
+    count = len(samples)
+    differences = Counter(figures["code"] - figures["code_search"] for figures in samples.values())
+    lines = [
+        "The transistor search ran beside the model on every sample: codes 0 and 31 on the transistors, "
+        "with the imbalance line's zero crossing rounded to a code. The model's code less the search's "
+        "code is counted below.",
+        "",
+    ]
+    lines += table(("model code less search code", "samples"), sorted(differences.items()))
+    lines += ["", f"The model's code equals the search's on {differences.get(0, 0)} of {count} samples and is "
+              f"within one code of it on {sum(n for d, n in differences.items() if abs(d) <= 1)} of {count}."]
+    return lines
+
+
 def samples_markdown(samples, command, folder, commit):
     iip2 = {sample: figures["iip2_dbm"] for sample, figures in samples.items()}
     bounds = [sample for sample, figures in samples.items() if figures["iip2_bound"]]
@@ -255,6 +281,8 @@ def samples_markdown(samples, command, folder, commit):
         (f"samples at {IIP2_MIN_DBM:g} dBm or more", f"{count - len(misses)} of {count}"),
         (f"samples at {IIP2_AIM_DBM:g} dBm or more",
          f"{sum(value >= IIP2_AIM_DBM for value in iip2.values())} of {count}"),
+        (f"samples at {IIP2_TRIMMED_DBM:g} dBm or more",
+         f"{sum(value >= IIP2_TRIMMED_DBM for value in iip2.values())} of {count}"),
         ("minimum DC offset after trim (mV)", f"{off_low:.2f}"),
         ("median DC offset after trim (mV)", f"{off_middle:.2f}"),
         ("maximum DC offset after trim (mV)", f"{off_high:.2f}"),
@@ -269,15 +297,23 @@ def samples_markdown(samples, command, folder, commit):
 
     lines += ["## 2. Codes", "", "The model's codes are counted below.", ""]
     lines += table(("code", "samples"), sorted(codes.items()))
+    searched = search_columns(samples)
+    if searched:
+        lines += ["", *searched]
     lines += ["", "## 3. Samples", "", "The table below gives one sample a row.", ""]
     rows = []
     for sample, figures in samples.items():
         note = "miss" if figures["iip2_dbm"] < IIP2_MIN_DBM else ""
-        rows.append((sample, figures["code"], shown_iip2(figures["iip2_dbm"], figures["iip2_bound"]),
-                     f"{figures['model_iip2_dbm']:.1f}", f"{figures['offset_after_mv']:.2f}",
-                     f"{figures['gain_db']:.2f}", figures["same_draw"], note))
-    lines += table(("sample", "code", "IIP2 (dBm)", "model IIP2 (dBm)", "offset after (mV)", "gain (dB)",
-                    "same_draw", "note"), rows)
+        row = [sample, figures["code"]]
+        if searched:
+            row += [figures["code_search"], f"{figures['code_crossing']:.2f}"]
+        row += [shown_iip2(figures["iip2_dbm"], figures["iip2_bound"]),
+                f"{figures['model_iip2_dbm']:.1f}", f"{figures['offset_after_mv']:.2f}",
+                f"{figures['gain_db']:.2f}", figures["same_draw"], note]
+        rows.append(row)
+    header = ["sample", "code"] + (["code_search", "crossing"] if searched else []) + [
+        "IIP2 (dBm)", "model IIP2 (dBm)", "offset after (mV)", "gain (dB)", "same_draw", "note"]
+    lines += table(header, rows)
     lines.append("")
     return "\n".join(lines)
 

@@ -51,6 +51,14 @@ TWOTONE_STEPS_SETTLE = 18000
 # so the held record at slow opens there.
 SLOW_SETTLE = 0.35e-6
 
+# At fast (ff, 1.98 V, 85 C) the drift read rings from one start to the next
+# (-3.5, 3.0 and -0.6 uV on sample 4 for starts of 0.25, 0.35 and 0.45 us),
+# and its leak sets the floor that turns a trimmed IIP2 near 65 dBm into a
+# bound. The held record at fast opens at 0.45 us, where the ring has decayed
+# to under 1 uV (design note 28).
+FAST_SETTLE = 0.45e-6
+HELD_SETTLE = {"slow": SLOW_SETTLE, "fast": FAST_SETTLE}
+
 # Settling record: one run long enough for the window to start up to 0.4 us
 # after the CI window, read at each start below
 SETTLING_STARTS = (0.25e-6, 0.35e-6, 0.45e-6, 0.55e-6, 0.65e-6)
@@ -114,7 +122,7 @@ def search(env, header):
 
 def held_settings(corner):
     """The two-tone window of the trim point at a corner."""
-    return dict(TWOTONE, settle=SLOW_SETTLE) if corner == "slow" else TWOTONE
+    return dict(TWOTONE, settle=HELD_SETTLE[corner]) if corner in HELD_SETTLE else TWOTONE
 
 
 def twotone(env, code, settings):
@@ -178,6 +186,11 @@ def shift_of(env, header):
 
 
 def ci_figures(env, header):
+    return ci_run(env, header)[0]
+
+
+def ci_run(env, header):
+    """The CI figures, and the block fit that chose the code."""
     code, fit, model = model_search(env, header)
 
     # The band's LO sessions at tt, with the code just chosen
@@ -189,6 +202,19 @@ def ci_figures(env, header):
     figures.update(model_figures(model, code))
     figures["same_draw"] = check_draws(fit, trimmed, shift=shift_of(env, header))
     figures.update(band)
+    return figures, fit
+
+
+def searched_figures(env, header):
+    """The CI figures at tt, then the transistor search at codes 0 and 31 beside them."""
+    if env["SIGNOFF_CORNER"] != "tt":
+        raise BenchError(f"the transistor search runs at tt only, not at {env['SIGNOFF_CORNER']}")
+    figures, fit = ci_run(env, header)
+    searched, crossing, _, draw_search = search(env, header)
+    require_same_draw({"m1r_delvto_mv": fit["draws"]["m1r_delvto_mv"]}, {"m1r_delvto_mv": draw_search},
+                      "the transistor search")
+    figures.update({"code_search": searched, "code_crossing": crossing,
+                    "code_difference": figures["code"] - searched})
     return figures
 
 
@@ -312,6 +338,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="trim.py")
     parser.add_argument("--record", action="store_true",
                         help="add the transistor search, code 16 and the trim line, at tt")
+    parser.add_argument("--search", action="store_true",
+                        help="the CI figures with the transistor search at codes 0 and 31 beside them, at tt")
     parser.add_argument("--resolution", action="store_true",
                         help="the record on 2 us two-tone records with the floor in half-MHz bins")
     parser.add_argument("--timing", action="store_true",
@@ -331,6 +359,8 @@ def main(argv=None):
         figures = record_figures(env, header, RESOLUTION, line_run=False)
     elif args.record:
         figures = record_figures(env, header, TWOTONE)
+    elif args.search:
+        figures = searched_figures(env, header)
     else:
         figures = ci_figures(env, header)
     print("\n".join(format_figures(figures)))

@@ -23,15 +23,15 @@ def steps(seconds):
     return round(seconds / float(trim.STEP[:-1]) * 1e12)
 
 
-@pytest.mark.parametrize("corner", ["tt", "fast"])
-def test_tt_and_fast_keep_the_window_at_a_quarter_microsecond(corner):
-    assert trim.held_settings(corner) == trim.TWOTONE
-    assert trim.held_settings(corner)["settle"] == pytest.approx(0.25e-6)
+def test_tt_keeps_the_window_at_a_quarter_microsecond():
+    assert trim.held_settings("tt") == trim.TWOTONE
+    assert trim.held_settings("tt")["settle"] == pytest.approx(0.25e-6)
 
 
-def test_slow_opens_its_window_later_and_keeps_the_rest():
-    held = trim.held_settings("slow")
-    assert held["settle"] == pytest.approx(0.35e-6)
+@pytest.mark.parametrize("corner, settle", [("slow", 0.35e-6), ("fast", 0.45e-6)])
+def test_slow_and_fast_open_their_windows_later_and_keep_the_rest(corner, settle):
+    held = trim.held_settings(corner)
+    assert held["settle"] == pytest.approx(settle)
     assert {key: value for key, value in held.items() if key != "settle"} == \
         {key: value for key, value in trim.TWOTONE.items() if key != "settle"}
 
@@ -51,6 +51,15 @@ def test_slow_deck_runs_longer_and_averages_over_its_own_window(netlist):
     assert f"let first = {first}" in deck
     assert f"let last = {first + steps(1e-6) - 1}" in deck
     assert "let first = 18000" not in deck
+
+
+def test_fast_deck_runs_longer_still(netlist):
+    deck = trim.twotone_deck("header.spice", netlist, 16, trim.TWOTONE["window"], trim.FAST_SETTLE)
+    first = steps(0.45e-6)
+    assert first == 32400
+    assert ".tran 13.8888888889p 1.45e-06 0 13.8888888889p" in deck
+    assert f"let first = {first}" in deck
+    assert f"let last = {first + steps(1e-6) - 1}" in deck
 
 
 def test_model_record_still_finds_the_lines_it_rewrites(netlist):

@@ -285,3 +285,47 @@ def test_iq_summary_refuses_a_bound_flag_that_is_not_0_or_1(tmp_path):
     (folder / "command.log").write_text(text.replace("q_iip2_bound = 0", "q_iip2_bound = 2"))
     done = run_cli("iq", tmp_path / "run", tmp_path / "iq_trim.md", "--command", "make iq-trim")
     assert done.returncode == 1 and "q_iip2_bound = 2 is not 0 or 1" in done.stderr
+
+
+def searched_logs(tmp_path, searches):
+    """The three sample logs, each with a transistor search's code and crossing where one is given."""
+    logs = []
+    for sample, search in enumerate(searches, start=1):
+        text = (SAMPLES / "spec" / "trim" / f"tt_sample_{sample}" / "command.log").read_text()
+        if search is not None:
+            code, crossing = search
+            text += f"code_search = {code}\ncode_crossing = {crossing}\n"
+        log = tmp_path / f"sample_{sample}.log"
+        log.write_text(text)
+        logs.append(log)
+    return run_folder(tmp_path, logs)
+
+
+def test_samples_summary_counts_sixty_dbm(tmp_path):
+    out = tmp_path / "trim30.md"
+    done = run_cli("samples", SAMPLES, out, "--command", "make trim30")
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "| samples at 60 dBm or more | 1 of 3 |" in text
+    assert "code_search" not in text
+
+
+def test_samples_summary_sets_the_model_code_against_the_search(tmp_path):
+    # Model codes 19, 11 and 19; searches 20, 11 and 17
+    folder = searched_logs(tmp_path, [(20, 20.31), (11, 10.9), (17, 17.2)])
+    out = tmp_path / "trim30.md"
+    done = run_cli("samples", folder, out, "--command", "make trim30")
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "| -1 | 1 |" in text and "| 0 | 1 |" in text and "| 2 | 1 |" in text
+    assert "equals the search's on 1 of 3 samples and is within one code of it on 2 of 3" in text
+    assert "| 1 | 19 | 20 | 20.31 | 61.2 |" in text
+    assert "| 3 | 19 | 17 | 17.20 | ≥ 58.0 |" in text
+
+
+def test_samples_summary_refuses_a_search_on_some_samples_only(tmp_path):
+    folder = searched_logs(tmp_path, [(20, 20.31), None, (17, 17.2)])
+    out = tmp_path / "trim30.md"
+    done = run_cli("samples", folder, out, "--command", "make trim30")
+    assert_refused(done, "trimsummary", "no code_search where the other samples have one, on sample 2")
+    assert not out.exists()
