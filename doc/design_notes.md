@@ -337,3 +337,19 @@ Speeding vbp and vcm would take more current in MP0 or a smaller filter, which n
 ## 29. CI on two cores over 120 minutes
 
 The clean-clone CI run of 6fa9844 on two cores (`taskset -c 0,1`) took 130.5 minutes, against 115.9 for 3658763 and the 120 minutes that a 2-core machine allows. Both runs gave the same values.csv as their 8-core runs. The later window at slow adds 0.1 us to five two-tone runs, about 3 CPU minutes or 1.5 minutes on two cores. The rest came from the machine: decks that did not change took more CPU than in the 2-core run of 3658763 (iqtrim 48.4 against 35.0 CPU minutes, the trim points at tt 60.4 against 55.1), and the I/Q configuration took 32.1 minutes against 24.3. No lever was added in this change, so the cause stands unfixed and ci_time in the pending list gives these figures.
+
+## 30. Held figures at fast read as bounds
+
+At fast (ff, 1.98 V, 85 C) the drift read across the window rings in sign from one start to the next (-3.5, 3.0 and -0.6 uV on sample 4 for starts of 0.25, 0.35 and 0.45 us, note 28), and two of the five held figures of the CI runs of 3658763 and 6fa9844 were bounds (samples 4 and 5, 54.2 and 54.0 dBm). Their IM2 is about 3 uV at the held code, so a drift read of 3.5 uV sets the floor. The held record at fast now opens its window at 0.45 us (`FAST_SETTLE` in `benches/trim.py`), which adds 0.2 us to each of the five fast two-tone runs of 1.25 us, about 16% of their CPU. No device changed.
+
+`signoff sim signoff/mixer.toml trim --corner fast --samples 5` on the tree of commit 410bdc3 (extracted core, the other blocks schematic) gives the held figures below, against the CI run of 6fa9844 with the window at 0.25 us.
+
+| Sample, code | IIP2 from 0.25 us (dBm) | drift (uV) | IIP2 from 0.45 us (dBm) | drift (uV) | IM2 from 0.45 us (uV) |
+|---|---|---|---|---|---|
+| 1, 21 | 54.28 | -2.66 | 53.99 | 0.29 | -11.43 - 1.07j |
+| 2, 10 | 51.72 | -4.34 | 51.60 | -1.83 | 14.95 + 0.46j |
+| 3, 18 | 54.27 | -3.35 | 54.11 | -0.39 | -11.14 - 0.23j |
+| 4, 21 | ≥ 54.19 | -3.51 | 65.06 | -0.58 | 3.02 - 1.03j |
+| 5, 16 | ≥ 54.04 | -3.58 | ≥ 65.30 | -0.98 | 3.11 + 0.13j |
+
+Four of the five are measured. Sample 5 is still a bound, at 65.3 dBm: its drift read of 0.98 uV leaks into the floor too close to its IM2 of about 3.1 uV, where sample 4's 0.58 uV against 3.2 uV does not. The gains move by 0.00002 dB or less and the IIP3 by 0.009 dB or less (sample 1, 0.698 against 0.707 dBm).
