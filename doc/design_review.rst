@@ -340,7 +340,11 @@ bench or run that now covers it.
        have recovered (design note 28): ``tests/test_held_window.py`` holds
        the decks' window at each corner, and the clean-clone CI run of
        6fa9844 measures four of the five held figures at slow (drift reads
-       of -0.46 to 1.92 uV). At fast two remain bounds (held_fast pending).
+       of -0.46 to 1.92 uV). At fast it opens at 0.45 us, where the ring
+       of the drift read has decayed (design note 30), and the clean-clone
+       CI run of bcac11e measures four of the five held figures at fast
+       (drift reads of -1.83 to 0.29 uV); sample 5 is still a bound at
+       65.3 dBm.
    * - R24
      - The trim points at slow and fast, the band points and the iqtrim
        points read a fit or a typical pass that another point stored in
@@ -382,6 +386,10 @@ bench or run that now covers it.
        design note 27 records eleven attempts at the model on the five
        samples, none of which puts more of them on the transistors'
        nearest code than the model as built (samples 1, 2 and 5).
+       ``make trim30`` (commit 410bdc3) runs the transistor search beside
+       the model on 30 samples: the codes agree within one code on 17,
+       none of which reads under 54.2 dBm, and all six samples under
+       50 dBm differ by two codes or more (design note 31).
    * - R27
      - The drawn blocks' fingers and checks were left out of the budget.
      - Serious

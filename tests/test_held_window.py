@@ -43,23 +43,15 @@ def test_default_deck_is_the_bench_as_written(netlist):
     assert "let last = 89999" in deck
 
 
-def test_slow_deck_runs_longer_and_averages_over_its_own_window(netlist):
-    deck = trim.twotone_deck("header.spice", netlist, 21, trim.TWOTONE["window"], trim.SLOW_SETTLE)
-    first = steps(0.35e-6)
-    assert first == 25200
-    assert ".tran 13.8888888889p 1.35e-06 0 13.8888888889p" in deck
+@pytest.mark.parametrize("corner, first, stop", [("slow", 25200, "1.35e-06"), ("fast", 32400, "1.45e-06")])
+def test_held_deck_runs_longer_and_averages_over_its_own_window(netlist, corner, first, stop):
+    settle = trim.held_settings(corner)["settle"]
+    deck = trim.twotone_deck("header.spice", netlist, 21, trim.TWOTONE["window"], settle)
+    assert steps(settle) == first
+    assert f".tran 13.8888888889p {stop} 0 13.8888888889p" in deck
     assert f"let first = {first}" in deck
     assert f"let last = {first + steps(1e-6) - 1}" in deck
     assert "let first = 18000" not in deck
-
-
-def test_fast_deck_runs_longer_still(netlist):
-    deck = trim.twotone_deck("header.spice", netlist, 16, trim.TWOTONE["window"], trim.FAST_SETTLE)
-    first = steps(0.45e-6)
-    assert first == 32400
-    assert ".tran 13.8888888889p 1.45e-06 0 13.8888888889p" in deck
-    assert f"let first = {first}" in deck
-    assert f"let last = {first + steps(1e-6) - 1}" in deck
 
 
 def test_model_record_still_finds_the_lines_it_rewrites(netlist):

@@ -34,7 +34,7 @@ The core (M1, the switching pair and both trimmed loads) is drawn in common cent
 
 ## Results
 
-Every row of the specification is met in the whole `.ci/run` of commit 6fa9844 on a clean clone beside a copy of shared/, with an empty HOME and CI=true (the CI run), where `signoff run` closed with SIGNOFF PASS on all three configurations on 8 cores and on two. Its values.csv differs from that of the CI run of 3658763 only in the held two-tone figures at slow, whose window now opens at 0.35 us (design note 28): the held IIP2, IIP3 by at most 0.005 dB and gain by at most 0.00002 dB. That of 3658763 differs from the CI run of a371037, which most of the datasheet's figures name, only in the conv and model_gain figures, which moved by at most 0.0011 dB when conv's settling was cut to 0.1 us (design note 26). The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
+Every row of the specification is met in the whole `.ci/run` of commit bcac11e on a clean clone beside a copy of shared/, with an empty HOME and CI=true (the CI run), where `signoff run` closed with SIGNOFF PASS on all three configurations on 8 cores; it was not run on two cores. Its values.csv differs from that of the CI run of 6fa9844 only in the held two-tone figures at fast, whose window now opens at 0.45 us (design note 30): the held IIP2, IIP3 by at most 0.009 dB and gain by at most 0.00002 dB. That of 6fa9844, which ran on 8 cores and on two, differs from the CI run of 3658763 only in the held two-tone figures at slow, whose window opens at 0.35 us (design note 28): the held IIP2, IIP3 by at most 0.005 dB and gain by at most 0.00002 dB. That of 3658763 differs from the CI run of a371037, which most of the datasheet's figures name, only in the conv and model_gain figures, which moved by at most 0.0011 dB when conv's settling was cut to 0.1 us (design note 26). The table gives each row's worst value and where it occurs. The mixer's figures come from the extracted core with the boost, the LO buffer and the bias as schematics, so signoff's own table marks them "met on the schematic". A figure marked > is a bound.
 
 | Row | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The I/Q variant's rows are the project's own, in `signoff/iq.toml`, and all are 
 | core drc, lvs, pex | `mixer_core` alone | no violation, match | no violation, 101 devices and 13 ports match, 424.9 fF of wiring | | drawn core |
 | core function | conversion gain of the core with schematic surroundings | at least 10 dB | 15.16 dB | fast | extracted core |
 
-The two-tone post counts the output's drift across its window in the floor. At slow the bias nodes still recover 0.25 us after the LO starts and the record read 9 to 18 uV of drift there, so the held record at slow opens its window at 0.35 us, and four of its five figures are measured, not bounds (datasheet section 9, design note 28). At fast samples 4 and 5 are still bounds (held_fast in `signoff/pending`).
+The two-tone post counts the output's drift across its window in the floor. At slow the bias nodes still recover 0.25 us after the LO starts and the record read 9 to 18 uV of drift there, so the held record at slow opens its window at 0.35 us, and four of its five figures are measured, not bounds (datasheet section 9, design note 28). At fast the read rings from one start to the next, so the held record there opens at 0.45 us, and four of its five figures are measured; sample 5 is still a bound at 65.3 dBm (design note 30).
 
 The four planted faults are caught: switch_gates_one_phase by function_tt, tail_wire_load_2p by model_gain, trim_unit_wrong_output by LVS and q_lo_swapped by iq_phase_tt.
 
@@ -145,6 +145,8 @@ The times below are read from the run folders of the clean-clone CI run of 36587
 | the corner's draw shift, two operating points | under 1 s |
 | core drc, lvs and pex together | 11 s |
 
+The whole `.ci/run` of commit bcac11e, whose held record at fast opens its window 0.2 us later, was run in the same way on 8 cores only, with no other simulation on the machine. It closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 405 pytest cases passed, in 40.1 minutes of wall time and 266.1 busy CPU minutes. The core's checks ended after 3.3 minutes, the I/Q configuration after 36.7 and the mixer after 40.0. Its trim points took 55.6, 59.6 and 57.7 CPU minutes at tt, slow and fast, against 58.2, 58.5 and 52.2 in the run of 6fa9844, the model bench 8.0 against 7.2, the mixer faults' command points 6.8 against 6.9, and iqtrim 51.5 against 42.1 with its decks unchanged. The later window at fast adds 0.2 us to each of the five fast runs of 1.25 us, about 5 CPU minutes, and the rest of the rise is the machine's speed again (iqtrim 22% slower, the tt points 4% faster). A 2-core run of bcac11e was not made: at the 2-core runs' 0.53 minutes of wall time a busy CPU minute it would take about 140 minutes (an estimate, not a run), over the 120 of a 2-core machine's CI.
+
 The whole `.ci/run` of commit 6fa9844, whose held record at slow opens its window 0.1 us later, was run in the same way, once on 8 cores and once on two, with no other simulation on the machine. Both closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 401 pytest cases passed, and gave the same values.csv. On 8 cores it took 38.2 minutes of wall time and 248.2 busy CPU minutes. The core's checks ended after 1.3 minutes, the I/Q configuration after 30.2 and the mixer after 36.8. Its trim points took 58.2, 58.5 and 52.2 CPU minutes at tt, slow and fast, against 57.1, 52.5 and 46.0 in the run of 3658763. The later window adds 0.1 us to each of the five slow runs of 1.25 us, about 3 CPU minutes, and decks that did not change took 2 to 21% more CPU than in the run of 3658763 (the fast two-tone runs 31.0 against 27.6 CPU minutes, iqtrim 42.1 against 34.9), so most of the rise is the machine's speed. On two cores (`taskset -c 0,1`, configurations one after another) it took 130.5 minutes and 248.3 busy CPU minutes, over the 120 minutes of a 2-core machine's CI. The core's checks took 1.8 minutes, the I/Q configuration 32.1 against 24.3 in the 2-core run of 3658763 and the mixer 94.9 against 88.9. Decks that did not change ran slower than in that run: the iqtrim decks took 48.4 CPU minutes against 35.0 and the trim points at tt 60.4 against 55.1, and the trim points at fast 46.9 against 45.2, so the machine ran 4 to 38% slower than then, and the slow window's 3 CPU minutes add about 1.5 minutes on two cores.
 
 The shares of the command benches in the runs of 6fa9844, summed over the cpu_seconds of their points' run folders, are below. The decks that signoff runs itself (conv, supply, noise, iqconv, iqsupply, the core's conv and the I/Q fault's iqconv) were not summed for this run; in the run of 3658763 they took about 20 CPU minutes on 8 cores (table below), and the rest of each total is theirs and the build's.
@@ -187,12 +189,12 @@ The conv, supply, noise, iqconv and iqsupply decks are timed by wall time, which
 
 Every trim point runs its sample's block sessions (about 3.0 CPU minutes) and the model's 32-code search (about 0.9) on its own typical header, so a held point at slow or fast costs the whole typical chain as well as its two-tone run, and every iqtrim point runs its own typical pass. Against the clean-clone run of adc37a8 made on the same machine the same day (28.0 minutes and 181.2 CPU minutes, failing only the lock, which had changed), that is about 45 CPU minutes more. The clean-clone run of 9772a28, with every point on its own and nothing shortened yet, took 35.6 minutes and 230.3 CPU minutes, and its values.csv equals that of adc37a8 byte for byte (design note 26).
 
-CI is therefore over the plan's 200 CPU minutes and the specification's 30 minutes on 8 cores, and over the 110 minutes that the plan allows on two cores. The run of 3658763 was inside a 2-core machine's 120 minutes, and that of 6fa9844, on a slower day, was not (130.5 minutes). Of the levers in sight only 0.1 us of settling for conv and iqconv held its figures. The two-tone's and the block sessions' doubled step and both cheaper model searches moved figures or codes, and 50 ns of settling for the I/Q short pass moved two phase departures at slow by more than 0.02 degrees (design note 26). The machine's speed also moves between runs by more than those levers save: the clean-clone run of 4205cf8, with the same trim decks, took 16 to 20% more CPU for its two-tone runs than the run of 9772a28, and 41.6 minutes and 261.7 CPU minutes. ci_time stands in `signoff/pending` with these figures.
+CI is therefore over the plan's 200 CPU minutes and the specification's 30 minutes on 8 cores, and over the 110 minutes that the plan allows on two cores. The run of 3658763 was inside a 2-core machine's 120 minutes, and that of 6fa9844, on a slower day, was not (130.5 minutes); that of bcac11e took 266.1 CPU minutes on 8 cores, which puts a 2-core run near 140 minutes by the same ratio (an estimate, not a run). Of the levers in sight only 0.1 us of settling for conv and iqconv held its figures. The two-tone's and the block sessions' doubled step and both cheaper model searches moved figures or codes, and 50 ns of settling for the I/Q short pass moved two phase departures at slow by more than 0.02 degrees (design note 26). The machine's speed also moves between runs by more than those levers save: the clean-clone run of 4205cf8, with the same trim decks, took 16 to 20% more CPU for its two-tone runs than the run of 9772a28, and 41.6 minutes and 261.7 CPU minutes. ci_time stands in `signoff/pending` with these figures.
 
 ## 3. Open items
 
-Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the Q channel of sample 3 in the I/Q variant, which reads 44.0 dBm at the end of its trim range in `make iq-trim` (the I/Q rows themselves run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10% and whose code is the transistors' nearest on samples 1, 2 and 5 only, after eleven more attempts at the model that put no more samples on it (design note 27), the held figures at fast, where samples 4 and 5 are still bounds (design note 28), the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and CI's time, which is over its budget on 8 cores since every point runs its own typical chain (section 2).
+Rows not met yet and parts not built yet stand in `signoff/pending` with their best figures, and CI prints that list. Every row of the specification is met in the CI run. The open items are the Q channel of sample 3 in the I/Q variant, which reads 44.0 dBm at the end of its trim range in `make iq-trim` (the I/Q rows themselves run with IIP2 codes 16), the model's trim line, whose slope is 0.82 to 1.29 times the transistors' on the five samples against an aim of 10% and whose code is the transistors' nearest on samples 1, 2 and 5 only, after eleven more attempts at the model that put no more samples on it (design note 27), the block sessions, which open their windows before the mixer has settled (datasheet sections 4 and 9), and CI's time, which is over its budget on 8 cores since every point runs its own typical chain (section 2).
 
-The records outside CI are recorded here with their commits. `make trim-record`, `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make block-timing` ran at commit a371037. `make trim30` ran at commit a371037 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 10 figures printed as bounds), summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
+The records outside CI are recorded here with their commits. `make model-curve` and `make settling` ran at commit 343a84c, on the settled bench and the present model. `make trim-record` ran at commit 343a84c and again at commit 410bdc3, which gave the same record. `make block-timing` ran at commit a371037. `make trim30` ran at commit 410bdc3 and trimmed 30 samples, all at 45 dBm or more (minimum 45.7, median 57.4 dBm, 21 at 55 dBm or more, 8 at 60 dBm or more, 10 figures printed as bounds), with the transistor search beside the model on every sample, summarized in `signoff/records/trim30.md` and drawn in `doc/trim30.png`. Its figures and codes equal those of its run at commit a371037. The model's code lies within one code of the search's on 17 of 30 samples, none of which reads under 54.2 dBm, and the six samples under 50 dBm are all among the 13 where the two differ by two codes or more (design note 31). The twotone bench at the three corners (`signoff sim signoff/mixer.toml twotone --corner tt,slow,fast`) ran at commit a371037 for the datasheet's section 3.1 and its corners plot. `make model-band`, `make resolution`, `make crossings` and `make tempco` were last run on earlier commits (datasheet sections 3.3, 5, 8.3 and 9), before the mixer was made to settle, and were not repeated.
 
-`make trim-record`, `make model-curve` and `make trim30` were not rerun for the slow window, which none of them reads, and the model and every deck that they run at tt are unchanged since the commits named above, so the trim30 record still gives neither each sample's transistor search code nor the count at 60 dBm. Read from its committed table, 8 of the 30 samples reach 60 dBm or more (bounds counted as their bound) and 21 reach 55. `make band` is new and has not been run on its own; its sessions run in every trim point at tt of the CI run. The records above were not rerun after the store's removal, which changed no deck that they write. Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.
+`make model-curve` was not rerun: the model and the decks that it runs are unchanged since commit 343a84c, and the trim record, which runs the same model search on its own, gave the same figures at 410bdc3. `make band` is new and has not been run on its own; its sessions run in every trim point at tt of the CI run. The records above were not rerun after the store's removal, which changed no deck that they write. Not run so far: the tempco run on the extracted core or with the model's codes, the crossings with mismatch or with the two-tone, trim or model benches, and the band edges on the transistors for samples 3 to 5. The design review's findings and their coverage are in doc/design_review.rst, and the design failures met, with their causes and fixes, in doc/design_notes.md.

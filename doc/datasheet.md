@@ -93,10 +93,10 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 | | fast | 15.02 | 15.11 | 15.15 | at least 10 |
 | IIP3 (dBm) | tt | -0.49 | -0.33 | -0.23 | at least -5 |
 | | slow | -0.37 | -0.19 | -0.11 | at least -5 |
-| | fast | 0.16 | 0.56 | 0.71 | at least -5 |
+| | fast | 0.15 | 0.56 | 0.70 | at least -5 |
 | IIP2 (dBm) | tt, trimmed | 49.8 | > 61.5 | 66.7 | at least 45 |
 | | slow, held | 45.9 | 49.3 | > 62.4 | at least 35 |
-| | fast, held | 51.7 | > 54.2 | 54.3 | at least 35 |
+| | fast, held | 51.6 | 54.0 | > 65.3 | at least 35 |
 | DC offset after trim (mV) | tt | -11.18 | 3.85 | 15.12 | none |
 | | slow | -10.61 | 3.61 | 15.14 | none |
 | | fast | -11.32 | 4.22 | 14.92 | none |
@@ -104,7 +104,7 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 | | slow | 0.369 | 0.379 | 0.388 | none |
 | | fast | 0.411 | 0.419 | 0.426 | none |
 
-The gain and iip3 rows read these fifteen points, and signoff's own table of the CI run counts 15 values for each. The held record at slow now opens its window at 0.35 us (section 9), and at tt and fast at 0.25 us, so the slow rows of IIP2, IIP3 and DC offset come from the clean-clone CI run of commit 6fa9844 (extracted core), where every other figure of the table read as in the CI run. One held figure at slow (sample 1) and two at fast (samples 4 and 5) are bounds set by the drift read of section 9, not by the IM2 bin. With the window at 0.25 us, as in the CI runs of a371037 and 3658763, four of the five at slow were bounds (43.1 to 49.2 dBm), and the IIP3 at slow read up to 0.005 dB lower.
+The gain and iip3 rows read these fifteen points, and signoff's own table of the CI run counts 15 values for each. The held record opens its window at 0.35 us at slow and at 0.45 us at fast (section 9), and at 0.25 us at tt. The slow rows of IIP2, IIP3 and DC offset come from the clean-clone CI run of commit 6fa9844 and the fast rows from that of commit bcac11e (extracted core), where every other figure of the table read as in the CI run. One held figure at slow (sample 1) and one at fast (sample 5) are bounds set by the drift read of section 9, not by the IM2 bin. With the window at 0.25 us, as in the CI runs of a371037 and 3658763, four of the five at slow were bounds (43.1 to 49.2 dBm) and two of the five at fast (54.2 and 54.0 dBm), the IIP3 at slow read up to 0.005 dB lower and that at fast up to 0.009 dB higher.
 
 ### 3.3 Corner crossings
 
@@ -129,15 +129,15 @@ Each sample's code is chosen by the behavioural model (section 8) on the sample'
 
 ### 4.2 Results
 
-The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The trimmed and held figures come from the CI run, the held figures at slow from the clean-clone CI run of commit 6fa9844 (section 3.2), the figures at code 16 and the line from `make trim-record` (commit 343a84c, `signoff/records/trim_record.md`), whose runs at the model's code gave the CI run's figures to the printed digit. The model's figures are its own.
+The limits are 45 dBm after trim at tt and 35 dBm held at slow and fast. These are draws of the extracted mixer. The trimmed and held figures come from the CI run, the held figures at slow from the clean-clone CI run of commit 6fa9844 and at fast from that of commit bcac11e (section 3.2), the figures at code 16 and the line from `make trim-record` (commit 343a84c, rerun at commit 410bdc3 with every figure the same, `signoff/records/trim_record.md`), whose runs at the model's code gave the CI run's figures to the printed digit. The model's figures are its own.
 
 | Sample | Model's code | IIP2 at code 16 (dBm) | Model's IIP2 at 16 (dBm) | IIP2 trimmed (dBm) | Model's IIP2 at its code (dBm) | Held, slow (dBm) | Held, fast (dBm) | Band, model (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 21 | 45.1 | 44.2 | > 63.7 | 66.9 | > 62.4 | 54.3 | 64.2 |
-| 2 | 10 | 42.9 | 42.0 | > 61.5 | 66.0 | 45.9 | 51.7 | 62.2 |
-| 3 | 18 | 44.7 | 49.0 | 49.8 | 63.3 | 45.9 | 54.3 | 62.3 |
-| 4 | 21 | 47.4 | 42.8 | 56.5 | 68.9 | 62.3 | > 54.2 | 67.2 |
-| 5 | 16 | 66.7 | 62.5 | 66.7 | 62.5 | 49.3 | > 54.0 | 61.3 |
+| 1 | 21 | 45.1 | 44.2 | > 63.7 | 66.9 | > 62.4 | 54.0 | 64.2 |
+| 2 | 10 | 42.9 | 42.0 | > 61.5 | 66.0 | 45.9 | 51.6 | 62.2 |
+| 3 | 18 | 44.7 | 49.0 | 49.8 | 63.3 | 45.9 | 54.1 | 62.3 |
+| 4 | 21 | 47.4 | 42.8 | 56.5 | 68.9 | 62.3 | 65.1 | 67.2 |
+| 5 | 16 | 66.7 | 62.5 | 66.7 | 62.5 | 49.3 | > 65.3 | 61.3 |
 
 The DC offset before and after trim at tt and the transistors' IM2 phasors come from the same record. The best code is that of the line through the phasors at code 16 and at the model's code (code 17 where the model chose 16). Every sample prints same_draw = 1.
 
@@ -176,20 +176,22 @@ The figure shows sample 1. The model follows the transistors to within 1.9 dB at
 
 ### 4.4 Thirty samples
 
-`make trim30` trims 30 fixed-seed mismatch samples at tt with the model's code and confirms each with one two-tone run at that code, as the CI trim bench does (`signoff/records/trim30.md`, commit a371037, the settled bench, extracted core). Samples 1 to 5 are the five of the CI run and give its figures. Every sample reaches the 45 dBm row.
+`make trim30` trims 30 fixed-seed mismatch samples at tt with the model's code and confirms each with one two-tone run at that code, as the CI trim bench does, and runs the transistor search at codes 0 and 31 beside it (`signoff/records/trim30.md`, commit 410bdc3, the settled bench, extracted core). Its IIP2 figures, codes and offsets equal those of the record of commit a371037. Samples 1 to 5 are the five of the CI run and give its figures. Every sample reaches the 45 dBm row.
 
 | Figure | Value |
 |---|---|
 | IIP2 after trim, minimum, median and maximum (dBm) | 45.7, 57.4, 66.7 |
 | samples at 45 dBm or more | 30 of 30 |
 | samples at 55 dBm or more | 21 of 30 |
+| samples at 60 dBm or more | 8 of 30 |
+| model's code equal to the transistor search's, within one code | 5 of 30, 17 of 30 |
 | DC offset after trim, magnitude, minimum, median and maximum (mV) | 0.54, 6.66, 29.48 |
 | codes chosen | 7 to 30, code 16 on five samples |
 | figures printed as bounds | 10 of 30 |
 
 ![Trimmed IIP2 of 30 samples](trim30.png)
 
-The lowest samples are 26 (45.7 dBm at code 7) and 14 and 29 (48.6 and 48.8 dBm at code 18). The record runs one code a sample, so it does not show how far each code lies from the transistors' best. The earlier record on the unsettled bench (commit 0f2bfeb) gave 46.6, 56.4 and 62.9 dBm with 5 bounds.
+The lowest samples are 26 (45.7 dBm at code 7) and 14 and 29 (48.6 and 48.8 dBm at code 18). Where the model's code lies within one code of the transistor search's (17 samples), no sample reads under 54.2 dBm. The six samples under 50 dBm are all among the 13 where the two differ by two codes or more (design note 31). The search is itself an estimate: on the five samples of section 4.2 it gives the line's nearest code on two, where the model gives it on three. The record runs one two-tone a sample, so it does not show how far each code lies from the transistors' best. The earlier record on the unsettled bench (commit 0f2bfeb) gave 46.6, 56.4 and 62.9 dBm with 5 bounds.
 
 ## 5. Linearity
 
@@ -326,7 +328,7 @@ ngspice drops the temperature coefficient of res_xhigh_po (about -2.5e-3 per K i
 
 ngspice's res_xhigh_po body is a behavioural resistor that makes no noise in .noise, so the noise estimate misses about 5% of the load noise.
 
-The two-tone records start their 1 us window 0.25 us after the LO starts. The mixer settles in that time (design note 16): when the window starts 0.2 us later, the trimmed IM2 phasor moves by 0.06 to 0.27 uV on samples 1 to 3 at tt and by 0.53 and 0.71 uV on samples 1 and 2 at slow (`make settling`, commit 343a84c). The gate bias recovers through R_B and the coupling capacitor, so an application with a coupling capacitor larger than the benches' 5 pF settles more slowly (20 pF took about 0.4 us). The post reads the output's drift across the window and counts its leak into the IM2 bin in the floor. That read still gives 1 to 4 uV on settled records at tt, from the IF tones' own settling and the simulator's error, so a trimmed IM2 under about 10 uV is printed as a bound, and trimmed IIP2 is resolved to about 60 to 64 dBm at tt. At slow (ss, 1.62 V, -40 C) the bias nodes vbp, vcm and vbn still recover from the LO's start 0.25 us after it, and the read gave 8.8 to 17.6 uV there, which made four of the five held figures bounds. The held record at slow therefore opens its window at 0.35 us, where the read gives 0.2 to 1.9 uV and the IM2 phasor has moved by 0.71 uV or less (design note 28), at about 8% more CPU for the five slow two-tone runs. At fast the read rings in sign from one start to the next (-3.5, 3.0 and -0.6 uV on sample 4 for starts of 0.25, 0.35 and 0.45 us), so a start of 0.35 us would not clear it. The window at fast stays at 0.25 us, samples 4 and 5 stay bounds there, and held_fast stands in the pending list.
+The two-tone records start their 1 us window 0.25 us after the LO starts. The mixer settles in that time (design note 16): when the window starts 0.2 us later, the trimmed IM2 phasor moves by 0.06 to 0.27 uV on samples 1 to 3 at tt and by 0.53 and 0.71 uV on samples 1 and 2 at slow (`make settling`, commit 343a84c). The gate bias recovers through R_B and the coupling capacitor, so an application with a coupling capacitor larger than the benches' 5 pF settles more slowly (20 pF took about 0.4 us). The post reads the output's drift across the window and counts its leak into the IM2 bin in the floor. That read still gives 1 to 4 uV on settled records at tt, from the IF tones' own settling and the simulator's error, so a trimmed IM2 under about 10 uV is printed as a bound, and trimmed IIP2 is resolved to about 60 to 64 dBm at tt. At slow (ss, 1.62 V, -40 C) the bias nodes vbp, vcm and vbn still recover from the LO's start 0.25 us after it, and the read gave 8.8 to 17.6 uV there, which made four of the five held figures bounds. The held record at slow therefore opens its window at 0.35 us, where the read gives 0.2 to 1.9 uV and the IM2 phasor has moved by 0.71 uV or less (design note 28), at about 8% more CPU for the five slow two-tone runs. At fast the read rings in sign from one start to the next (-3.5, 3.0 and -0.6 uV on sample 4 for starts of 0.25, 0.35 and 0.45 us), so a start of 0.35 us would not clear it. The held record at fast opens at 0.45 us, at about 16% more CPU for the five fast two-tone runs, where the read gives -1.83 to 0.29 uV and four of the five held figures are measured (51.6 to 65.1 dBm); sample 5 is still a bound at 65.3 dBm (design note 30).
 
 The model's block sessions open their windows 50 ns after the LO starts, before the mixer has settled. With the LO run 0.4 us longer first, the pair's code-dependent IM2 coefficient kpair_g falls by 2.6 to 8.9% on the five samples at tt, the running-LO parameters move by 0.8% or less, and sample 4's code moves from 21 to 22 (`make block-timing`, commit a371037, design note 17). Settling the pair-IM2 session in CI would have cost about 100 CPU minutes when every trim and band point ran its own fit, and about 25 now that each sample's fit runs once (design note 19). It has not been tried, so the sessions keep their timing and the shift stands in the pending list.
 

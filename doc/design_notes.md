@@ -352,4 +352,8 @@ At fast (ff, 1.98 V, 85 C) the drift read across the window rings in sign from o
 | 4, 21 | ≥ 54.19 | -3.51 | 65.06 | -0.58 | 3.02 - 1.03j |
 | 5, 16 | ≥ 54.04 | -3.58 | ≥ 65.30 | -0.98 | 3.11 + 0.13j |
 
-Four of the five are measured. Sample 5 is still a bound, at 65.3 dBm: its drift read of 0.98 uV leaks into the floor too close to its IM2 of about 3.1 uV, where sample 4's 0.58 uV against 3.2 uV does not. The gains move by 0.00002 dB or less and the IIP3 by 0.009 dB or less (sample 1, 0.698 against 0.707 dBm).
+Four of the five are measured. Sample 5 is still a bound, at 65.3 dBm: its drift read of 0.98 uV leaks into the floor too close to its IM2 of about 3.1 uV, where sample 4's 0.58 uV against 3.2 uV does not. The gains move by 0.00002 dB or less and the IIP3 by 0.009 dB or less (sample 1, 0.698 against 0.707 dBm). The clean-clone CI run of bcac11e gives the same figures to every printed digit. The five fast two-tone runs took 57.7 CPU minutes of trim points at fast in that run against 52.2 in the run of 6fa9844, on a day when unchanged decks ran up to 22% slower, so the window's own cost of about 5 CPU minutes is an estimate from the simulated time.
+
+## 31. The model's code against the transistor search on 30 samples
+
+`make trim30` at commit 410bdc3 runs the transistor search (codes 0 and 31 on the transistors, the imbalance line's zero crossing rounded to a code) beside the model on each of the 30 samples at tt, and confirms the model's code with one two-tone run as in CI. Every IIP2 figure, code and offset equals that of the record of a371037. The model's code equals the search's on 5 of 30 samples and lies within one code of it on 17. Of those 17 none reads under 54.2 dBm (median 58.9, 6 at 60 dBm or more). The other 13, where the two differ by two codes or more, hold all six samples under 50 dBm (3, 7, 14, 17, 26 and 29, from 45.7 to 49.8 dBm, differences of 2 to 6 codes) and read 53.8 dBm at the median. The search is not the transistors' null either: on the five samples of the trim record it gives codes 20, 11, 20, 20 and 17 against the nulls' nearest 21, 10, 20, 20 and 16, two of five, where the model gives three. A disagreement of two codes or more thus marks the samples that the model trims worst, but neither estimate alone finds the null, and the record does not show which of the two lies nearer on the 25 samples outside the trim record, because it runs one two-tone a sample. Nothing in the product changed with this record.
