@@ -145,7 +145,7 @@ The times below are read from the run folders of the clean-clone CI run of 36587
 | the corner's draw shift, two operating points | under 1 s |
 | core drc, lvs and pex together | 11 s |
 
-The whole `.ci/run` of commit bcac11e, whose held record at fast opens its window 0.2 us later, was run in the same way on 8 cores only, with no other simulation on the machine. It closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 405 pytest cases passed, in 40.1 minutes of wall time and 266.1 busy CPU minutes. The core's checks ended after 3.3 minutes, the I/Q configuration after 36.7 and the mixer after 40.0. Its trim points took 55.6, 59.6 and 57.7 CPU minutes at tt, slow and fast, against 58.2, 58.5 and 52.2 in the run of 6fa9844, the model bench 8.0 against 7.2, the mixer faults' command points 6.8 against 6.9, and iqtrim 51.5 against 42.1 with its decks unchanged. The later window at fast adds 0.2 us to each of the five fast runs of 1.25 us, about 5 CPU minutes, and the rest of the rise is the machine's speed again (iqtrim 22% slower, the tt points 4% faster). A 2-core run of bcac11e was not made: at the 2-core runs' 0.53 minutes of wall time a busy CPU minute it would take about 140 minutes (an estimate, not a run), over the 120 of a 2-core machine's CI.
+The whole `.ci/run` of commit bcac11e, whose held record at fast opens its window 0.2 us later, was run in the same way on 8 cores only, with no other simulation on the machine. It closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 405 pytest cases passed, in 40.1 minutes of wall time and 266.1 busy CPU minutes. The core's checks ended after 3.3 minutes, the I/Q configuration after 36.8 and the mixer after 40.0. Its trim points took 55.6, 59.6 and 57.7 CPU minutes at tt, slow and fast, against 58.2, 58.5 and 52.2 in the run of 6fa9844, the model bench 8.0 against 7.2, the mixer faults' command points 6.8 against 6.9, and iqtrim 51.5 against 42.1 with its decks unchanged. The later window at fast adds 0.2 us to each of the five fast runs of 1.25 us, about 5 CPU minutes, and the rest of the rise is the machine's speed again (iqtrim 22% slower, the tt points 4% faster). A 2-core run of bcac11e was not made: at the 2-core runs' 0.53 minutes of wall time a busy CPU minute it would take about 140 minutes (an estimate, not a run), over the 120 of a 2-core machine's CI.
 
 The whole `.ci/run` of commit 6fa9844, whose held record at slow opens its window 0.1 us later, was run in the same way, once on 8 cores and once on two, with no other simulation on the machine. Both closed with SIGNOFF PASS on core, mixer and iq, with every fault caught and 401 pytest cases passed, and gave the same values.csv. On 8 cores it took 38.2 minutes of wall time and 248.2 busy CPU minutes. The core's checks ended after 1.3 minutes, the I/Q configuration after 30.2 and the mixer after 36.8. Its trim points took 58.2, 58.5 and 52.2 CPU minutes at tt, slow and fast, against 57.1, 52.5 and 46.0 in the run of 3658763. The later window adds 0.1 us to each of the five slow runs of 1.25 us, about 3 CPU minutes, and decks that did not change took 2 to 21% more CPU than in the run of 3658763 (the fast two-tone runs 31.0 against 27.6 CPU minutes, iqtrim 42.1 against 34.9), so most of the rise is the machine's speed. On two cores (`taskset -c 0,1`, configurations one after another) it took 130.5 minutes and 248.3 busy CPU minutes, over the 120 minutes of a 2-core machine's CI. The core's checks took 1.8 minutes, the I/Q configuration 32.1 against 24.3 in the 2-core run of 3658763 and the mixer 94.9 against 88.9. Decks that did not change ran slower than in that run: the iqtrim decks took 48.4 CPU minutes against 35.0 and the trim points at tt 60.4 against 55.1, and the trim points at fast 46.9 against 45.2, so the machine ran 4 to 38% slower than then, and the slow window's 3 CPU minutes add about 1.5 minutes on two cores.
 

@@ -96,7 +96,7 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 | | fast | 0.15 | 0.56 | 0.70 | at least -5 |
 | IIP2 (dBm) | tt, trimmed | 49.8 | > 61.5 | 66.7 | at least 45 |
 | | slow, held | 45.9 | 49.3 | > 62.4 | at least 35 |
-| | fast, held | 51.6 | 54.0 | > 65.3 | at least 35 |
+| | fast, held | 51.6 | 54.1 | > 65.3 | at least 35 |
 | DC offset after trim (mV) | tt | -11.18 | 3.85 | 15.12 | none |
 | | slow | -10.61 | 3.61 | 15.14 | none |
 | | fast | -11.32 | 4.22 | 14.92 | none |

@@ -352,7 +352,7 @@ At fast (ff, 1.98 V, 85 C) the drift read across the window rings in sign from o
 | 4, 21 | ≥ 54.19 | -3.51 | 65.06 | -0.58 | 3.02 - 1.03j |
 | 5, 16 | ≥ 54.04 | -3.58 | ≥ 65.30 | -0.98 | 3.11 + 0.13j |
 
-Four of the five are measured. Sample 5 is still a bound, at 65.3 dBm: its drift read of 0.98 uV leaks into the floor too close to its IM2 of about 3.1 uV, where sample 4's 0.58 uV against 3.2 uV does not. The gains move by 0.00002 dB or less and the IIP3 by 0.009 dB or less (sample 1, 0.698 against 0.707 dBm). The clean-clone CI run of bcac11e gives the same figures to every printed digit. The five fast two-tone runs took 57.7 CPU minutes of trim points at fast in that run against 52.2 in the run of 6fa9844, on a day when unchanged decks ran up to 22% slower, so the window's own cost of about 5 CPU minutes is an estimate from the simulated time.
+Four of the five are measured. Sample 5 is still a bound, at 65.3 dBm: its drift read of 0.98 uV leaks into the floor too close to its IM2 of about 3.1 uV, where sample 4's 0.58 uV against 3.2 uV does not. The gains move by 0.00002 dB or less and the IIP3 by 0.009 dB or less (sample 1, 0.698 against 0.707 dBm). The clean-clone CI run of bcac11e gives the same figures to every printed digit. The five trim points at fast, each with its typical chain and its two-tone run, took 57.7 CPU minutes in that run against 52.2 in the run of 6fa9844, on a day when unchanged decks ran up to 22% slower, so the window's own cost of about 5 CPU minutes is an estimate from the simulated time (0.2 us more on five runs of 1.25 us).
 
 ## 31. The model's code against the transistor search on 30 samples
 
