@@ -437,5 +437,7 @@ bench or run that now covers it.
        another, each on every core.
      - The clean-clone CI run of 3658763 on two cores (``taskset -c 0,1``):
        115.9 minutes with the configurations one after another and no core
-       running two simulations, against 110. ci_time stands in the pending
-       list.
+       running two simulations, against 110. That of 6fa9844 took 130.5
+       minutes on a slower day. bcac11e was run on 8 cores only (266.1 busy
+       CPU minutes); no 2-core run of it was made. ci_time stands in the
+       pending list.
