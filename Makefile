@@ -9,7 +9,7 @@ TOOLS   := ngspice openvaf magic netgen klayout signoff taskset
 STAMP   := build/requirements.stamp
 LOGS    := build/logs
 
-.PHONY: all tables gds osdi rebuild tools typical trim trim-record trim30 band resolution settling block-timing iq-before iq-trim crossings tempco model-curve model-band plots test pytest signoff clean
+.PHONY: all tables gds osdi rebuild tools typical bits trim trim-record trim30 band resolution settling block-timing iq-before iq-trim crossings tempco model-curve model-band plots test pytest signoff clean
 
 all: tables gds osdi
 
@@ -49,6 +49,10 @@ typical: tools all
 	@for bench in $(TYPICAL); do \
 	  signoff sim signoff/mixer.toml $$bench --corner tt --out build/typical/$$bench || exit 1; \
 	done
+
+# Trim bit weights and code span of the loads, schematic, no mismatch
+bits: tools $(STAMP)
+	signoff sim signoff/records/bits.toml bits --corner tt,slow,fast -j 3 --out build/bits
 
 # Trim of the five mismatch samples at typical
 trim: tools all

@@ -18,7 +18,9 @@ from analysis.twotone import MeasurementError, format_figures
 # resistor, so the simulated body keeps its 25 C value at every temperature.
 # The units are scaled here from their 27 C value to the corner's.
 UNIT_MODEL = "sky130_fd_pr__res_xhigh_po"
-UNIT_COUNT = 31
+UNIT_COUNT = 13
+UNIT_WIDTH = 1.41
+UNIT_LENGTH = 49.87
 TC1_BASE = -1.47e-3
 TC1_PER_RS = -5e-7
 TC2 = 2.7e-6
@@ -85,7 +87,7 @@ def unit_deck(header, length, mult):
 Vrs rsnode 0 1
 Rrs rsnode 0 {{sw_sky130_fd_pr__res_xhigh_po_rs}}
 Vunit unit 0 {OUTPUT_DROP}
-XU unit 0 0 {UNIT_MODEL} w=0.35 l={length} mult={mult}
+XU unit 0 0 {UNIT_MODEL} w={UNIT_WIDTH} l={length} mult={mult}
 .control
 set num_threads=1
 op
@@ -110,9 +112,9 @@ def unit_scale(env, temp):
     ratio of the two units shows the body scale and the held mismatch.
     """
     folder = env["SIGNOFF_DIR"]
-    rs, plain = unit_resistance(os.path.join(folder, "unit_plain"), env["SIGNOFF_HEADER"], 40, 1)
+    rs, plain = unit_resistance(os.path.join(folder, "unit_plain"), env["SIGNOFF_HEADER"], UNIT_LENGTH, 1)
     scale, tc1 = scale_factor(rs, temp)
-    length, mult = scaled_unit(40, scale)
+    length, mult = scaled_unit(UNIT_LENGTH, scale)
     _, scaled = unit_resistance(os.path.join(folder, "unit_scaled"), env["SIGNOFF_HEADER"], f"{length:.6f}", f"{mult:.8f}")
     ratio = scaled / plain
     if abs(ratio / scale - 1) > UNIT_TOLERANCE:

@@ -40,52 +40,40 @@ XMP0 db0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * Supply-end switches
 * Unit 3 um / 0.15 um is about 1.2 kOhm on at tt and below 2 kOhm at ss,
-* 1.62 V and -40 C, under 1% of a 294 kOhm unit. Bit k has 2^k fingers.
+* 1.62 V and -40 C, so each bit's switch stays under 1% of its resistors.
+* Bit k is 2^k unit widths, drawn as fingers of at most 12 um, because
+* every extracted finger costs a device in every run and the switch's
+* share is too small for finger matching to move a bit's weight.
 XMS0 s0 db0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMS1 s1 db1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2
-+ ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMS2 s2 db2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4
-+ ad=1.74 as=2.61 pd=13.16 ps=19.74
-XMS3 s3 db3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8
-+ ad=3.48 as=4.35 pd=26.32 ps=32.9
-XMS4 s4 db4 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16
-+ ad=6.96 as=7.83 pd=52.64 ps=59.22
+XMS1 s1 db1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMS2 s2 db2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS3 s3 db3 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=2
++ ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMS4 s4 db4 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4
++ ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * Trim units
-* R_u = 296 R_L (294.8 kOhm), so codes 0 to 31 span -9.9% to +9.9%
-* imbalance in 0.64% steps. Every unit is its own instance to keep its own
-* mismatch draw.
-XRU0_1 s0 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU1_1 s1 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU1_2 s1 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU2_1 s2 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU2_2 s2 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU2_3 s2 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU2_4 s2 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU3_1 s3 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU3_2 s3 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU3_3 s3 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU3_4 s3 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU3_5 s3 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU3_6 s3 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU3_7 s3 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU3_8 s3 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_1 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_2 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_3 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_4 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_5 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_6 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_7 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_8 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_9 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_10 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_11 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_12 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_13 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_14 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_15 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
-XRU4_16 s4 out vss sky130_fd_pr__res_xhigh_po w=0.35 l=40
+* Unit R_u / 4 = 73.7 kOhm at w = 1.41 um, for R_u = 296 R_L, so codes
+* 0 to 31 span -9.9% to +9.9% imbalance in 0.64% steps. The kit's width
+* of 1.41 um gives five times the effective width of a 0.35 um unit.
+* Bits 4 and 3 are units in parallel, bit 2 one unit, and bits 1 and 0
+* units in series, so 13 units give weights of 16, 8, 4, 2 and 1. Every
+* unit is its own instance to keep its own mismatch draw.
+XRU4_1 s4 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU4_2 s4 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU4_3 s4 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU4_4 s4 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU3_1 s3 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU3_2 s3 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU2_1 s2 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU1_1 s1 j1 vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU1_2 j1 out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU0_1 s0 j0a vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU0_2 j0a j0b vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU0_3 j0b j0c vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
+XRU0_4 j0c out vss sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
 
 .ends trim_load

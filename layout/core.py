@@ -196,36 +196,47 @@ def tap_strip(kind, x0, y0, x1, y1):
 # ----------------------------------------------------------------------------
 # Resistor array
 # ----------------------------------------------------------------------------
-UNIT_L    = 40.0
-UNIT_W    = 0.35
+UNIT_L    = 49.87
+UNIT_W    = 1.41
 HEAD      = 2.08
 RL_W      = 4.0
 RL_HALF   = 4.85
 RL_UPPER  = 10.5
-PITCH     = 1.0
-RL_CENTRE = 5.175
+PITCH     = 2.06
+URPM_EDGE = 0.46
+RL_CENTRE = 6.235
 MID_X     = 2.0
-FIRST     = 9.85
+FIRST     = 11.44
 
-# Ruler order spreads every bit over the half row
-RULER = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4]
+# Half row, axis outwards, mirrored on the other side
+# Bit 2's single unit of each load sits on the axis. Each series pair of
+# bit 0 is adjacent, so its bottom joint stays in li.
+HALF_ROW = [("p", 4), ("n", 4), ("p", 3), ("n", 3), ("p", 0), ("p", 0),
+            ("n", 0), ("n", 0), ("p", 1), ("n", 1), ("p", 4), ("n", 4)]
+AXIS     = [(-PITCH / 2, "p", 2), (PITCH / 2, "n", 2)]
 
-# s buses, nearest the array first, then their centres
-S_ORDER = [("p", 4), ("n", 4), ("p", 3), ("n", 3), ("p", 2),
-           ("n", 2), ("p", 1), ("n", 1), ("p", 0), ("n", 0)]
-S_Y = {key: 43.75 + i * 1.0 for i, key in enumerate(S_ORDER)}
+# Top buses, nearest the array first
+# Bits 0 and 1 are even series chains, so they start on an s bus and end
+# at the top as well: on a top output bus, tied down to the output bus.
+TOP_ORDER = [("out", "p"), ("out", "n"), ("j0", "p"), ("j0", "n")] + [
+    (load, bit) for bit in (4, 3, 2, 1, 0) for load in ("p", "n")]
+TOP_Y = {key: UNIT_L + 3.75 + i * 1.0 for i, key in enumerate(TOP_ORDER)}
 
-OUT_Y = {"p": -5.8, "n": -4.0}
+# Bottom buses: bit 1's joint across the axis, then the outputs
+J1_Y  = {"p": -2.6, "n": -3.3}
+OUT_Y = {"p": -5.6, "n": -4.2}
 
 VSS_BAR = (-7.2, -6.7)
-SPINE   = 42.5
+SPINE   = 40.4
 
 
 def unit_head(x, y0, y1):
-    rect(LICON, x - 0.095, y0, x + 0.095, y1)
-    rect(LI, x - 0.175, y0 - 0.08, x + 0.175, y1 + 0.08)
-    for y in row(y0, y1, 0.17, 0.36):
-        square(MCON, x, y, 0.17)
+    for xs in (x - 0.355, x + 0.355):
+        rect(LICON, xs - 0.095, y0, xs + 0.095, y1)
+    rect(LI, x - UNIT_W / 2, y0 - 0.08, x + UNIT_W / 2, y1 + 0.08)
+    for xs in (x - 0.54, x - 0.18, x + 0.18, x + 0.54):
+        for y in row(y0, y1, 0.17, 0.36):
+            square(MCON, xs, y, 0.17)
 
 
 def xres(x):
@@ -233,8 +244,28 @@ def xres(x):
     rect(POLYRES, x - UNIT_W / 2, 0, x + UNIT_W / 2, UNIT_L)
     unit_head(x, -2.0, 0.0)
     unit_head(x, UNIT_L, UNIT_L + 2.0)
-    rect(MET1, x - 0.16, -2.05, x + 0.16, 0.055)
-    rect(MET1, x - 0.16, UNIT_L - 0.055, x + 0.16, UNIT_L + 2.05)
+    rect(MET1, x - 0.655, -2.05, x + 0.655, 0.055)
+    rect(MET1, x - 0.655, UNIT_L - 0.055, x + 0.655, UNIT_L + 2.05)
+
+
+def up(x, key, taps):
+    """Top head to a top bus."""
+    y = TOP_Y[key]
+    strap(x, UNIT_L + 0.5, y + 0.16, 0.32)
+    via1(x, y)
+    taps[key].append(x)
+
+
+def down(x, y, taps, key):
+    """Bottom head to a bottom bus."""
+    strap(x, y - 0.16, -0.5, 0.32)
+    via1(x, y)
+    taps[key].append(x)
+
+
+def li_joint(xa, xb):
+    """Bottom heads of two adjacent units joined in li."""
+    rect(LI, min(xa, xb), -1.6, max(xa, xb), -0.4)
 
 
 def rl(x, base):
@@ -253,33 +284,44 @@ def rl(x, base):
 
 
 def resistor_array():
-    s_taps = {key: [] for key in S_ORDER}
-    out_taps = {"p": [], "n": []}
+    taps = {key: [] for key in TOP_ORDER}
+    taps.update({("j1", load): [] for load in ("p", "n")})
+    taps.update({("bottom", load): [] for load in ("p", "n")})
 
-    # Bit 0 either side of the axis, then the same half row on both sides
-    half = [(load, bit) for bit in RULER for load in ("p", "n")]
-    placements = [(-0.5, "p", 0), (0.5, "n", 0)]
+    # Units
+    # Bits 2 to 4 run from their s bus to the output. Bit 1 runs from the
+    # left unit's s bus through the bottom joint to the right unit, which
+    # ends on the top output bus. Bit 0 runs left inner, left outer, across
+    # the top joint, right outer, right inner.
+    placements = list(AXIS)
     for side in (-1, 1):
-        for i, (load, bit) in enumerate(half):
+        for i, (load, bit) in enumerate(HALF_ROW):
             placements.append((side * (FIRST + i * PITCH), load, bit))
-    dummies = [side * (FIRST + (len(half) + d) * PITCH) for side in (-1, 1) for d in (0, 1)]
-
     for x, load, bit in placements:
         xres(x)
-        ys = S_Y[(load, bit)]
-        strap(x, UNIT_L + 0.5, ys + 0.16, 0.32)
-        via1(x, ys)
-        s_taps[(load, bit)].append(x)
-        yo = OUT_Y[load]
-        strap(x, yo - 0.16, -0.5, 0.32)
-        via1(x, yo)
-        out_taps[load].append(x)
+        if bit >= 2:
+            up(x, (load, bit), taps)
+            yo = OUT_Y[load]
+            down(x, yo, taps, ("bottom", load))
+        elif bit == 1:
+            up(x, (load, 1) if x < 0 else ("out", load), taps)
+            down(x, J1_Y[load], taps, ("j1", load))
+    for load in ("p", "n"):
+        inner = FIRST + HALF_ROW.index((load, 0)) * PITCH
+        outer = inner + PITCH
+        up(-inner, (load, 0), taps)
+        up(-outer, ("j0", load), taps)
+        up(outer, ("j0", load), taps)
+        up(inner, ("out", load), taps)
+        li_joint(-inner, -outer)
+        li_joint(inner, outer)
 
     # Dummies, both heads to the vss spine
-    for x in dummies:
-        xres(x)
+    count = len(HALF_ROW)
     for side in (-1, 1):
-        inner = side * (FIRST + len(half) * PITCH) - side * 0.16
+        for d in (0, 1):
+            xres(side * (FIRST + (count + d) * PITCH))
+        inner = side * (FIRST + count * PITCH - 0.655)
         rect(MET1, inner, -2.05, side * SPINE, 0.055)
         rect(MET1, inner, UNIT_L - 0.055, side * SPINE, UNIT_L + 2.05)
 
@@ -300,7 +342,7 @@ def resistor_array():
         for xv in (x - 0.35, x, x + 0.35):
             square(VIA1, xv, yo, 0.15)
         rect(MET2, x - 0.5, yo - 0.13, x + 0.5, yo + 0.13)
-        out_taps[load].append(x)
+        taps[("bottom", load)].append(x)
 
     # Midpoints, upper bottom head to the lower top head across the axis
     upper, lower = RL_UPPER - 1.0, RL_HALF + 1.0
@@ -320,28 +362,47 @@ def resistor_array():
     rect(MET3, -RL_CENTRE - 0.6, lower - 0.3, -MID_X + 0.3, lower + 0.3)
 
     # Implants and resistor markers
-    last = FIRST + (len(half) + 1) * PITCH
-    rect(PSDM, -last - 0.35, -HEAD - 0.11, last + 0.35, UNIT_L + HEAD + 0.11)
-    rect(NPC, -last - 0.35, -HEAD - 0.095, last + 0.35, UNIT_L + HEAD + 0.095)
-    rect(URPM, -1.135, -HEAD - 0.2, 1.135, UNIT_L + HEAD + 0.2)
+    last = FIRST + (count + 1) * PITCH + UNIT_W / 2
+    axis = PITCH / 2 + UNIT_W / 2
+    rect(PSDM, -last - 0.175, -HEAD - 0.11, last + 0.175, UNIT_L + HEAD + 0.11)
+    rect(NPC, -last - 0.175, -HEAD - 0.095, last + 0.175, UNIT_L + HEAD + 0.095)
+    rect(URPM, -axis - URPM_EDGE, -HEAD - 0.2, axis + URPM_EDGE, UNIT_L + HEAD + 0.2)
     for side in (-1, 1):
-        rect(URPM, side * (FIRST - 0.635), -HEAD - 0.2, side * (last + 0.635), UNIT_L + HEAD + 0.2)
-    return s_taps, out_taps
+        rect(URPM, side * (FIRST - UNIT_W / 2 - URPM_EDGE), -HEAD - 0.2,
+             side * (last + URPM_EDGE), UNIT_L + HEAD + 0.2)
+    return taps
+
+
+def top_output_risers(taps):
+    """Top output buses down to the output buses, in met3 over the units."""
+    # Each riser sits in the gap beyond the bus's last unit, so that no
+    # via2 lands on a unit's via1.
+    for load in ("p", "n"):
+        x = max(taps[("out", load)]) + PITCH / 2
+        taps[("out", load)].append(x)
+        via2(x, TOP_Y[("out", load)])
+        rect(MET3, x - 0.2, OUT_Y[load] - 0.165, x + 0.2, TOP_Y[("out", load)] + 0.165)
+        via2(x, OUT_Y[load])
+        taps[("bottom", load)].append(x)
 
 
 # ----------------------------------------------------------------------------
 # Supply-end switches and bit inverters
 # ----------------------------------------------------------------------------
-SW_Y0     = 55.2
-SW_W      = 3.0
-NTAP      = (54.2, 54.61)
-INV_RAIL  = (58.9, 59.2)
-PINV_Y0   = 59.6
-NINV_Y0   = 61.14
-GAP_Y     = 60.79
-NWELL_TOP = 60.69
-VSS_RAIL  = (61.96, 62.37)
-CHANNEL_Y = {bit: 62.95 + 0.6 * bit for bit in range(5)}
+# Bit k is 2^k unit widths of 3 um in fingers of at most 12 um, tops
+# aligned under the gate bars.
+SW_FINGERS = {0: (1, 3.0), 1: (1, 6.0), 2: (1, 12.0), 3: (2, 12.0), 4: (4, 12.0)}
+SW_TALL   = 12.0
+NTAP      = (TOP_Y[TOP_ORDER[-1]] + 1.45, TOP_Y[TOP_ORDER[-1]] + 1.86)
+SW_TOP    = NTAP[1] + 0.59 + SW_TALL
+INV_RAIL  = (SW_TOP + 0.7, SW_TOP + 1.0)
+PINV_Y0   = SW_TOP + 1.4
+NINV_Y0   = SW_TOP + 2.94
+GAP_Y     = SW_TOP + 2.59
+NWELL_TOP = SW_TOP + 2.49
+VSS_RAIL  = (SW_TOP + 3.76, SW_TOP + 4.17)
+CHANNEL_Y = {bit: SW_TOP + 4.75 + 0.6 * bit for bit in range(5)}
+DRAIN_BAR = (SW_TOP - 1.5, SW_TOP - 0.6)
 INV_W     = 1.35
 COL_GAP   = 1.2
 
@@ -370,7 +431,7 @@ def inverter(xi, bit, load, trim_label):
 
     # Output down to the switch gate in li
     xo = pfet.region(1)
-    rect(LI, xo - 0.085, SW_Y0 + SW_W + 0.235, xo + 0.085, NINV_Y0 + 0.42 - 0.04)
+    rect(LI, xo - 0.085, SW_TOP + 0.235, xo + 0.085, NINV_Y0 + 0.42 - 0.04)
 
     if load == "p":
         label(MET1, trim_label, xi, GAP_Y)
@@ -388,13 +449,13 @@ def inverter(xi, bit, load, trim_label):
     return xo, xi
 
 
-def switch(x0, nf):
+def switch(x0, nf, width):
     """Supply-end pfet: sources down to the n-tap bar, drains to a met2 bar
     and a via2 for the riser. Returns the device and the riser x."""
-    device = Mos(x0, SW_Y0, SW_W, 0.15, nf)
+    device = Mos(x0, SW_TOP - width, width, 0.15, nf)
     device.implant(PSDM)
     for f in range(nf):
-        device.finger(f, y1=SW_Y0 + SW_W + 0.155)
+        device.finger(f, y1=SW_TOP + 0.155)
     drains = []
     for r in range(nf + 1):
         x = device.region(r)
@@ -403,16 +464,16 @@ def switch(x0, nf):
             strap(x, NTAP[0] + 0.2, hi)
         else:
             strap(x, lo, hi)
-            square(VIA1, x, 57.35, 0.15)
+            square(VIA1, x, SW_TOP - 0.85, 0.15)
             drains.append(x)
-    rect(MET2, drains[0] - 0.2, 56.7, drains[-1] + 0.2, 57.6)
+    rect(MET2, drains[0] - 0.2, DRAIN_BAR[0], drains[-1] + 0.2, DRAIN_BAR[1])
     riser = (drains[0] + drains[-1]) / 2
-    square(VIA2, riser, 56.95, 0.2)
+    square(VIA2, riser, SW_TOP - 1.25, 0.2)
     return device, riser
 
 
 def switch_row():
-    nf = {bit: 2 ** bit for bit in range(5)}
+    nf = {bit: SW_FINGERS[bit][0] for bit in range(5)}
     width = {bit: max(nf[bit] * 0.44 + SD, INV_W) for bit in range(5)}
     columns = []
     x = -COL_GAP / 2
@@ -430,12 +491,12 @@ def switch_row():
     channel = {bit: [] for bit in range(5)}
     risers = {}
     for load, bit, x0 in columns:
-        device, risers[(load, bit)] = switch(x0, nf[bit])
+        device, risers[(load, bit)] = switch(x0, *SW_FINGERS[bit])
         xo, xc = inverter(x0 + 0.3, bit, load, "trim%d" % bit)
         channel[bit].append(xc)
         g0 = device.gate(0)[0]
         g1 = device.gate(nf[bit] - 1)[1]
-        gate_bar(g0, g1, SW_Y0 + SW_W + 0.155, li_to=xo, metal=False)
+        gate_bar(g0, g1, SW_TOP + 0.155, li_to=xo, metal=False)
 
     # trimb channel in met1
     for bit, xs in channel.items():
@@ -444,8 +505,8 @@ def switch_row():
 
     # Risers from the drain bars to the s buses
     for key, x in risers.items():
-        ys = S_Y[key]
-        rect(MET3, x - 0.2, ys - 0.2, x + 0.2, 57.15)
+        ys = TOP_Y[key]
+        rect(MET3, x - 0.2, ys - 0.2, x + 0.2, SW_TOP - 1.05)
         via2(x, ys)
 
     # Rails, well and taps
@@ -456,6 +517,22 @@ def switch_row():
     for xv in (xl, xr):
         rect(MET1, xv - 0.25, NTAP[0] - 0.05, xv + 0.25, INV_RAIL[1])
     rect(NWELL, xl - 0.4, NTAP[0] - 0.3, xr + 0.4, NWELL_TOP)
+
+    # Upper n-tap under the inverter rail
+    # The 12 um switches put the inverters' pfets beyond latch-up reach of
+    # the lower tap. This strip is contacted only in the gaps between the
+    # columns, because the inverter outputs cross it in li.
+    y0, y1 = INV_RAIL[0] - 0.05, INV_RAIL[1] + 0.06
+    yc = (INV_RAIL[0] + INV_RAIL[1]) / 2
+    rect(TAP, xl, y0, xr, y1)
+    rect(NSDM, xl - 0.125, y0 - 0.125, xr + 0.125, y1 + 0.125)
+    edges = sorted(x0 for _, _, x0 in columns)
+    ends = sorted(x0 + width[bit] for _, bit, x0 in columns)
+    gaps = [(a + b) / 2 for a, b in zip(ends[:-1], edges[1:])]
+    for x in [xl + 0.3, xr - 0.3] + gaps:
+        square(LICON, x, yc, 0.17)
+        rect(LI, x - 0.085, yc - 0.165, x + 0.085, yc + 0.165)
+        square(MCON, x, yc, 0.17)
     tap_strip("p", -SPINE - 0.2, VSS_RAIL[0], SPINE + 0.2, VSS_RAIL[1])
     label(MET1, "vdd", 0.0, (NTAP[0] + NTAP[1]) / 2)
     return risers
@@ -617,20 +694,26 @@ def mim(side, load):
 # Top cell
 # ----------------------------------------------------------------------------
 def main(path):
-    s_taps, out_taps = resistor_array()
+    taps = resistor_array()
     risers = switch_row()
     bus = switching_pair()
     transconductor(bus["t"] - 0.5)
     caps = {"p": mim(-1, "p"), "n": mim(1, "n")}
+    top_output_risers(taps)
 
-    # s buses
-    for key, y in S_Y.items():
-        xs = s_taps[key] + [risers[key]]
+    # Top buses
+    for key, y in TOP_Y.items():
+        xs = taps[key] + ([risers[key]] if key in risers else [])
+        rect(MET2, min(xs) - 0.3, y - 0.25, max(xs) + 0.3, y + 0.25)
+
+    # Bit 1 joints
+    for load, y in J1_Y.items():
+        xs = taps[("j1", load)]
         rect(MET2, min(xs) - 0.3, y - 0.25, max(xs) + 0.3, y + 0.25)
 
     # Output buses
     for load, y in OUT_Y.items():
-        xs = out_taps[load] + [caps[load], -1.0 if load == "p" else 1.0]
+        xs = taps[("bottom", load)] + [caps[load], -1.0 if load == "p" else 1.0]
         rect(MET2, min(xs) - 0.7, y - 0.4, max(xs) + 0.7, y + 0.4)
     label(MET2, "outp", -20.0, OUT_Y["p"])
     label(MET2, "outn", 20.0, OUT_Y["n"])

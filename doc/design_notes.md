@@ -155,6 +155,8 @@ The CI window therefore keeps its start at 0.25 us, and the two-tone runs cost n
 
 The two-tone post now reads the drift across its window as the mean of the differential output over the window's last 50 ns less its mean over the 50 ns before the window. Every product sits on a whole bin of the window, so the steady part cancels exactly. A ramp with that change leaks |D| / (pi k) into bin k, more than any decay with the same change, and that leak enters the floor that decides the bounds. In the settled records above the read still gives 1 to 4 uV at tt, from the IF tones' own settling and the simulator's error at reltol 1e-5, and 18 uV on slow sample 2 at 0.25 us. A trimmed IM2 under about ten times its leak is then printed as a bound, so figures near the null come out as bounds of 55 to 64 dBm where the IM2 bin alone would read more.
 
+The trim figures before this change came from windows that the start-up still leaked into. In the CI runs of 0f2bfeb and 5df30a5, which printed the same figures, the five samples were trimmed to codes 21, 11, 19, 21 and 17 and read 58.2, 56.6, 53.2, 55.2 and 59.7 dBm at tt, 54.7, 50.6, 48.4, 56.1 and 54.5 dBm held at slow and 53.7, 48.8, 59.2, 61.5 and 56.7 dBm held at fast (extracted core). The boost filter and the coupling capacitor moved the codes of samples 2, 3 and 5 to 10, 18 and 16. The 30-sample record on that bench (commit 0f2bfeb) gave 46.6, 56.4 and 62.9 dBm at its minimum, median and maximum, with 5 bounds. The trim line did not come from the start-up. `make model-curve` on the settled bench (commit 343a84c) fits slopes of 7.82 and 8.17 uV a code on the transistors and 9.06 and 9.39 in the model on samples 1 and 2, against 7.81 and 8.25 on the transistors and 9.00 and 9.67 in the model on the unsettled bench (commit ad34cc0). Near the null the transistors' quadrature IM2 fell from 8 to 9 uV to 1.6 and 2.5 uV (codes 21 and 10), which was the start-up's leak.
+
 ## 17. Block sessions read before the mixer has settled
 
 The model's block sessions open their windows 50 ns after the LO starts, so they too read a mixer that is still settling (note 16). `make block-timing` reruns them on the five samples at tt with the LO run 0.4 us longer before each transient session, and without the gate tones, and runs the model's 32-code search on each set (commit a371037, extracted core).
@@ -254,7 +256,7 @@ The Q LO sources had phases of -90 and +90 degrees from t = 0, so the Q LO start
 
 ## 26. CI over its budget once every point runs its own typical chain
 
-Design note 19's store let the trim points at slow and fast, the band points and the iqtrim points at slow and fast read a fit or a typical pass that another point had computed. The store was removed, and every point now runs what it needs on its own typical header in its own run folder (section 4 of the README). The clean-clone CI run of commit 9772a28 (8 cores, empty HOME, CI=true, beside a copy of shared/) was made before any bench was shortened. It closed with SIGNOFF PASS on core, mixer and iq, and its values.csv of all three configurations equals that of a clean-clone run of adc37a8 byte for byte. All 326 figures that the trim, model and conv points of both runs print under the same names are equal, and so are all 215 of the I/Q points. The band's figures moved into the trim points at tt unchanged (iip2_band_min_dbm 64.18, 62.20, 62.35, 67.20 and 61.34 dBm on samples 1 to 5). The codes stayed 21, 10, 18, 21 and 16, and the tail_wire_load_2p fault still read gain errors of 0.637, 0.671 and 0.566 dB. The run took 35.6 minutes of wall time and 230.3 busy CPU minutes, against 28.0 and 181.2 for the run of adc37a8 on the same machine the same day. The plan allows 200 CPU minutes and 30 minutes of wall time.
+Design note 19's store let the trim points at slow and fast, the band points and the iqtrim points at slow and fast read a fit or a typical pass that another point had computed. The store was removed, and every point now runs what it needs on its own typical header in its own run folder (README section 3). The clean-clone CI run of commit 9772a28 (8 cores, empty HOME, CI=true, beside a copy of shared/) was made before any bench was shortened. It closed with SIGNOFF PASS on core, mixer and iq, and its values.csv of all three configurations equals that of a clean-clone run of adc37a8 byte for byte. All 326 figures that the trim, model and conv points of both runs print under the same names are equal, and so are all 215 of the I/Q points. The band's figures moved into the trim points at tt unchanged (iip2_band_min_dbm 64.18, 62.20, 62.35, 67.20 and 61.34 dBm on samples 1 to 5). The codes stayed 21, 10, 18, 21 and 16, and the tail_wire_load_2p fault still read gain errors of 0.637, 0.671 and 0.566 dB. The run took 35.6 minutes of wall time and 230.3 busy CPU minutes, against 28.0 and 181.2 for the run of adc37a8 on the same machine the same day. The plan allows 200 CPU minutes and 30 minutes of wall time.
 
 The levers below were each tried on the decks that the CI run of adc37a8 wrote for sample 3 at tt (extracted core, code 18), run outside signoff, and the promising ones on more samples. CPU times of runs made side by side are compared only with runs made beside them.
 
@@ -267,7 +269,7 @@ The levers below were each tried on the decks that the CI run of adc37a8 wrote f
 | I/Q short pass with 50 ns of settling in place of 0.1 us | gain error within 0.005 dB, phase within 0.02 degrees, code unchanged | 35% less CPU a pass (61 against 94 s, sample 1 at tt). Five samples at tt and two at slow held (0.0031 dB, 0.017 degrees), but the CI run of 4205cf8 moved the phase departure of samples 3 and 4 at slow by 0.021 and 0.026 degrees | no, removed again |
 | I/Q short pass maximum step T_LO/20 or T_LO/30, with 50 ns of settling | as above | 43 and 47 s a pass, phase moved up to 0.035 and 0.022 degrees | no |
 | conv and iqconv with 0.1 us of settling in place of 0.15, and the model's conv record with them | gain within 0.01 dB, model_gain within 0.01 dB, I/Q gain error within 0.005 dB and phase within 0.02 degrees | 12.5% less simulated time. conv gain moved by at most 0.0011 dB, tail minimum not at all, model_gain by at most 0.0006 dB, the iqconv gain error by 0.0039 dB and its phase by 0.0047 degrees, at tt, slow and fast | yes |
-| configurations one after another below six cores | no core runs two simulations | the 2-core run of the README | yes |
+| configurations one after another below six cores | no core runs two simulations | the 2-core run of 3658763 (note 32) | yes |
 
 The model's IM2 is uneven from code to code. On sample 3 the single-code runs took 96147 accepted and 8507 rejected time points for the 90000-point grid, and the IM2 magnitude departs from a straight line in the code by 1 to 2 uV, so a solver change that moves every code by a few microvolts can move the code of least IM2 near a null. This matters for the model's code on the transistors' null (model_trim_line) more than for CI's cost.
 
@@ -357,3 +359,55 @@ Four of the five are measured. Sample 5 is still a bound, at 65.3 dBm: its drift
 ## 31. The model's code against the transistor search on 30 samples
 
 `make trim30` at commit 410bdc3 runs the transistor search (codes 0 and 31 on the transistors, the imbalance line's zero crossing rounded to a code) beside the model on each of the 30 samples at tt, and confirms the model's code with one two-tone run as in CI. Every IIP2 figure, code and offset equals that of the record of a371037. The model's code equals the search's on 5 of 30 samples and lies within one code of it on 17. Of those 17 none reads under 54.2 dBm (median 58.9, 6 at 60 dBm or more). The other 13, where the two differ by two codes or more, hold all six samples under 50 dBm (3, 7, 14, 17, 26 and 29, from 45.7 to 49.8 dBm, differences of 2 to 6 codes) and read 53.8 dBm at the median. The search is not the transistors' null either: on the five samples of the trim record it gives codes 20, 11, 20, 20 and 17 against the nulls' nearest 21, 10, 20, 20 and 16, two of five, where the model gives three. A disagreement of two codes or more thus marks the samples that the model trims worst, but neither estimate alone finds the null, and the record does not show which of the two lies nearer on the 25 samples outside the trim record, because it runs one two-tone a sample. Nothing in the product changed with this record.
+
+## 32. CI over 120 minutes on two cores
+
+Once every point ran its own typical chain (note 26), CI's time grew with each later two-tone window and with the machine's speed from day to day. The table gives the clean-clone `.ci/run` of each commit since, each beside a copy of shared/ with an empty HOME and CI=true. On two cores the run was held to `taskset -c 0,1`, with the configurations one after another. The runs of 3658763, 6fa9844 and bcac11e closed with SIGNOFF PASS on core, mixer and iq with every fault caught, as did the 2-core run of 621aa5b, and the 8-core and 2-core runs of one commit gave the same values.csv. Busy CPU is read from /proc/stat.
+
+| Commit | Change | 8 cores, wall (min) | 8 cores, busy CPU (min) | 2 cores, wall (min) | 2 cores, busy CPU (min) |
+|---|---|---|---|---|---|
+| 3658763 | conv and iqconv settle for 0.1 us (note 26) | 35.4 | 225.4 | 115.9 | 219.1 |
+| 6fa9844 | held window at slow from 0.35 us (note 28) | 38.2 | 248.2 | 130.5 | 248.3 |
+| bcac11e | held window at fast from 0.45 us (note 30) | 40.1 | 266.1 | not run | |
+| 621aa5b | documents and one test file, no bench or cell | 50.5 | about 313 | 150.5 | 260.9 in its run folders |
+
+The runs of 621aa5b are the sixth design review's, and two other runs of the review shared the 8-core machine for its last 12 minutes, so its 8-core figures are high. The table below gives the CPU minutes of each item, summed over its points' run folders. A blank cell was not summed in that run.
+
+| Item | Points | 3658763, 8 cores | 3658763, 2 cores | 6fa9844, 8 cores | 6fa9844, 2 cores | bcac11e, 8 cores |
+|---|---|---|---|---|---|---|
+| trim at tt | 5 | 57.1 | 55.1 | 58.2 | 60.4 | 55.6 |
+| trim held at slow | 5 | 52.5 | 52.0 | 58.5 | 58.2 | 59.6 |
+| trim held at fast | 5 | 46.0 | 45.2 | 52.2 | 46.9 | 57.7 |
+| model bench | 3 | 6.1 | 6.2 | 7.2 | 6.2 | 8.0 |
+| mixer faults' command points | 3 | | | 6.9 | 5.5 | 6.8 |
+| mixer faults with function_tt's conv | 4 | 7.4 | 6.8 | | | |
+| iqtrim | 15 | 34.9 | 35.0 | 42.1 | 48.4 | 51.5 |
+| conv, supply and noise | 7 | 4.5 | 2.8 | | | |
+| core conv | 3 | 3.9 | 2.2 | | | |
+| iqconv | 3 | 7.4 | 6.6 | | | |
+| iqsupply | 1 | 1.6 | 1.1 | | | |
+| q_lo_swapped, one iqconv | 1 | 1.9 | 1.9 | | | |
+| build, pytest, core drc, lvs and pex | | about 2.2 | about 2.1 | | | |
+
+The command benches' runs are timed by their own cpu_seconds. Decks that signoff runs itself are timed by the wall time from deck to log, which on 8 cores includes waiting for a busy core, so their shares fall on two cores.
+
+On 8 cores the core and the mixer share six cores and the I/Q configuration runs on the last two. In the run of 3658763 the build and pytest took 1.4 minutes, the core's checks 1.4, the I/Q rows 23.0 and their fault 1.9, and the mixer's rows 31.8 and faults 2.3. In that of bcac11e the core's checks ended after 3.3 minutes, the I/Q configuration after 36.8 and the mixer after 40.0. On two cores the mixer takes most of the time, 82.7 minutes of rows and 6.2 of faults in the run of 3658763 and 94.9 minutes in all in that of 6fa9844. A fault gets half of the cores, so during the mixer's faults one core ran the model fault's three points one after another while the other had finished the function fault.
+
+The machine's speed moved between runs by more than any change saved. Decks that did not change took 2 to 21% more CPU on 8 cores in the run of 6fa9844 than in that of 3658763 (the fast two-tone runs 31.0 against 27.6 CPU minutes, iqtrim 42.1 against 34.9), and 4 to 38% more on two cores (note 29). In the run of bcac11e iqtrim took 22% more than in that of 6fa9844 and the trim points at tt 4% less. The later windows' own costs are estimates from the simulated time, about 3 CPU minutes for the slow window and about 5 for the fast one. At the 0.53 minutes of 2-core wall time a busy CPU minute of the runs of 3658763 and 6fa9844, bcac11e would take about 140 minutes on two cores (an estimate, not a run). The 2-core run of 621aa5b, with no bench changed since bcac11e, took 150.5.
+
+The table below gives the CPU time of each kind of run, from the run folders of the 8-core run of 3658763, and for the two-tone also from that of 6fa9844.
+
+| Run | CPU time |
+|---|---|
+| conv, extracted core | 76 to 83 s |
+| one two-tone run of 1.25 us, 3658763 | 366 to 371 s at tt, 389 to 406 s at slow, 322 to 338 s at fast |
+| one two-tone run, 6fa9844 (1.35 us at slow) | 377 to 398 s at tt, 440 to 456 s at slow, 350 to 391 s at fast |
+| block sessions of one trim point | running LO 32 to 42 s, held 3 to 5 s, tail tones at two codes 83 to 108 s, gate tones 44 to 54 s |
+| the model's 32-code search | 48 to 58 s |
+| the band's running LO at one frequency | 19 to 22 s |
+| the corner's draw shift, two operating points | under 1 s |
+| core drc, lvs and pex together | 11 s |
+
+The benches had no lever left that held its figures (note 26), and the sixth design review found none in the simulator's settings either (design review R34). The cost sits in the kit's res_xhigh_po model, which is two behavioural resistors an instance. On a two-tone deck cut to 0.3 us, the 66 res_xhigh_po instances of the extracted core (62 units and 4 dummies) took about 72% of the CPU, 78.5 s against 22 s with them replaced by linear resistors. With 36 of them so replaced, leaving 30, the deck took 41% less (59.8 against 101.8 s, three runs side by side). Both are the review's timing measurements and change no figure.
+
+The trim arrays are therefore segmented to 13 units a load (datasheet section 1), 26 units and 4 dummies in the core, which keeps the specification's device and its binary weights. The unit is 1.41 um wide and 49.87 um long. The kit's model divides by an effective width of 1.354 um at that width against 0.271 um at 0.35 um, so a unit 40 um long would be R_u / 5 and stretch the span to about plus and minus 12.3% (design review R35). Whether CI then fits on two cores is decided by the segmented array's 2-core CI run (design review R33).
