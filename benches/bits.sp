@@ -4,7 +4,7 @@ meilo-mixer trim bit conductance bench
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/trim_load.spice
 
-.param code=16 drop=0.38
+.param code=16 drop=0.52
 
 * Loads wired as in mixer_core
 XLP outp t4 t3 t2 t1 t0 b4 b3 b2 b1 b0 vdd 0 trim_load
@@ -28,7 +28,7 @@ XU unit 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=49.87
 
 .control
 set num_threads=1
-let drop = 0.38
+let drop = 0.52
 let gp = vector(32)
 let gn = vector(32)
 

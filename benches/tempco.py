@@ -30,7 +30,7 @@ LENGTH_OFFSET = 0.0592
 UNIT_TOLERANCE = 1e-3
 
 # Load span check
-OUTPUT_DROP = 0.38
+OUTPUT_DROP = 0.52
 
 
 def body_factor(tc1, temp):

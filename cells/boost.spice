@@ -3,9 +3,12 @@
 * ----------------------------------------------------------------------------
 .subckt boost t vbp vdd
 
-* 60 times MP0 in bias, so 1.2 mA of the 2 mA in M1 bypasses the switches
+* 45 times MP0 in bias, so 0.9 mA of the 2 mA in M1 bypasses the switches
 * and loads. L 2 um and Vov near 0.4 V keep its gm, and so its noise, low.
-XMPB t vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=2 nf=48
-+ ad=69.6 as=72.5 pd=493.9 ps=514.5
+* The pair carries the other 1.1 mA, because its current sets how fast it
+* commutates. With 0.8 mA in the pair, a 4 mV threshold difference between
+* the I and Q transconductors put 0.85 degrees between the I/Q outputs.
+XMPB t vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=360 l=2 nf=36
++ ad=52.2 as=55.1 pd=370.44 ps=391.02
 
 .ends boost

@@ -411,3 +411,17 @@ The table below gives the CPU time of each kind of run, from the run folders of 
 The benches had no lever left that held its figures (note 26), and the sixth design review found none in the simulator's settings either (design review R34). The cost sits in the kit's res_xhigh_po model, which is two behavioural resistors an instance. On a two-tone deck cut to 0.3 us, the 66 res_xhigh_po instances of the extracted core (62 units and 4 dummies) took about 72% of the CPU, 78.5 s against 22 s with them replaced by linear resistors. With 36 of them so replaced, leaving 30, the deck took 41% less (59.8 against 101.8 s, three runs side by side). Both are the review's timing measurements and change no figure.
 
 The trim arrays are therefore segmented to 13 units a load (datasheet section 1), 26 units and 4 dummies in the core, which keeps the specification's device and its binary weights. The unit is 1.41 um wide and 49.87 um long. The kit's model divides by an effective width of 1.354 um at that width against 0.271 um at 0.35 um, so a unit 40 um long would be R_u / 5 and stretch the span to about plus and minus 12.3% (design review R35). Whether CI then fits on two cores is decided by the segmented array's 2-core CI run (design review R33).
+
+## 33. The segmented trim array
+
+Each load's array held 31 res_xhigh_po units of 0.35 um by 40 um, bit k being 2^k units in parallel. The kit's model of that resistor is two behavioural resistors an instance, and the 66 instances of the extracted core took about 72% of every two-tone run (note 32). Each array now holds 13 units of 1.41 um by 49.87 um, each R_u / 4: bit 4 four units in parallel, bit 3 two, bit 2 one, bit 1 two in series and bit 0 four in series. The width was chosen for the kit's effective width (1.354 um at w = 1.41 um against 0.271 um at 0.35 um), and the length for R_u / 4 at it: a 40 um unit would be R_u / 5 and stretch the span to about plus and minus 12.3% (design review R35). The switches keep their widths, 2^k times 3 um, with fewer fingers of at most 12 um (bit 3 two, bit 4 four), because the extracted core counts every finger as a device.
+
+`make bits` (`signoff/records/bits.toml`, `benches/bits.sp`) holds both loads at the mixer's 0.38 V drop on the schematic without mismatch and reads each bit's conductance against 2^k / R_u, with R_u taken as four lone units at the same drop, and the imbalance (G_p - G_n) / G_mean at every code. BITS_RUN_TEXT
+
+The core was drawn again (`layout/core.py`). The 26 units and 4 dummies stand in one row, 2.06 um apart. Bit 2's unit of each load sits at the array's axis, one either side, and each half row holds from the axis out bit 4, bit 3, bit 0 of load_p as an adjacent pair, bit 0 of load_n likewise, bit 1 and bit 4 again, the two loads alternating, mirrored in the other half and closed by two dummies, so that every bit of each load has its centroid on the axis. Each adjacent pair of bit 0 is joined in local interconnect at its lower heads, and the two pairs of a load by a bus across the top. Bit 1's two units are joined by a metal 2 bus across the bottom. The units are about 10 um longer than before, so the core grew from 15256 to 18009 um2 (120.4 by 126.7 um to 120.4 by 149.6 um). The extracted core holds 30 res_xhigh_po and 79 MOS instances against 66 and about 140 before. Signoff's drc and lvs of the core pass (60 devices and 33 nets after the dummies are dropped).
+
+On the same machine, each run pinned to a core of its own and both run side by side, the nominal two-tone deck at tt (code 16, no mismatch, extracted core) took 482 CPU seconds on the core of 621aa5b and 207 on the segmented core, 57% less. Gain read 16.515 and 16.514 dB, IIP3 -0.254 and -0.252 dBm, and IIP2 54.69 and 54.28 dBm. The conv gain at tt on the extracted core stayed 16.593 dB.
+
+## 34. Latch-up spacing once the switches were wider
+
+The first drawing of the segmented array gave each bit's switch its full width in fingers of at most 12 um, and Magic's drc full flagged LU.3 on the inverter row: the inverters' pfets sat more than 15 um from the n-tap of the switch row's well, because the taller switches pushed the tap away. The fix is a second n-tap strip under the inverters' supply rail, contacted in the gaps between the inverter columns only, so that it stays clear of the gate wiring. Signoff's drc then reported no violation.
