@@ -19,7 +19,9 @@ and a fourth read a clean-clone CI run point by point with the plan to judge
 gain and IIP3 on the trim points (R19 to R23). A fifth read the CI run of
 adc37a8 point by point with the plan for a CI in which no point reads
 another's result, the model's code on the transistors' null and the drawn
-LO buffer, boost and bias (R24 to R32). Each finding below was shown
+LO buffer, boost and bias (R24 to R32). A sixth read clean-clone CI runs
+of 621aa5b on 8 and on 2 cores with the plan for the segmented trim array,
+the drawn blocks and the top cell (R33 to R39). Each finding below was shown
 with a failing case. The table gives the case, its severity, the fix and the
 bench or run that now covers it.
 
@@ -64,7 +66,9 @@ bench or run that now covers it.
        the tail at 0.444 V or more and the share between 0.388 and 0.414 on
        the schematic (commit d67c584), and the tail at 0.449 V or more and
        the share between 0.386 and 0.419 on the extracted core (commit
-       97ce763).
+       97ce763). With the boost at 0.9 mA, conv reads the share at 0.535
+       to 0.565 and the slow tail at 0.406 V in the CI run of a0ac73e; the
+       crossings have not been run again.
    * - R4
      - IM2 of a trimmed mixer sits 80 to 107 dB under the tones, below the
        floor of default tolerances, so a rule that fails near the floor fails
@@ -374,8 +378,9 @@ bench or run that now covers it.
        3658763 took 225.4 CPU minutes and 35.4 minutes on 8 cores and 115.9
        minutes on two, and that of 6fa9844, with the later window at slow
        and on a slower machine, 248.2 CPU minutes and 38.2 minutes on 8
-       cores and 130.5 minutes on two, so ci_time stands in the pending
-       list.
+       cores and 130.5 minutes on two. The segmented trim array brought
+       the run of a0ac73e to 132.0 CPU minutes, 22.0 minutes on 8 cores and
+       71.3 on two (R33).
    * - R26
      - A transistor confirmation of the code inside every held and band
        point would cost about 190 CPU minutes.
@@ -439,5 +444,64 @@ bench or run that now covers it.
        115.9 minutes with the configurations one after another and no core
        running two simulations, against 110. That of 6fa9844 took 130.5
        minutes on a slower day. bcac11e was run on 8 cores only (266.1 busy
-       CPU minutes); no 2-core run of it was made. ci_time stands in the
-       pending list.
+       CPU minutes); no 2-core run of it was made. The run of a0ac73e, with
+       the segmented trim array, took 71.3 minutes on two cores (R33).
+   * - R33
+     - CI does not fit a 2-core machine: the clean-clone run of 621aa5b took
+       150.5 minutes on two cores against the 120 that CI allows.
+     - Serious
+     - The trim arrays are segmented to 13 units a load, because the kit's
+       res_xhigh_po instances took about 72% of every two-tone run.
+     - The clean-clone CI run of a0ac73e took 22.0 minutes and 132.0
+       busy CPU minutes on 8 cores, and 71.3 minutes and 134.5 busy CPU
+       minutes on two (``taskset -c 0,1``), with SIGNOFF PASS on core, iq
+       and mixer in both (design note 32).
+   * - R34
+     - The simulator's settings are no lever: reltol 1e-4 and KLU saved 4.4%
+       and 2% of a two-tone's CPU and moved IIP3 by about 0.05 dB, and a
+       T_LO / 160 grid doubled the CPU.
+     - Moderate
+     - None in the settings. The cost is cut in the design (R33).
+     - The sixth review's runs of sample 3's two-tone at tt, listed in the
+       plan's section on CI time. No setting of the decks was changed.
+   * - R35
+     - A 1.41 um unit 40 um long is R_u / 5, so the codes would span plus
+       or minus 12.3%.
+     - Serious
+     - Units 49.87 um long, R_u / 4, and each bit shown within 1% of
+       2^k / R_u.
+     - ``make bits`` at commit a0ac73e on the schematic at tt, slow and
+       fast: every bit within 0.31%, 0.36% and 0.56% of 2^k / R_u, codes 0
+       and 31 at -9.90 and +9.90%, -9.54 and +9.54% and -10.24 and +10.24%
+       (design note 33).
+   * - R36
+     - The budget left out the drawn blocks and the top cell, about 30 CPU
+       minutes more.
+     - Serious
+     - Fewer, wider fingers and the new checks run beside the next
+       configuration's points, each landing inside a recorded 2-core run.
+     - Not covered yet: the blocks and the top are not drawn.
+   * - R37
+     - Listing the top cell would break the block sessions' pins and the
+       switch share's source.
+     - Serious
+     - t, gp and gn as test pins of the top, and the boost's supply as a
+       pin of its own.
+     - Not covered yet: the top is not drawn.
+   * - R38
+     - The planted faults would no longer reach the simulated netlist, and
+       trim_unit_wrong_output named a unit of the 31-unit row.
+     - Serious
+     - trim_unit_wrong_output moves to a bit-4 unit of the segmented array.
+       The circuit faults are planted again in the layout scripts once the
+       top is drawn.
+     - trim_unit_wrong_output, moved to a bit-4 unit, is caught by the
+       core's LVS in the CI run of a0ac73e. The circuit faults still reach
+       the netlist while the top is not drawn; planting them in the layout
+       scripts is not covered yet.
+   * - R39
+     - The top's LVS would meet the estimated wire loads of
+       ``cells/mixer.spice``.
+     - Serious
+     - The top's LVS runs against a schematic of its own without them.
+     - Not covered yet: the top is not drawn.

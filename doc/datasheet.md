@@ -4,9 +4,9 @@ I-channel single-balanced downconversion mixer with IIP2 trim, SKY130, 900 MHz L
 
 ## 1. Description
 
-meilo-mixer is the I-channel downconversion mixer of a sub-GHz direct-conversion receiver, for one supply of 1.62 to 1.98 V and -40 to 85 C, with about 16.6 dB of voltage gain. After trim it reaches an IIP2 of 49.8 dBm or more on five fixed-seed mismatch samples at tt, and 45.9 dBm or more when they hold their codes at slow and fast (section 3.2). Each RC load is paralleled by a 5-bit binary-weighted array of switched res_xhigh_po units, so that a deliberate load imbalance cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
+meilo-mixer is the I-channel downconversion mixer of a sub-GHz direct-conversion receiver, for one supply of 1.62 to 1.98 V and -40 to 85 C, with about 16.6 dB of voltage gain. After trim it reaches an IIP2 of 52.2 dBm or more on five fixed-seed mismatch samples at tt, and 41.4 dBm or more when they hold their codes at slow and fast (section 3.2). Each RC load is paralleled by a 5-bit binary-weighted array of switched res_xhigh_po units, so that a deliberate load imbalance cancels the circuit's own even-order asymmetry (Kivekäs et al., Calibration Techniques of Active BiCMOS Mixers, Section III).
 
-A common-source NMOS transconductor (M1, 2 mA) drives an NMOS switching pair through the tail node t. A long-channel PMOS current-boost source takes 1.2 mA of M1's current at the tail, so the switches and loads carry 0.8 mA. Each load is a res_high_po resistor of about 980 ohm, drawn as two series halves, with a cap_mim_m3_1 capacitor of 5.4 pF, which with the 0.5 pF next-stage load places the output pole near 27 MHz. A resistively loaded differential buffer drives the switch gates with 0.5 V peak differential at a high level of vdd - 0.1 V. A PMOS mirror fed from an external 20 uA reference biases every block, and M1's gate comes from a one-tenth replica of M1 under a replica of the on switch.
+A common-source NMOS transconductor (M1, 2 mA) drives an NMOS switching pair through the tail node t. A long-channel PMOS current-boost source takes 0.9 mA of M1's current at the tail, so the switches and loads carry 1.1 mA. Each load is a res_high_po resistor of about 980 ohm, drawn as two series halves, with a cap_mim_m3_1 capacitor of 5.4 pF, which with the 0.5 pF next-stage load places the output pole near 27 MHz. A resistively loaded differential buffer drives the switch gates with 0.5 V peak differential at a high level of vdd - 0.1 V. A PMOS mirror fed from an external 20 uA reference biases every block, and M1's gate comes from a one-tenth replica of M1 under a replica of the on switch.
 
 Each trim array holds 13 res_xhigh_po units of 1.41 um by 49.87 um, each R_u / 4 with R_u = 296 R_L (about 294.8 kOhm). The units make up the bits as the table below shows, and bit k has a supply-end pfet_01v8 switch of 2^k unit widths (3 um by 0.15 um) with its own inverter.
 
@@ -18,14 +18,14 @@ Each trim array holds 13 res_xhigh_po units of 1.41 um by 49.87 um, each R_u / 4
 | 1 | two in series | 2 / R_u | 6 |
 | 0 | four in series | 1 / R_u | 3 |
 
-Code c turns on the bits of c in load_p and those of 31 - c in load_n, so the total trim conductance stays 31 / R_u. The imbalance spans -9.9% at code 0 to +9.9% at code 31 in steps of 0.64%, and code 16 is the default. Each bit's conductance must lie within 1% of 2^k / R_u at every corner (`make bits`). The array is segmented to cut the core's res_xhigh_po instances, each two behavioural resistors in the kit's model, from 66 to 30 (design note 32).
+Code c turns on the bits of c in load_p and those of 31 - c in load_n, so the total trim conductance stays 31 / R_u. The imbalance spans -9.9% at code 0 to +9.9% at code 31 in steps of 0.64%, and code 16 is the default. Each bit's conductance must lie within 1% of 2^k / R_u at every corner (`make bits`). The array is segmented to cut the core's res_xhigh_po instances, each two behavioural resistors in the kit's model, from 66 to 30 (design notes 32 and 33).
 
 The core (transconductor, switching pair and both trimmed loads) is drawn as one cell, `mixer_core`, and simulated from its extraction. The other blocks stay schematic, with estimated wire loads between blocks. Each block listed below is `cells/NAME.spice`.
 
 | Block | Devices |
 |---|---|
 | transconductor | M1 nfet_01v8, 50 um / 0.25 um, 10 fingers |
-| current boost | MPB pfet_01v8_lvt, 480 um / 2 um |
+| current boost | MPB pfet_01v8_lvt, 360 um / 2 um, 36 fingers |
 | switching pair | MSP, MSN nfet_01v8_lvt, 32 um / 0.15 um |
 | trimmed load | R_L as two series res_high_po halves, C_L cap_mim_m3_1, 13 res_xhigh_po units, 5 pfet_01v8 switches, 5 inverters |
 | LO buffer | nfet_01v8 pair and tail, res_high_po loads and bias, MIM input couplers |
@@ -41,7 +41,7 @@ The top-level subcircuit `mixer` has the ports below.
 |---|---|---|---|
 | rf | input | 0.95 V DC, set inside | transconductor gate, driven AC-coupled from 200 ohm (5 pF in the benches) |
 | lop, lon | input | 0.3 V peak each side | 900 MHz LO from 50 ohm each side, AC-coupled inside |
-| outp, outn | output | about vdd - 0.38 V | differential baseband, each loaded by 0.5 pF |
+| outp, outn | output | about vdd - 0.52 V | differential baseband, each loaded by 0.5 pF |
 | trim4 .. trim0 | input | 1.8 V CMOS, static | IIP2 trim code c, 0 to 31 |
 | iref | input | vdd - 0.9 V at tt | 20 uA sunk by an nfet mirror |
 | vdd, vss | supply | 1.8 V (1.62 to 1.98 V) | one supply for every block |
@@ -50,25 +50,25 @@ The gate's DC level comes from the bias block through R_B (20 kOhm), so R_B and 
 
 ## 3. Electrical characteristics
 
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage in 50 ohm, and gain runs from the gate to the differential output. Unless a table says otherwise, figures come from `signoff run` of `signoff/mixer.toml` in the clean-clone `.ci/run` of commit a371037 (the CI run), on the extracted core with the other blocks as schematics. Every run named in this datasheet predates the segmented trim array and drew 31 units of 0.35 um by 40 um a load.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C) and fast (ff, 1.98 V, 85 C, low R and C). Input power is the gate voltage in 50 ohm, and gain runs from the gate to the differential output. Unless a table says otherwise, figures come from `signoff run` of `signoff/mixer.toml` in the clean-clone `.ci/run` of commit a0ac73e on 8 cores (the CI run), on the extracted core with the other blocks as schematics. Runs named at earlier commits predate the segmented trim array (31 units of 0.35 um by 40 um a load) and the boost's 0.9 mA, and their samples drew other mismatch.
 
 ### 3.1 At each corner
 
-The table gives each bench's figures with no mismatch and code 16. The twotone figures come from `signoff sim signoff/mixer.toml twotone --corner tt,slow,fast` at commit a371037, because no row reads that bench (the gain and iip3 rows read the trim points of section 3.2), and > marks a bound.
+The table gives each bench's figures with no mismatch and code 16. No row reads the twotone bench, so its figures come from `signoff sim signoff/mixer.toml twotone --corner tt,slow,fast` at commit a0ac73e, and > marks a bound.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| conversion gain (dB) | conv | 16.59 | 18.18 | 15.16 | at least 10 |
-| conversion gain (dB) | twotone | 16.51 | 18.08 | 15.10 | none |
-| IIP3 (dBm) | twotone | -0.25 | -0.21 | 0.69 | none |
-| IIP2, no mismatch (dBm) | twotone | 54.7 | > 46.2 | > 54.4 | none |
-| two-tone floor with the drift read (dBc) | twotone | -105.7 | -91.2 | -99.4 | none |
-| DC offset (mV) | twotone | 1.16 | 1.31 | 1.14 | none |
-| tail minimum (V) | conv | 0.71 | 0.45 | 0.99 | none |
-| switch share of M1 current | conv | 0.400 | 0.386 | 0.424 | none |
+| conversion gain (dB) | conv | 16.55 | 18.17 | 15.03 | at least 10 |
+| conversion gain (dB) | twotone | 16.49 | 18.08 | 14.97 | none |
+| IIP3 (dBm) | twotone | 2.25 | 0.64 | 3.11 | none |
+| IIP2, no mismatch (dBm) | twotone | 54.4 | > 48.2 | 60.0 | none |
+| two-tone floor with the drift read (dBc) | twotone | -100.7 | -93.2 | -107.5 | none |
+| DC offset (mV) | twotone | 1.44 | 1.52 | 1.45 | none |
+| tail minimum (V) | conv | 0.67 | 0.41 | 0.95 | none |
+| switch share of M1 current | conv | 0.547 | 0.535 | 0.565 | none |
 | iref pin (V) | conv | 0.89 | 0.58 | 1.20 | none |
-| supply current (mA) | supply | 3.02 | | | at most 4, tt only |
-| DSB noise figure, estimate (dB) | noise | 4.47 | 3.70 | 5.01 | at most 12, stretch |
+| supply current (mA) | supply | 3.01 | | | at most 4, tt only |
+| DSB noise figure, estimate (dB) | noise | 4.36 | 3.57 | 5.03 | at most 12, stretch |
 
 ### 3.2 Over the mismatch samples
 
@@ -76,82 +76,65 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 
 | Figure | Corner | Minimum | Median | Maximum |
 |---|---|---|---|---|
-| conversion gain (dB) | tt | 16.40 | 16.52 | 16.56 |
-| | slow | 17.93 | 18.08 | 18.12 |
-| | fast | 15.02 | 15.11 | 15.15 |
-| IIP3 (dBm) | tt | -0.49 | -0.33 | -0.23 |
-| | slow | -0.37 | -0.19 | -0.11 |
-| | fast | 0.15 | 0.56 | 0.70 |
-| IIP2 (dBm) | tt, trimmed | 49.8 | > 61.5 | 66.7 |
-| | slow, held | 45.9 | 49.3 | > 62.4 |
-| | fast, held | 51.6 | 54.1 | > 65.3 |
-| DC offset after trim (mV) | tt | -11.18 | 3.85 | 15.12 |
-| | slow | -10.61 | 3.61 | 15.14 |
-| | fast | -11.32 | 4.22 | 14.92 |
-| switch share | tt | 0.385 | 0.395 | 0.402 |
-| | slow | 0.369 | 0.379 | 0.388 |
-| | fast | 0.411 | 0.419 | 0.426 |
+| conversion gain (dB) | tt | 16.33 | 16.37 | 16.45 |
+| | slow | 17.89 | 17.92 | 18.03 |
+| | fast | 14.82 | 14.90 | 14.95 |
+| IIP3 (dBm) | tt | 1.44 | 1.92 | 1.99 |
+| | slow | 0.09 | 0.40 | 0.49 |
+| | fast | 2.67 | 2.78 | 3.01 |
+| IIP2 (dBm) | tt, trimmed | > 52.2 | 55.0 | > 59.7 |
+| | slow, held | > 52.7 | > 53.2 | > 56.4 |
+| | fast, held | 41.4 | 46.7 | > 66.2 |
+| DC offset after trim (mV) | tt | -19.77 | 2.67 | 11.68 |
+| | slow | -19.28 | 2.08 | 12.10 |
+| | fast | -19.46 | 3.15 | 10.96 |
+| switch share | tt | 0.524 | 0.537 | 0.542 |
+| | slow | 0.508 | 0.524 | 0.530 |
+| | fast | 0.546 | 0.556 | 0.562 |
 
-The held window opens 0.35 us after the LO starts at slow and 0.45 us at fast (section 9). The slow rows of IIP2, IIP3 and offset come from the clean-clone CI run of 6fa9844 and the fast rows from that of bcac11e, where every other figure read as in the CI run. Sample 1's held figure at slow and sample 5's at fast are bounds set by the drift read.
+The held window opens 0.35 us after the LO starts at slow and 0.45 us at fast (section 9). Eight of the fifteen IIP2 figures are bounds set by the floor and the drift read.
 
 ### 3.3 Corner crossings
 
-`make crossings` runs conv and supply at the six crossings that the specification's ranges allow (extracted core, commit 97ce763). The gain is lowest, 14.64 dB, for ff with low R and C at 1.62 V and 85 C, and the tail (0.449 V) and the iref pin (0.580 V) for ss with high R and C at 1.62 V and -40 C, above M1's Vdsat plus 0.1 V and the sink's 0.3 V of compliance. The switch share stays between 0.386 and 0.419 and the supply current at 3.146 mA or less.
+`make crossings` runs conv and supply at the six crossings that the specification's ranges allow (extracted core, commit 97ce763, boost at 1.2 mA). The gain is lowest, 14.64 dB, for ff with low R and C at 1.62 V and 85 C, and the tail (0.449 V) and the iref pin (0.580 V) for ss with high R and C at 1.62 V and -40 C, above M1's Vdsat plus 0.1 V and the sink's 0.3 V of compliance. The supply current stays at 3.146 mA or less. With the boost at 0.9 mA the slow tail fell from 0.45 to 0.41 V in conv, so the worst crossing is expected near 0.40 V. The crossings have not been rerun.
 
 ## 4. IIP2 trim
 
 ### 4.1 Code choice
 
-Each sample's code is chosen by the model (section 8) on the sample's typical header (the kit's tt_mm section with the sample's seed, 27 C, 1.8 V), as the code of least IM2 over all 32 codes on the judged two-tone record. One transistor two-tone run at each corner confirms the code, which every corner holds. `make trim-record` adds at tt a transistor run at code 16, the transistor search at codes 0 and 31, and the line through the transistors' IM2 phasors at code 16 and the model's code, whose least magnitude gives their best code (`signoff/records/trim_record.md`).
+Each sample's code is chosen by the model (section 8) on the sample's typical header (the kit's tt_mm section with the sample's seed, 27 C, 1.8 V), as the code of least IM2 over all 32 codes on the judged two-tone record. One transistor two-tone run at each corner confirms the code, which every corner holds.
 
 ### 4.2 Results
 
-The table gives each sample's figures, trimmed from the CI run and held from the runs of section 3.2. The code-16 figures, the offset before trim and the line come from `make trim-record` (commit 343a84c, rerun at 410bdc3 with the same figures). Sample 5's line runs through codes 16 and 17.
+The table gives each sample's figures, trimmed from the CI run and held from the runs of section 3.2. The code-16 figures, the offsets and the line come from `make trim-record` (commit a0ac73e, extracted core, `signoff/records/trim_record.md`), whose trimmed figures equal the CI run's. It adds at tt a run at code 16, the transistor search at codes 0 and 31, and the line through the transistors' IM2 phasors at code 16 and the model's code, and > marks a bound.
 
-| Sample | Model's code | IIP2 at code 16 (dBm) | IIP2 trimmed (dBm) | Held, slow (dBm) | Held, fast (dBm) | Offset before (mV) | Offset after (mV) | Best code of the line | IIP2 at its nearest code (dBm) |
+| Sample | Model's code | IIP2 at code 16 (dBm) | IIP2 trimmed (dBm) | Held, slow (dBm) | Held, fast (dBm) | Offset at 16 (mV) | Offset after (mV) | Best code of the line | IIP2 at its nearest code (dBm) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 21 | 45.1 | > 63.7 | > 62.4 | 54.0 | 3.30 | 15.12 | 20.84 | the model's code |
-| 2 | 10 | 42.9 | > 61.5 | 45.9 | 51.6 | 2.30 | -11.18 | 10.14 | the model's code |
-| 3 | 18 | 44.7 | 49.8 | 45.9 | 54.1 | 2.60 | 6.94 | 20.46 | 64.2 at code 20 |
-| 4 | 21 | 47.4 | 56.5 | 62.3 | 65.1 | -7.79 | 3.85 | 19.70 | > 62.1 at code 20 |
-| 5 | 16 | 66.7 | 66.7 | 49.3 | > 65.3 | -1.79 | -1.79 | 16.38 | the model's code |
+| 1 | 19 | 48.6 | > 59.7 | > 53.2 | 46.7 | -2.20 | 6.62 | 19.52 | > 59.6 at code 20 |
+| 2 | 6 | 39.0 | 55.0 | > 56.4 | 41.4 | 9.57 | -19.77 | 4.28 | > 54.7 at code 4 |
+| 3 | 20 | 50.7 | > 54.6 | 53.1 | > 66.2 | -9.03 | 2.67 | 18.76 | > 55.0 at code 19 |
+| 4 | 17 | > 58.7 | > 52.2 | 54.9 | 63.7 | -0.66 | 2.16 | 15.99 | > 58.7 at code 16 |
+| 5 | 19 | 49.0 | > 56.4 | > 52.7 | 46.0 | 2.59 | 11.68 | 19.82 | > 55.5 at code 20 |
 
-The model's code is the line's nearest on samples 1, 2 and 5, one code away on sample 4 and two on sample 3. The transistor search chose 20, 11, 20, 20 and 17. The trim nulls the IM2, not the offset, so the trimmed offset can exceed that at code 16.
+The model's code lies one code from the line's nearest on samples 1, 3, 4 and 5 and two codes on sample 2, and the transistor search chose 20, 6, 19, 16 and 20. The IIP2 at the model's code lies within 1 dB of that at the line's nearest on four samples; on sample 4, already at its null at code 16, the model's code 17 reads > 52.2 dBm against > 58.7 dBm, both bounds. The trim nulls the IM2, not the offset, so the trimmed offset can exceed that at code 16.
 
 ### 4.3 Model against the transistors over the codes
 
-`make model-curve` runs the model at every code and the transistors at code 16, at the model's code and one and three codes either side of it, for samples 1 and 2 at tt (commit 343a84c, extracted core). The table gives the slope of a line fitted to the IM2 phasors at those codes, on the transistors and in the model.
-
-| Sample | Model's code | Best transistor run | Transistor slope (uV a code) | Model slope (uV a code) | Model / transistors |
-|---|---|---|---|---|---|
-| 1 | 21 | 21 | 7.82 | 9.06 | 1.16 |
-| 2 | 10 | 10 | 8.17 | 9.39 | 1.15 |
-
-The figure shows sample 1. The model follows the transistors within 1.9 dB at codes 16, 18, 20, 22 and 24, and both null at code 21, where the transistors' figure is a bound.
+`make model-curve` runs the model at every code and the transistors at code 16, at the model's code and one and three codes either side of it, for samples 1 and 2 at tt (commit 343a84c, extracted core, draws before the segmented array and the 0.9 mA boost). Both models chose the best transistor run's code (21 and 10), and a line through the IM2 phasors at those codes was 1.16 and 1.15 times as steep in the model as on the transistors (9.06 against 7.82 and 9.39 against 8.17 uV a code). The figure shows sample 1. The model follows the transistors within 1.9 dB at codes 16, 18, 20, 22 and 24, and both null at code 21, where the transistors' figure is a bound.
 
 ![IIP2 against the trim code, sample 1](trim_curve.png)
 
 ### 4.4 Thirty samples
 
-`make trim30` trims 30 fixed-seed samples at tt as CI does, with the transistor search beside the model (`signoff/records/trim30.md`, commit 410bdc3, extracted core). The table gives its figures.
-
-| Figure | Value |
-|---|---|
-| IIP2 after trim, minimum, median and maximum (dBm), all 30 at 45 dBm or more | 45.7, 57.4, 66.7 |
-| samples at 55 dBm or more | 21 of 30 |
-| samples at 60 dBm or more | 8 of 30 |
-| model's code equal to the transistor search's, within one code | 5 of 30, 17 of 30 |
-| DC offset after trim, magnitude, minimum, median and maximum (mV) | 0.54, 6.66, 29.48 |
-| codes chosen | 7 to 30, code 16 on five samples |
-| figures printed as bounds | 10 of 30 |
+`make trim30` trims 30 fixed-seed samples at tt as CI does, with the transistor search beside the model (`signoff/records/trim30.md`, commit 410bdc3, extracted core, draws before the segmented array and the 0.9 mA boost). Every sample reached 45.7 dBm or more, with a median of 57.4 dBm and a maximum of 66.7 dBm, and 21 reached 55 dBm (10 of the 30 figures are bounds). The codes ran from 7 to 30, and the trimmed offsets from 0.54 to 29.48 mV (median 6.66 mV).
 
 ![Trimmed IIP2 of 30 samples](trim30.png)
 
-The lowest sample is 26 (45.7 dBm at code 7). Where the model's code lies within one code of the search's no sample reads under 54.2 dBm, and all six samples under 50 dBm lie among the 13 where the two differ by two codes or more (design note 31).
+The model's code equalled the search's on 5 samples and lay within one code on 17. Where it did, no sample read under 54.2 dBm, and all six samples under 50 dBm lie among the 13 where the two differ by two codes or more (design note 31).
 
 ## 5. Linearity
 
-IIP3 is P_in + (P_fund - P_IM3)/2 with the larger product at 3 or 6 MHz, and IIP2 is P_in + P_fund - P_IM2 at 1 MHz, from coherent two-tone transients (904 and 905 MHz, -25 dBm a tone from 200 ohm, 0.5 pF per output, `analysis/twotone.py`). The spectrum below is sample 1 trimmed to code 21 at tt (`make model-curve`, commit 343a84c, extracted core), and the corner plot is the twotone bench at commit a371037 with no mismatch and code 16.
+IIP3 is P_in + (P_fund - P_IM3)/2 with the larger product at 3 or 6 MHz, and IIP2 is P_in + P_fund - P_IM2 at 1 MHz, from coherent two-tone transients (904 and 905 MHz, -25 dBm a tone from 200 ohm, 0.5 pF per output, `analysis/twotone.py`). The spectrum below is sample 1 trimmed to code 21 at tt (`make model-curve`, commit 343a84c, extracted core, draws before the segmented array), and the corner plot is the twotone bench of section 3.1.
 
 ![Two-tone output spectrum, sample 1 at code 21](twotone_spectrum.png)
 
@@ -169,29 +152,19 @@ The noise figure of section 3.1 is an estimate, because ngspice has no periodic 
 
 ![mixer_core layout](layout.png)
 
-The trim array fills the middle with the 26 units of both loads in one row and two dummy units at each end. Bit 2's single units of the two loads sit at the array's axis, one either side. The units of the other bits are split evenly about it, and one half row mirrors the other, so that every bit of each load has its centroid on the axis. The series chains of bits 0 and 1 are split about the axis like the parallel bits, bit 1's two units joined by a bus across the axis and bit 0's two adjacent pairs likewise. Each R_L is two series halves on a cross-quad about the array's centre. Below the array the switching pair is interdigitated ABBA ABBA with end dummies, M1 is centred under it, and the MIM capacitors are mirrored either side.
+The trim array fills the middle with the 26 units of both loads in one row and two dummy units at each end. Bit 2's single units of the two loads sit at the array's axis, one either side. The units of the other bits are split evenly about it, and one half row mirrors the other, so that every bit of each load has its centroid on the axis. Each R_L is two series halves on a cross-quad about the array's centre. Below the array the switching pair is interdigitated ABBA ABBA with end dummies, M1 is centred under it, and the MIM capacitors are mirrored either side.
 
-The table gives the drawn core's figures from `signoff run signoff/core.toml` in the CI run, which drew the array before it was segmented.
+The table gives the drawn core's figures from `signoff run signoff/core.toml` in the CI run. The core was 15256 um2 with the 31-unit arrays (120.4 by 126.7 um) and is 18009 um2 with the segmented ones (120.4 by 149.6 um), because each unit is 10 um longer.
 
 | Figure | Value | Check |
 |---|---|---|
-| core area | 15256 um2 | signoff lvs |
-| wiring capacitance | 424.9 fF | signoff pex, C only |
+| core area | 18009 um2 | signoff lvs |
+| wiring capacitance | 418.3 fF | signoff pex, C only |
 | DRC | no violation in KLayout (sky130A_mr.drc) or Magic (drc full) | signoff drc |
-| LVS | 101 devices and 13 ports match; 4 dummy units and 2 dummy nfets are dropped | signoff lvs |
+| LVS | 65 devices and 13 ports match; 4 dummy units and 2 dummy nfets are dropped | signoff lvs |
+| extracted devices | 30 res_xhigh_po and 66 MOS fingers, against 66 and 110 before | extraction of each core |
 
-Schematic and extracted core are compared with no mismatch at tt and code 16 (`signoff sim` with and without `--schematic`, commit d67c584), because the extracted core's device order redraws the mismatch.
-
-| Figure | Schematic | Extracted |
-|---|---|---|
-| conversion gain, conv (dB) | 16.62 | 16.59 |
-| IIP3 (dBm) | -0.38 | -0.32 |
-| IIP2 at code 16 (dBm) | > 52.9 (the IM2 bin alone gives 61.8) | 53.6 |
-| DC offset (mV) | 1.17 | 1.09 |
-| supply current (mA) | 3.022 | 3.022 |
-| switch share | 0.400 | 0.400 |
-
-The extracted core's IM2 at code 16 is about 9 dB above the schematic's, likely from its uneven wiring (103 fF on outp, 98 fF on outn). No run has isolated it, and the trim takes it up like any other imbalance.
+Schematic and extracted core were last compared on the 31-unit core with the boost at 1.2 mA (`signoff sim` with and without `--schematic`, commit d67c584, tt, code 16, no mismatch). Gain differed by 0.03 dB, IIP3 by 0.06 dB, the offset by 0.08 mV and the supply current not at all, and the extracted core's IM2 was about 9 dB above the schematic's, likely from its uneven wiring (103 fF on outp, 98 fF on outn). The trim takes it up like any other imbalance. The comparison has not been repeated on the segmented core.
 
 ## 8. Behavioural model
 
@@ -242,22 +215,17 @@ vos and kdrain are solved so that the model's mean split under the measured gate
 
 ### 8.3 Agreement
 
-The model bench compares the model's conversion gain with the transistors' conv at each corner with no mismatch (the model_gain row). The table gives the clean-clone CI run of commit 3658763.
+The model bench compares the model's conversion gain with the transistors' conv at each corner with no mismatch (the model_gain row). The table gives the CI run.
 
 | Corner | Model gain (dB) | Transistor gain, conv (dB) | Difference (dB) | Limit (dB) |
 |---|---|---|---|---|
-| tt | 16.526 | 16.594 | 0.068 | at most 0.5 |
-| slow | 18.134 | 18.180 | 0.046 | at most 0.5 |
-| fast | 15.081 | 15.159 | 0.078 | at most 0.5 |
+| tt | 16.475 | 16.555 | 0.080 | at most 0.5 |
+| slow | 18.096 | 18.170 | 0.074 | at most 0.5 |
+| fast | 14.945 | 15.025 | 0.080 | at most 0.5 |
 
-In the CI run the parameters at tt with no mismatch were gm 12.03 mS, a2 12.4 mA/V^2, a3 -188 mA/V^3, gdip 2.3%, pair current 0.811 mA, vsw 124.7 mV, vos 0.21 mV, kdrain 99 mV/V, tau_tail 28.0 ps, loads 943 and 946 ohm at code 16 and 6.12 pF.
+In the CI run the parameters at tt with no mismatch were gm 12.02 mS, a2 11.7 mA/V^2, a3 -91.5 mA/V^3, gdip 2.2%, pair current 1.100 mA, vsw 138.2 mV, vos 0.004 mV, kdrain 88 mV/V, tau_tail 21.0 ps, loads 943 and 946 ohm at code 16 and 6.14 pF.
 
-The band row is the model's worst IIP2 from 880 to 940 MHz at the code held from 900 MHz. The table gives `make model-band` on samples 1 and 2 against the transistors (commit c153ea0, extracted core, an earlier model), which was not repeated with the present model.
-
-| Sample | Code | Model, 880 MHz (dBm) | Transistors, 880 MHz (dBm) | Model, 900 MHz (dBm) | Transistors, 900 MHz (dBm) | Model, 940 MHz (dBm) | Transistors, 940 MHz (dBm) |
-|---|---|---|---|---|---|---|---|
-| 1 | 20 | 62.7 | 57.2 | 65.4 | 55.8 | 66.3 | 54.9 |
-| 2 | 11 | 59.2 | 57.2 | 56.3 | 56.6 | 57.9 | 57.5 |
+The band row is the model's worst IIP2 from 880 to 940 MHz at the code held from 900 MHz. `make model-band` set it against the transistors on samples 1 and 2 (commit c153ea0, extracted core, an earlier model and earlier draws, not repeated with the present model). At 880, 900 and 940 MHz the model read 62.7, 65.4 and 66.3 dBm on sample 1 (code 20) against the transistors' 57.2, 55.8 and 54.9 dBm, and 59.2, 56.3 and 57.9 dBm on sample 2 (code 11) against 57.2, 56.6 and 57.5 dBm.
 
 The transistors hold 54.9 dBm or more across the band, and the model's band figure, up to 11.4 dB high near its null, is an optimistic estimate. One model two-tone run took 1.42 s of CPU against 392 s for the transistors (`make model-curve`, commit 343a84c).
 
@@ -267,13 +235,13 @@ ngspice drops the temperature coefficient of res_xhigh_po (about -2.5e-3 per K i
 
 ngspice's res_xhigh_po body is a behavioural resistor that makes no noise in .noise, so the noise estimate misses about 5% of the load noise.
 
-The two-tone window opens 0.25 us after the LO starts at tt, where the mixer has settled, and later at slow and fast (design notes 16, 28 and 30). A window 0.2 us later moves the trimmed IM2 phasor by 0.06 to 0.27 uV at tt (`make settling`, commit 343a84c). A coupling capacitor above the benches' 5 pF settles more slowly. The drift read gives 1 to 4 uV at tt, so trimmed IIP2 is resolved to about 60 to 64 dBm.
+The two-tone window opens 0.25 us after the LO starts at tt, where the mixer has settled, and later at slow and fast (design notes 16, 28 and 30). A window 0.2 us later moves the trimmed IM2 phasor by 0.06 to 0.27 uV at tt (`make settling`, commit 343a84c). A coupling capacitor above the benches' 5 pF settles more slowly. The drift read gives 0.1 to 5.1 uV at tt in the CI run, so trimmed IIP2 is resolved to about 52 to 64 dBm.
 
 The block sessions open their windows 50 ns after the LO starts, before the mixer has settled. With the LO run 0.4 us longer, kpair_g falls by 2.6 to 8.9% and sample 4's code moves from 21 to 22 (`make block-timing`, commit a371037). Settling them in CI has not been tried.
 
-The model's trim line is 9 to 29% steeper than the transistors' on samples 1 to 4 of `make trim-record` and 18% flat on sample 5 (commit 343a84c), against an aim of 10%, because the running pair loads each output with about 53 uS that the model lacks. Eleven changes to the model put no more samples on the transistors' nearest code, so the model is unchanged (design note 27).
+Through code 16 and the model's code, the model's trim line is 1.17 to 1.42 times as steep as the transistors' on the five samples (`make trim-record`, commit a0ac73e, extracted core), and its code lies one or two codes from the transistor line's nearest, on either side (section 4.2). Design notes 15 and 27 record the attempts to close the gap, and the item stays on the pending list.
 
-The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB, so the model's IIP3 reads -1.07 and -1.25 dBm against the transistors' -0.23 and -0.45 dBm on samples 1 and 2 at tt (`make model-curve`, commit 343a84c), within the aim of 1 dB.
+The model's cubic term comes from gate tones with the outputs held, which overstate the IM3 product by about 1 dB, so the model's IIP3 reads -1.07 and -1.25 dBm against the transistors' -0.23 and -0.45 dBm on samples 1 and 2 at tt (`make model-curve`, commit 343a84c, draws before the segmented array), within the aim of 1 dB.
 
 ## 10. I/Q variant
 
@@ -295,39 +263,35 @@ The ports of `mixer_iq` are listed below.
 
 ### 10.2 Gain trim
 
-iqtrim chooses each sample's Q gain code on its typical header. A short pass (910 MHz tone, 0.1 us settling, one 10 MHz period, gain codes 8) gives the Q gain error at 10 MHz, and the code is 8 plus the error over the step, rounded. The step comes from an .ac of the Q output load with its switch gates at 0 V (design note 20), as the table gives it (clean-clone CI run of 648ff09, sample 1, the others within 0.001 dB).
-
-| Corner | Step at 10 MHz (dB) | Step at DC (dB) |
-|---|---|---|
-| tt | 0.063 | 0.071 |
-| slow | 0.061 | 0.073 |
-| fast | 0.063 | 0.069 |
+iqtrim chooses each sample's Q gain code on its typical header. A short pass (910 MHz tone, 0.1 us settling, one 10 MHz period, gain codes 8) gives the Q gain error at 10 MHz, and the code is 8 plus the error over the step, rounded. The step comes from an .ac of the Q output load with its switch gates at 0 V (design note 20). For sample 1 in the CI run it was 0.063, 0.062 and 0.064 dB at 10 MHz at tt, slow and fast, against 0.071, 0.074 and 0.069 dB at DC.
 
 The output pole moves with the code, so the Q channel's phase at 10 MHz moves by about 0.13 degrees a code.
 
 ### 10.3 Results
 
-The table gives iqconv with no mismatch (IIP2 codes 16, gain codes 8) from the clean-clone CI run of commit 3658763, extracted core. The gain load at code 8 costs each channel about 0.5 dB, and both channels draw 5.66 mA at tt.
+The table gives iqconv with no mismatch (IIP2 codes 16, gain codes 8) from the CI run (signoff/iq.toml), extracted core. The gain load at code 8 costs each channel about 0.5 dB, and both channels draw 5.63 mA at tt.
 
 | Corner | Gain, I (dB) | Gain, Q (dB) | Gain error (dB) | Phase departure (deg) | Image rejection (dB) | Tail minimum (V) |
 |---|---|---|---|---|---|---|
-| tt | 16.060 | 16.059 | 0.001 | 0.0044 | 80.6 | 0.704 |
-| slow | 17.629 | 17.626 | 0.002 | 0.0064 | 76.3 | 0.440 |
-| fast | 14.651 | 14.651 | 0.001 | 0.0022 | 87.3 | 0.983 |
+| tt | 16.026 | 16.025 | 0.001 | 0.0015 | 87.9 | 0.664 |
+| slow | 17.616 | 17.615 | 0.001 | 0.0034 | 82.6 | 0.396 |
+| fast | 14.535 | 14.534 | 0.000 | 0.0007 | 96.8 | 0.948 |
 
-The next table gives each trimmed sample at the 10 MHz output, at tt, slow and fast in turn, with IIP2 codes 16. The code and the figures after trim come from the CI run of 648ff09. Before trim means both gain codes at 8, from iqtrim's typical pass at tt and from `make iq-before` (commit 7bba2cf) at slow and fast.
+The next table gives each trimmed sample at the 10 MHz output from the CI run, at tt, slow and fast in turn, with IIP2 codes 16. Before trim means both gain codes at 8, from iqtrim's typical pass at tt.
 
-| Sample | Gain code | Gain error before (dB) | Gain error after (dB) | Phase departure after (deg) | Image rejection after (dB) |
-|---|---|---|---|---|---|
-| 1 | 7 | -0.073, -0.064, -0.082 | -0.013, -0.005, -0.023 | 0.33, 0.42, 0.23 | 50.5, 48.6, 52.4 |
-| 2 | 8 | 0.022, 0.024, 0.020 | 0.022, 0.024, 0.020 | 0.35, 0.41, 0.30 | 49.6, 48.2, 51.0 |
-| 3 | 9 | 0.054, 0.055, 0.053 | -0.007, -0.005, -0.008 | 0.10, 0.10, 0.08 | 60.5, 60.4, 61.9 |
-| 4 | 8 | -0.009, -0.018, -0.005 | -0.009, -0.018, -0.005 | -0.62, -0.75, -0.51 | 45.2, 43.6, 47.0 |
-| 5 | 7 | -0.045, -0.041, -0.050 | 0.016, 0.019, 0.010 | -0.11, -0.11, -0.12 | 57.6, 57.0, 58.3 |
+| Sample | Gain code | Gain error before, tt (dB) | Phase departure before, tt (deg) | Gain error after (dB) | Phase departure after (deg) | Image rejection after (dB) |
+|---|---|---|---|---|---|---|
+| 1 | 8 | 0.023 | 0.44 | 0.023, 0.034, 0.002 | 0.44, 0.61, 0.30 | 47.9, 44.9, 51.7 |
+| 2 | 7 | -0.047 | 0.03 | 0.013, 0.013, 0.002 | -0.11, -0.08, -0.13 | 58.6, 59.5, 59.0 |
+| 3 | 9 | 0.040 | 0.37 | -0.019, -0.006, -0.037 | 0.51, 0.70, 0.37 | 46.8, 44.3, 48.3 |
+| 4 | 7 | -0.057 | 0.15 | 0.003, 0.002, 0.009 | 0.02, -0.02, 0.05 | 73.1, 72.6, 62.9 |
+| 5 | 8 | -0.023 | -0.12 | -0.023, -0.023, -0.028 | -0.12, -0.10, -0.15 | 55.4, 55.9, 53.8 |
+
+The phase departure follows the difference of the two transconductors' thresholds, through the pair's DC current (design note 35). With the pair at 0.8 mA the same draws gave 1.29 degrees on sample 1 at slow.
 
 ### 10.4 IIP2 trim of each channel
 
-`make iq-trim` trims each channel of `mixer_iq` on the five samples at tt with the model's search on that channel's block sessions. One two-tone run of both channels, read over 1 us from 0.65 us (design note 24), gives the figures below (commit 66552be, extracted core). ≥ marks a bound, and every run prints same_draw = 1.
+`make iq-trim` trims each channel of `mixer_iq` on the five samples at tt with the model's search on that channel's block sessions. One two-tone run of both channels, read over 1 us from 0.65 us (design note 24), gives the figures below (commit 66552be, extracted core, draws before the segmented array and the boost at 1.2 mA). ≥ marks a bound, and every run prints same_draw = 1.
 
 | Sample | Q gain code | I code | I IIP2 (dBm) | I model IIP2 at 16 (dBm) | Q code | Q IIP2 (dBm) | Q model IIP2 at 16 (dBm) | IIP3 I, Q (dBm) | Gain I, Q (dB) |
 |---|---|---|---|---|---|---|---|---|---|

@@ -370,6 +370,8 @@ Once every point ran its own typical chain (note 26), CI's time grew with each l
 | 6fa9844 | held window at slow from 0.35 us (note 28) | 38.2 | 248.2 | 130.5 | 248.3 |
 | bcac11e | held window at fast from 0.45 us (note 30) | 40.1 | 266.1 | not run | |
 | 621aa5b | documents and one test file, no bench or cell | 50.5 | about 313 | 150.5 | 260.9 in its run folders |
+| 8d32c07 | segmented trim array, 0.8 mA in the pair (note 33) | 21.1 | 126.8 | not run | |
+| a0ac73e | boost at 0.9 mA, 1.1 mA in the pair (note 35) | 22.0 | 132.0 | 71.3 | 134.5 |
 
 The runs of 621aa5b are the sixth design review's, and two other runs of the review shared the 8-core machine for its last 12 minutes, so its 8-core figures are high. The table below gives the CPU minutes of each item, summed over its points' run folders. A blank cell was not summed in that run.
 
@@ -410,18 +412,38 @@ The table below gives the CPU time of each kind of run, from the run folders of 
 
 The benches had no lever left that held its figures (note 26), and the sixth design review found none in the simulator's settings either (design review R34). The cost sits in the kit's res_xhigh_po model, which is two behavioural resistors an instance. On a two-tone deck cut to 0.3 us, the 66 res_xhigh_po instances of the extracted core (62 units and 4 dummies) took about 72% of the CPU, 78.5 s against 22 s with them replaced by linear resistors. With 36 of them so replaced, leaving 30, the deck took 41% less (59.8 against 101.8 s, three runs side by side). Both are the review's timing measurements and change no figure.
 
-The trim arrays are therefore segmented to 13 units a load (datasheet section 1), 26 units and 4 dummies in the core, which keeps the specification's device and its binary weights. The unit is 1.41 um wide and 49.87 um long. The kit's model divides by an effective width of 1.354 um at that width against 0.271 um at 0.35 um, so a unit 40 um long would be R_u / 5 and stretch the span to about plus and minus 12.3% (design review R35). Whether CI then fits on two cores is decided by the segmented array's 2-core CI run (design review R33).
+The trim arrays are therefore segmented to 13 units a load (datasheet section 1), 26 units and 4 dummies in the core, which keeps the specification's device and its binary weights. The unit is 1.41 um wide and 49.87 um long. The kit's model divides by an effective width of 1.354 um at that width against 0.271 um at 0.35 um, so a unit 40 um long would be R_u / 5 and stretch the span to about plus and minus 12.3% (design review R35). The 8-core run of 8d32c07 signed off the core and the mixer but not the I/Q mixer (note 35). That of a0ac73e closed with SIGNOFF PASS on all three on 8 and on 2 cores, in 71.3 minutes on two, with the trim points at tt taking 32.6 CPU minutes against 69.3 in the run of 621aa5b and iqtrim 18.8 against 70.3 (design review R33).
 
 ## 33. The segmented trim array
 
 Each load's array held 31 res_xhigh_po units of 0.35 um by 40 um, bit k being 2^k units in parallel. The kit's model of that resistor is two behavioural resistors an instance, and the 66 instances of the extracted core took about 72% of every two-tone run (note 32). Each array now holds 13 units of 1.41 um by 49.87 um, each R_u / 4: bit 4 four units in parallel, bit 3 two, bit 2 one, bit 1 two in series and bit 0 four in series. The width was chosen for the kit's effective width (1.354 um at w = 1.41 um against 0.271 um at 0.35 um), and the length for R_u / 4 at it: a 40 um unit would be R_u / 5 and stretch the span to about plus and minus 12.3% (design review R35). The switches keep their widths, 2^k times 3 um, with fewer fingers of at most 12 um (bit 3 two, bit 4 four), because the extracted core counts every finger as a device.
 
-`make bits` (`signoff/records/bits.toml`, `benches/bits.sp`) holds both loads at the mixer's 0.38 V drop on the schematic without mismatch and reads each bit's conductance against 2^k / R_u, with R_u taken as four lone units at the same drop, and the imbalance (G_p - G_n) / G_mean at every code. BITS_RUN_TEXT
+`make bits` (`signoff/records/bits.toml`, `benches/bits.sp`) holds both loads at the mixer's 0.38 V drop on the schematic without mismatch and reads each bit's conductance against 2^k / R_u, with R_u taken as four lone units at the same drop, and the imbalance (G_p - G_n) / G_mean at every code. At commit a0ac73e, with the outputs held at the 0.52 V drop that the pair's 1.1 mA sets (note 35), every bit lies within 0.31% of 2^k / R_u at tt, 0.36% at slow and 0.56% at fast, where R_u reads 294.8, 339.0 and 250.6 kOhm. Codes 0 and 31 give -9.90% and +9.90% at tt, -9.54% and +9.54% at slow and -10.24% and +10.24% at fast, and every step lies between 0.6387% and 0.6389% at tt, 0.6152% and 0.6155% at slow and 0.6600% and 0.6612% at fast. At the earlier 0.38 V drop the bits lay within 0.30%, 0.36% and 0.54%.
 
-The core was drawn again (`layout/core.py`). The 26 units and 4 dummies stand in one row, 2.06 um apart. Bit 2's unit of each load sits at the array's axis, one either side, and each half row holds from the axis out bit 4, bit 3, bit 0 of load_p as an adjacent pair, bit 0 of load_n likewise, bit 1 and bit 4 again, the two loads alternating, mirrored in the other half and closed by two dummies, so that every bit of each load has its centroid on the axis. Each adjacent pair of bit 0 is joined in local interconnect at its lower heads, and the two pairs of a load by a bus across the top. Bit 1's two units are joined by a metal 2 bus across the bottom. The units are about 10 um longer than before, so the core grew from 15256 to 18009 um2 (120.4 by 126.7 um to 120.4 by 149.6 um). The extracted core holds 30 res_xhigh_po and 79 MOS instances against 66 and about 140 before. Signoff's drc and lvs of the core pass (60 devices and 33 nets after the dummies are dropped).
+The core was drawn again (`layout/core.py`). The 26 units and 4 dummies stand in one row, 2.06 um apart. Bit 2's unit of each load sits at the array's axis, one either side, and each half row holds from the axis out bit 4, bit 3, bit 0 of load_p as an adjacent pair, bit 0 of load_n likewise, bit 1 and bit 4 again, the two loads alternating, mirrored in the other half and closed by two dummies, so that every bit of each load has its centroid on the axis. Each adjacent pair of bit 0 is joined in local interconnect at its lower heads, and the two pairs of a load by a bus across the top. Bit 1's two units are joined by a metal 2 bus across the bottom. The units are about 10 um longer than before, so the core grew from 15256 to 18009 um2 (120.4 by 126.7 um to 120.4 by 149.6 um). The extracted core holds 30 res_xhigh_po and 66 MOS instances against 66 and 110 before (signoff pex of each core). In the CI run of a0ac73e signoff's drc of the core reports no violation and its lvs matches 65 devices and 13 ports (101 before).
 
 On the same machine, each run pinned to a core of its own and both run side by side, the nominal two-tone deck at tt (code 16, no mismatch, extracted core) took 482 CPU seconds on the core of 621aa5b and 207 on the segmented core, 57% less. Gain read 16.515 and 16.514 dB, IIP3 -0.254 and -0.252 dBm, and IIP2 54.69 and 54.28 dBm. The conv gain at tt on the extracted core stayed 16.593 dB.
 
 ## 34. Latch-up spacing once the switches were wider
 
 The first drawing of the segmented array gave each bit's switch its full width in fingers of at most 12 um, and Magic's drc full flagged LU.3 on the inverter row: the inverters' pfets sat more than 15 um from the n-tap of the switch row's well, because the taller switches pushed the tap away. The fix is a second n-tap strip under the inverters' supply rail, contacted in the gaps between the inverter columns only, so that it stays clear of the gate wiring. Signoff's drc then reported no violation.
+
+## 35. I/Q phase over its limit on the segmented array's draws
+
+The first CI run of the segmented array (commit 8d32c07, 8 cores) signed off the core and the mixer but not the I/Q mixer. Sample 1 read a phase departure of 1.29 degrees at slow, against 1, and an image rejection of 38.95 dB, against 40, and sample 3 read 1.11 degrees at slow. The new units redraw every sample (note 33), and in the new draws the Q transconductor's mean threshold lies 4.18 mV below the I transconductor's on sample 1 and 3.10 mV below on sample 3. Ten fingers of 5 by 0.25 um a side give a spread of about 1.7 mV for that difference.
+
+The cause was found on sample 1's typical pass at tt (0.85 degrees at gain codes 8), rerun outside signoff on the decks of that run with the I channel's threshold shifts copied into the Q channel's devices one group at a time. Copying M1's left 0.02 degrees, while copying the switches', the LO buffer's, the boost's or the trim devices' left 0.83 to 0.88 degrees. The LO fundamentals at the two channels' switch gates stayed within 0.04 degrees of quadrature. With M1 matched, a 6 mV shift of the Q boost's threshold moved the departure by 0.46 degrees either way and the gain by under 0.03%, so the pair's DC current sets the phase, not M1's gain. It acts as a delay of the commutation, about 1.4 ps at 910 MHz for 36 uA. A threshold difference moves M1's current by gm times its size, 1.25% of M1's 2 mA on sample 1 but 6% of the pair's 0.8 mA.
+
+The table gives the levers tried on the same decks (extracted core, mismatch as drawn).
+
+| Change | Departure at tt (degrees) | At slow (degrees) |
+|---|---|---|
+| as drawn, pair at 0.8 mA | 0.85 | 1.29 |
+| boost's drain junction removed | 0.73 | |
+| LO source 0.45 V in place of 0.33 V | 0.79 | |
+| M1 at 100 by 0.5 um with its replica, four times the area | 0.47, with 1.7 dB less gain | |
+| boost at 1.0 mA | 0.54 | |
+| boost at 0.9 mA, pair at 1.1 mA | 0.44 | 0.78 |
+| boost at 0.8 mA, pair at 1.2 mA | 0.36 | 0.66 |
+
+The boost now takes 0.9 mA (45 times MP0), so the pair carries 1.1 mA. `signoff sim signoff/mixer.toml conv` at tt, slow and fast reads 16.56, 18.17 and 15.03 dB, and the tail's minimum at slow falls from 0.45 to 0.406 V, still above M1's Vdsat of 0.25 V plus 0.1 V (extracted core). A boost of 0.8 mA would leave 0.394 V. The output's common mode falls from vdd - 0.38 V to vdd - 0.52 V. In the CI run of a0ac73e the I/Q mixer signed off, with a worst phase departure of 0.70 degrees and an image rejection of 44.3 dB (sample 3 at slow).
