@@ -31,9 +31,14 @@ tools:
 tables: $(STAMP)
 	$(MAKE) -C gmid tables PYTHON=$(PYTHON)
 
-# Core layout
+# Layouts of the core and the three blocks beside it
+BLOCKS := lo_buffer boost bias
 gds: $(STAMP)
 	$(PYTHON) layout/core.py build/gds/mixer_core.gds
+	@for block in $(BLOCKS); do \
+	  echo "$(PYTHON) layout/$$block.py build/gds/$$block.gds"; \
+	  $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; \
+	done
 
 # Verilog-A mixer model
 osdi:
@@ -123,7 +128,7 @@ plots: $(STAMP)
 	$(PYTHON) doc/plots.py trim $(CURVE)/curve.csv doc/trim_curve.png
 	$(PYTHON) doc/plots.py spectrum $(SPECTRUM) doc/twotone_spectrum.png
 	$(PYTHON) doc/plots.py corners $(RUN)/spec/twotone doc/corners.png
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with klayout} layout/plot.py build/gds/mixer_core.gds doc/layout.png
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with klayout} layout/plot.py doc/layout.png build/gds/mixer_core.gds $(BLOCKS:%=build/gds/%.gds)
 
 # Unit tests, then every signoff configuration
 test: tools rebuild gds osdi pytest signoff
@@ -135,38 +140,40 @@ pytest: $(STAMP)
 # signoff runs as many points at once as it sees cores, so configurations
 # side by side put two or three runs on a core, which cost about a quarter
 # more CPU. From six cores on, the I/Q configuration keeps to the last
-# quarter of the cores and the others share the rest, side by side. Below
-# six cores the configurations run one after another, each on every core.
+# quarter of the cores and the mixer shares the rest, side by side. Below
+# six cores they run one after another, each on every core. The core's and
+# the blocks' configurations are single-threaded checks and three short
+# points each, so they start at once beside the others on every machine.
 CORE_SPLIT := $(shell $(PYTHON) -c "import os; c = sorted(os.sched_getaffinity(0)); k = len(c) // 4 if len(c) >= 6 else 0; cut = len(c) - k; print(','.join(map(str, c[:cut])), ','.join(map(str, c[cut:] or c)), 'yes' if k else 'no')")
 MAIN_CORES := $(word 1,$(CORE_SPLIT))
 IQ_CORES   := $(word 2,$(CORE_SPLIT))
 SIDE       := $(word 3,$(CORE_SPLIT))
+LARGE      := $(filter signoff/iq.toml signoff/mixer.toml,$(CONFIGS))
+SMALL      := $(filter-out $(LARGE),$(CONFIGS))
 
 signoff: tools $(STAMP)
-	@mkdir -p $(LOGS)
-	@pids=""; codes=""; \
-	for config in $(CONFIGS); do \
-	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	@mkdir -p $(LOGS) && rm -f $(LOGS)/*.rc
+	@run() { \
+	  log=$(LOGS)/$$(basename $$1 .toml); \
+	  echo "signoff run $$1 on cores $$2 > $$log.log ($$(date +%T))"; \
+	  taskset -c $$2 signoff run $$1 >$$log.log 2>&1 </dev/null; echo $$? >$$log.rc; \
+	}; \
+	for config in $(SMALL); do run $$config $(MAIN_CORES) & done; \
+	for config in $(LARGE); do \
 	  cores=$(MAIN_CORES); [ "$$config" = signoff/iq.toml ] && cores=$(IQ_CORES); \
-	  echo "signoff run $$config on cores $$cores > $$log ($$(date +%T))"; \
-	  if [ "$(SIDE)" = yes ]; then \
-	    taskset -c $$cores signoff run $$config >$$log 2>&1 </dev/null & pids="$$pids $$!"; \
-	  else \
-	    taskset -c $$cores signoff run $$config >$$log 2>&1 </dev/null; codes="$$codes $$?"; \
-	  fi; \
+	  if [ "$(SIDE)" = yes ]; then run $$config $$cores & else run $$config $$cores; fi; \
 	done; \
+	wait; \
 	failed=""; \
-	for pid in $$pids; do wait $$pid; codes="$$codes $$?"; done; \
-	set -- $$codes; \
 	for config in $(CONFIGS); do \
-	  log=$(LOGS)/$$(basename $$config .toml).log; \
+	  log=$(LOGS)/$$(basename $$config .toml); \
+	  code=$$(cat $$log.rc 2>/dev/null || echo "none"); \
 	  echo; \
 	  echo "# ----------------------------------------------------------------------------"; \
-	  echo "# $$config  exit $$1  ($$log)"; \
+	  echo "# $$config  exit $$code  ($$log.log)"; \
 	  echo "# ----------------------------------------------------------------------------"; \
-	  cat $$log; \
-	  [ $$1 -eq 0 ] || failed="$$failed $$config"; \
-	  shift; \
+	  cat $$log.log; \
+	  [ "$$code" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	echo; \
 	[ -z "$$failed" ] || { echo "signoff run failed:$$failed"; exit 1; }

@@ -11,7 +11,7 @@ import numpy as np
 
 from analysis.model_fit import fit_polynomial, load_conductance, load_parameters, pair_currents, tone_phasors
 from analysis.twotone import read_record
-from benches.runs import CONTROL, BenchError, fixture, printed, simulate
+from benches.runs import CONTROL, DRAW_ECHOES, DRAWS, BenchError, fixture, printed, simulate
 
 # Load codes
 # Codes 0 and 31 leave one load with no unit on. Each single bit, and each
@@ -78,9 +78,9 @@ def exposed_fixture(netlist, steps=None):
     text = fixture(netlist)
     if steps:
         text = stepped_code(text, steps)
-    text, subckts = re.subn(r"^(\.subckt mixer rf lop lon outp outn trim4 trim3 trim2 trim1 trim0 iref vdd vss)$",
+    text, subckts = re.subn(r"^(\.subckt mixer rf lop lon outp outn trim4 trim3 trim2 trim1 trim0 iref vdd vddl vddb vss)$",
                             r"\1 t gp gn", text, flags=re.M)
-    text, instances = re.subn(r"^(XDUT rf lop lon outp outn t4 t3 t2 t1 t0 iref vdd 0) mixer$",
+    text, instances = re.subn(r"^(XDUT rf lop lon outp outn t4 t3 t2 t1 t0 iref vdd vddl vddb 0) mixer$",
                               r"\1 t gp gn mixer", text, flags=re.M)
     if subckts != 1 or instances != 1:
         raise BenchError("the fixture's mixer line or XDUT line has changed")
@@ -93,14 +93,12 @@ class Target:
 
     fixture(netlist, steps) gives the fixture with the channel's tail and LO
     gates as the pins t, gp and gn, its outputs as outp and outn and its
-    trim sources as Vt4 to Vt0. mlp is the ngspice path of the channel's LO
-    pair device MLP, whose draw the sessions print.
+    trim sources as Vt4 to Vt0.
     """
     fixture: Callable
-    mlp: str
 
 
-MIXER = Target(exposed_fixture, "@m.xdut.xlo.xmlp")
+MIXER = Target(exposed_fixture)
 
 
 def stepped_code(text, steps):
@@ -136,7 +134,7 @@ def lead_periods(lead, lo_freq):
     return round(lead * lo_freq)
 
 
-def lo_control(lo_freq, switched=False, lead=0.0, mlp=MIXER.mlp):
+def lo_control(lo_freq, switched=False, lead=0.0):
     period = 1 / lo_freq
     step = period / LO_STEPS
     stop = lo_periods(switched, lead_periods(lead, lo_freq)) * period
@@ -152,16 +150,13 @@ let vsupply = mean(v(vdd))
 echo "vsupply = $&vsupply"
 
 * Mismatch draws
-let m1r = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
-let mlp = 1000*{mlp}.msky130_fd_pr__nfet_01v8[delvto]
-echo "m1r_delvto_mv = $&m1r"
-echo "mlp_delvto_mv = $&mlp"
+{DRAW_ECHOES}
 .endc
 .end
 """
 
 
-def forced_control(levels, lo_freq, mlp=MIXER.mlp):
+def forced_control(levels, lo_freq):
     vsupply = levels["vsupply"]
     lines = [f"""
 {CONTROL}
@@ -241,10 +236,7 @@ alter vxp = {levels["vop_p"]:.9g}
 alter vxn = {levels["vop_n"]:.9g}
 
 * Mismatch draws
-let m1r = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
-let mlp = 1000*{mlp}.msky130_fd_pr__nfet_01v8[delvto]
-echo "m1r_delvto_mv = $&m1r"
-echo "mlp_delvto_mv = $&mlp"
+{DRAW_ECHOES}
 .endc
 .end
 """)
@@ -339,7 +331,7 @@ def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True
     first = lead_periods(lead, lo_freq) + LO_SETTLE_PERIODS + LO_WINDOW_PERIODS
     switch = first * period
     log = simulate(os.path.join(folder, "lo"),
-                   deck(header, netlist, lo_freq, lo_control(lo_freq, True, lead, target.mlp),
+                   deck(header, netlist, lo_freq, lo_control(lo_freq, True, lead),
                         [(0, BASE_CODE), (switch, SWITCH_CODE)], target))
     record = read_record(os.path.join(folder, "lo", "lo.dat"), ("rf", "gp", "gn", "outp", "outn", "t"))
     span = window(record, lo_freq, first)
@@ -358,10 +350,10 @@ def run_blocks(folder, header, netlist, lo_freq=900e6, lead=0.0, gate_tones=True
         "vop_p_switched": float(np.mean(record.columns["outp"][switched])),
         "vop_n_switched": float(np.mean(record.columns["outn"][switched])),
     }
-    draws = {name: printed(log, name, folder) for name in ("m1r_delvto_mv", "mlp_delvto_mv")}
+    draws = {name: printed(log, name, folder) for name in DRAWS}
 
     forced = os.path.join(folder, "forced")
-    log = simulate(forced, deck(header, netlist, lo_freq, forced_control(levels, lo_freq, target.mlp),
+    log = simulate(forced, deck(header, netlist, lo_freq, forced_control(levels, lo_freq),
                                 target=target))
     for name in draws:
         if abs(printed(log, name, forced) - draws[name]) > 1e-9:
@@ -445,11 +437,11 @@ def beat_phasors(path):
 
 def run_lo(folder, header, netlist, lo_freq, target=MIXER):
     """The running-LO session alone, for another LO frequency."""
-    log = simulate(folder, deck(header, netlist, lo_freq, lo_control(lo_freq, mlp=target.mlp), target=target))
+    log = simulate(folder, deck(header, netlist, lo_freq, lo_control(lo_freq), target=target))
     record = read_record(os.path.join(folder, "lo.dat"), ("rf", "gp", "gn", "outp", "outn", "t"))
     span = window(record, lo_freq)
     return {
         "lo_freq": lo_freq,
-        "draws": {name: printed(log, name, folder) for name in ("m1r_delvto_mv", "mlp_delvto_mv")},
+        "draws": {name: printed(log, name, folder) for name in DRAWS},
         "lo": {name: record.columns[name][span] for name in ("time", "gp", "gn")},
     }

@@ -13,14 +13,7 @@ meilo-mixer conv bench
 
 .control
 set num_threads=1
-save v(rf) v(outp) v(outn) v(xdut.t) v(iref) i(vdd)
-+ @m.xdut.xboost.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xlo.xmlt.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xbias.xmhc.msky130_fd_pr__nfet_01v8[id]
+save v(rf) v(outp) v(outn) v(xdut.t) v(iref) i(vddl) i(vddb)
 run
 
 * Coherent window
@@ -45,18 +38,11 @@ let pin = 10*log10(ain^2/100/1e-3)
 let tail = v(xdut.t)[first,last]
 let tmin = vecmin(tail)
 
-* Switch share from the blocks that stay schematic
-* The core may be extracted, so its devices can't be probed. The pair's
-* current is the supply current less the boost, the LO buffer and every
-* bias branch, and M1 carries the pair and the boost.
-let iboost = mean(@m.xdut.xboost.xmpb.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-let ilo = mean(@m.xdut.xlo.xmlt.msky130_fd_pr__nfet_01v8[id][first,last])
-let ibias = mean(@m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-+ + mean(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-+ + mean(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-+ + mean(@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-+ + mean(@m.xdut.xbias.xmhc.msky130_fd_pr__nfet_01v8[id][first,last])
-let ipair = -mean(i(vdd)[first,last]) - iboost - ilo - ibias
+* Switch share from the load and boost supplies
+* Every block may be extracted, so no device is probed. The loads carry
+* the pair's current and M1 carries the pair and the boost.
+let iboost = -mean(i(vddb)[first,last])
+let ipair = -mean(i(vddl)[first,last])
 let share = ipair/(ipair + iboost)
 let cm = mean(v(outp)[first,last] + v(outn)[first,last])/2
 let vref = mean(v(iref)[first,last])

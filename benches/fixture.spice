@@ -10,10 +10,14 @@
 .param code=16 lo_amp=0.33 lo_freq=900e6
 .param rf_amp1=0 rf_freq1=904e6 rf_amp2=0 rf_freq2=905e6
 
-XDUT rf lop lon outp outn t4 t3 t2 t1 t0 iref vdd 0 mixer
+XDUT rf lop lon outp outn t4 t3 t2 t1 t0 iref vdd vddl vddb 0 mixer
 
-* Supply
-Vdd vdd 0 {vdd}
+* Supplies
+* The loads and the boost run from sources of their own at the same level,
+* so i(vddl) is the switching pair's current and i(vddb) the boost's.
+Vdd  vdd  0 {vdd}
+Vddl vddl 0 {vdd}
+Vddb vddb 0 {vdd}
 
 * Trim code as static CMOS levels
 Vt4 t4 0 {vdd*floor(code/16)}

@@ -20,7 +20,7 @@ from benches.blocks import Target, stepped_code
 from benches.iqtrim import FIXTURE, brought_out, typical_code
 from benches.model import fitted
 from benches.modelruns import best_code, twotone_figures
-from benches.runs import (CONTROL, BenchError, environment, fixture, printed, require_same_draw, run_command,
+from benches.runs import (CONTROL, DRAW_ECHOES, DRAWS, BenchError, environment, fixture, printed, require_same_draw, run_command,
                           simulate, write_typical_header)
 from benches.trim import STEP, TWOTONE, UNTRIMMED_CODE
 
@@ -43,10 +43,6 @@ STOP = f"{SETTLE + TWOTONE['window']:.6g}"
 
 # Nodes of the channel that is not measured
 OTHER = {"t": "tx", "gp": "gpx", "gn": "gnx"}
-
-
-def mlp_path(channel):
-    return f"@m.xdut.x{channel}.xlo.xmlp"
 
 
 def renamed(text, names):
@@ -93,12 +89,10 @@ def channel_fixture(netlist, channel, steps=None, gain=GAIN_HELD):
 
 
 def target(channel, gain):
-    return Target(lambda netlist, steps: channel_fixture(netlist, channel, steps, gain), mlp_path(channel))
+    return Target(lambda netlist, steps: channel_fixture(netlist, channel, steps, gain))
 
 
 def twotone_deck(header, netlist, codes, gain):
-    draws = "\n".join(f"""let delvto = 1000*{mlp_path(channel)}.msky130_fd_pr__nfet_01v8[delvto]
-echo "mlp_{channel}_delvto_mv = $&delvto\"""" for channel in CHANNELS)
     return f"""meilo-mixer I/Q two-tone at I code {codes['i']} and Q code {codes['q']}
 .include {header}
 .include {netlist}
@@ -113,9 +107,7 @@ echo "mlp_{channel}_delvto_mv = $&delvto\"""" for channel in CHANNELS)
 save v(rf) v(outip) v(outin) v(outqp) v(outqn)
 run
 wrdata twotone.dat v(rf) v(outip) v(outin) v(outqp) v(outqn)
-let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
-echo "m1r_delvto_mv = $&delvto"
-{draws}
+{DRAW_ECHOES}
 .endc
 .end
 """
@@ -152,15 +144,14 @@ def main():
     log = simulate(folder, twotone_deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], codes, gain))
     record = read_record(os.path.join(folder, "twotone.dat"), ("rf",) + tuple(
         name for channel in CHANNELS for name in CHANNELS[channel]))
-    m1r = printed(log, "m1r_delvto_mv", folder)
+    draws = {name: printed(log, name, folder) for name in DRAWS}
 
     figures = {"gain_code": gain}
     for channel in CHANNELS:
         run = measure_twotone(channel_record(record, channel), **WINDOW)
         model = models[channel]
         code = codes[channel]
-        mlp = printed(log, f"mlp_{channel}_delvto_mv", folder)
-        require_same_draw(fits[channel]["draws"], {"m1r_delvto_mv": m1r, "mlp_delvto_mv": mlp},
+        require_same_draw(fits[channel]["draws"], draws,
                           f"the two-tone run's {channel} channel")
         figures.update({
             f"{channel}_code": code,

@@ -71,8 +71,8 @@ def pass_deck(header, netlist, first, second=None):
 save v(rf) v(outip) v(outin) v(outqp) v(outqn)
 run
 wrdata pass.dat v(rf) v(outip) v(outin) v(outqp) v(outqn)
-let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
-echo "m1r_delvto_mv = $&delvto"
+let delvto = 1000*@m.xmrs.msky130_fd_pr__nfet_01v8[delvto]
+echo "mrs_delvto_mv = $&delvto"
 .endc
 .end
 """
@@ -159,7 +159,7 @@ def short_pass(folder, header, netlist, first, second=None):
     log = simulate(folder, pass_deck(header, netlist, first, second))
     record = read_record(os.path.join(folder, "pass.dat"), ("rf", "outip", "outin", "outqp", "outqn"))
     result = {"before": measure_iq(record, RF_FREQ, LO_FREQ, SETTLE, WINDOW),
-              "draw": printed(log, "m1r_delvto_mv", folder)}
+              "draw": printed(log, "mrs_delvto_mv", folder)}
     if second is not None:
         start = SETTLE + WINDOW + STEP_SETTLE
         result["after"] = measure_iq(record, RF_FREQ, LO_FREQ, start, WINDOW)
@@ -178,7 +178,7 @@ def typical_code(env, header):
 
 def check_draw(chosen, corner, shift=None):
     """Stop unless the corner's pass drew M1R as the typical pass that chose its code did."""
-    require_same_draw({"m1r_delvto_mv": chosen["draw"]}, {"m1r_delvto_mv": corner["draw"]},
+    require_same_draw({"mrs_delvto_mv": chosen["draw"]}, {"mrs_delvto_mv": corner["draw"]},
                       "the corner's short pass", shift)
     return 1
 
@@ -240,7 +240,7 @@ def main(argv=None):
         "irr_bound": after["irr_bound"],
     })
     shift = corner_shift(os.path.join(folder, "draw_shift"), header, env["SIGNOFF_HEADER"],
-                         env["SIGNOFF_NETLIST"], fixture(env["SIGNOFF_NETLIST"], FIXTURE), ["m1r_delvto_mv"])
+                         env["SIGNOFF_NETLIST"], fixture(env["SIGNOFF_NETLIST"], FIXTURE), ["mrs_delvto_mv"])
     figures["same_draw"] = check_draw(chosen, corner, shift)
     print("\n".join(format_figures(figures)))
     return 0

@@ -12,7 +12,7 @@ from analysis.model_fit import harmonics, model_parameters
 from analysis.twotone import format_figures
 from benches.blocks import MIXER, run_blocks, run_lo
 from benches.modelruns import band_worst, best_code, conv_gain, twotone_figures
-from benches.runs import (DRAWS, ROOT, BenchError, environment, fixture, printed, require_same_draw, run_command,
+from benches.runs import (DRAW_ECHOES, DRAWS, ROOT, BenchError, environment, fixture, printed, require_same_draw, run_command,
                           simulate)
 
 SEARCH_CODES = list(range(32))
@@ -29,11 +29,7 @@ def conv_deck(header, netlist):
     if include not in body:
         raise BenchError("benches/conv.sp no longer includes the fixture")
     body = body.replace(include, f".include {header}\n.include {netlist}\n{fixture(netlist)}")
-    draw = ('let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]\n'
-            'echo "m1r_delvto_mv = $&delvto"\n'
-            'let delvto = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]\n'
-            'echo "mlp_delvto_mv = $&delvto"\n.endc')
-    return "meilo-mixer model bench, transistor conv\n" + body.replace(".endc", draw, 1)
+    return "meilo-mixer model bench, transistor conv\n" + body.replace(".endc", DRAW_ECHOES + "\n.endc", 1)
 
 
 def fitted(env, header, folder, lead=0.0, gate_tones=True, pair_tones=True, target=MIXER):
@@ -112,8 +108,8 @@ def parameter_figures(fit):
         "rload_p_ohm": 1 / (params["gload_p"] + params["gbit4_p"]),
         "rload_n_ohm": 1 / (params["gload_n"] + sum(params[f"gbit{bit}_n"] for bit in range(4))),
         "cload_pf": (params["cload_p"] + params["cload_n"]) / 2 * 1e12,
-        "m1r_delvto_mv": fit["draws"]["m1r_delvto_mv"],
-        "mlp_delvto_mv": fit["draws"]["mlp_delvto_mv"],
+        "mrs_delvto_mv": fit["draws"]["mrs_delvto_mv"],
+        "mrd_delvto_mv": fit["draws"]["mrd_delvto_mv"],
     })
     if any(name.startswith("kpair_code") for name in fit["checks"]):
         figures["kpair_per_a"] = params["kpair"]

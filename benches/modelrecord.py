@@ -59,7 +59,7 @@ def transistor_twotone(env, code, lo_freq=900e6):
     record = read_record(os.path.join(folder, "twotone.dat"), ("rf", "outp", "outn"))
     settings = dict(TWOTONE, flo=lo_freq, f1=lo_freq + IF_OFFSETS[0], f2=lo_freq + IF_OFFSETS[1])
     figures = measure_twotone(record, **settings)
-    figures["m1r_delvto_mv"] = printed(log, "m1r_delvto_mv", folder)
+    figures["mrs_delvto_mv"] = printed(log, "mrs_delvto_mv", folder)
     figures["cpu_s"] = seconds
     return figures
 
@@ -89,7 +89,7 @@ def main(argv=None):
             timing = pool.submit(model_timed, env, fit, code)
             runs = dict(zip(codes, pool.map(lambda c: transistor_twotone(env, c), codes)))
         for run in runs.values():
-            if abs(run["m1r_delvto_mv"] - fit["draws"]["m1r_delvto_mv"]) > 1e-6:
+            if abs(run["mrs_delvto_mv"] - fit["draws"]["mrs_delvto_mv"]) > 1e-6:
                 raise BenchError("a transistor run drew another mismatch than the blocks")
         with open(os.path.join(folder, "curve.csv"), "w", newline="") as handle:
             writer = csv.writer(handle)

@@ -22,16 +22,23 @@ set wr_vecnames
 option numdgt=12"""
 
 
-# Devices whose mismatch draws every session prints, the M1 replica in bias
-# and an LO pair device, in mV of delvto
-DRAWS = ("m1r_delvto_mv", "mlp_delvto_mv")
+# Devices whose mismatch draws every session prints, in mV of delvto
+# They are the bench's own iref mirror (XMRS, XMRD), which the fixture
+# expands after the mixer, so their draws move whenever the mixer's devices
+# or their order do. No device inside a drawn block can be probed.
+DRAWS = ("mrs_delvto_mv", "mrd_delvto_mv")
 DRAW_TOLERANCE = 1e-6
 
 # Draws compared across a corner's shift are each printed to six digits
 SHIFTED_DRAW_TOLERANCE = 1e-3
 
 # Devices whose draws are printed, by the path of their model instance
-DRAW_PROBES = {"m1r_delvto_mv": "@m.xdut.xbias.xm1r", "mlp_delvto_mv": "@m.xdut.xlo.xmlp"}
+DRAW_PROBES = {"mrs_delvto_mv": "@m.xmrs", "mrd_delvto_mv": "@m.xmrd"}
+
+
+# Control lines that print every draw
+DRAW_ECHOES = "\n".join(f"let delvto = 1000*{DRAW_PROBES[name]}.msky130_fd_pr__nfet_01v8[delvto]\n"
+                        f'echo "{name} = $&delvto"' for name in DRAWS)
 
 
 class BenchError(RuntimeError):

@@ -11,11 +11,11 @@ meilo-mixer supply bench
 
 .control
 set num_threads=1
-save i(vdd) v(iref)
+save i(vdd) i(vddl) i(vddb) v(iref)
 run
 let first = 3600
 let last = 7199
-let idd = -1000*mean(i(vdd)[first,last])
+let idd = -1000*(mean(i(vdd)[first,last]) + mean(i(vddl)[first,last]) + mean(i(vddb)[first,last]))
 let vref = mean(v(iref)[first,last])
 echo "idd_ma = $&idd"
 echo "iref_v = $&vref"

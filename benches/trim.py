@@ -81,8 +81,8 @@ def search_deck(header, netlist, code):
 save v(outp) v(outn)
 run
 wrdata search.dat v(outp) v(outn)
-let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
-echo "m1r_delvto_mv = $&delvto"
+let delvto = 1000*@m.xmrs.msky130_fd_pr__nfet_01v8[delvto]
+echo "mrs_delvto_mv = $&delvto"
 .endc
 .end
 """
@@ -112,7 +112,7 @@ def search(env, header):
     for code in SEARCH_CODES:
         folder = os.path.join(env["SIGNOFF_DIR"], f"search_{code}")
         log = simulate(folder, search_deck(header, env["SIGNOFF_NETLIST"], code))
-        draws[code] = printed(log, "m1r_delvto_mv", folder)
+        draws[code] = printed(log, "mrs_delvto_mv", folder)
         record = read_record(os.path.join(folder, "search.dat"), ("outp", "outn"))
         imbalance[code] = measure_imbalance(record, SEARCH_TONE, SEARCH_SETTLE, SEARCH_WINDOW)["imbalance"]
     low, high = SEARCH_CODES
@@ -167,7 +167,7 @@ def check_draws(fit, run, search_draw=None, shift=None):
     """Stop unless the two-tone run drew M1R and MLP as the blocks (and the search) did."""
     require_same_draw(fit["draws"], run, "the two-tone run", shift)
     if search_draw is not None:
-        require_same_draw({"m1r_delvto_mv": search_draw}, run, "the two-tone run against the search")
+        require_same_draw({"mrs_delvto_mv": search_draw}, run, "the two-tone run against the search")
     return 1
 
 
@@ -211,7 +211,7 @@ def searched_figures(env, header):
         raise BenchError(f"the transistor search runs at tt only, not at {env['SIGNOFF_CORNER']}")
     figures, fit = ci_run(env, header)
     searched, crossing, _, draw_search = search(env, header)
-    require_same_draw({"m1r_delvto_mv": fit["draws"]["m1r_delvto_mv"]}, {"m1r_delvto_mv": draw_search},
+    require_same_draw({"mrs_delvto_mv": fit["draws"]["mrs_delvto_mv"]}, {"mrs_delvto_mv": draw_search},
                       "the transistor search")
     figures.update({"code_search": searched, "code_crossing": crossing,
                     "code_difference": figures["code"] - searched})
@@ -329,7 +329,7 @@ def timing_figures(env, header):
         figures[f"model_iip2_dbm{tag}"] = model[code]["iip2_model_dbm"]
         figures[f"model_im2_code16_uv{tag}"] = model[UNTRIMMED_CODE]["im2_uv"]
         for name, value in parameter_figures(fit).items():
-            if name not in ("m1r_delvto_mv", "mlp_delvto_mv"):
+            if name not in ("mrs_delvto_mv", "mrd_delvto_mv"):
                 figures[f"{name}{tag}"] = value
     return figures
 

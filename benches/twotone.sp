@@ -18,14 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rf) v(outp) v(outn) i(vdd)
-+ @m.xdut.xboost.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xlo.xmlt.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xbias.xmhc.msky130_fd_pr__nfet_01v8[id]
+save v(rf) v(outp) v(outn) i(vddl) i(vddb)
 run
 wrdata twotone.dat v(rf) v(outp) v(outn)
 
@@ -33,25 +26,18 @@ wrdata twotone.dat v(rf) v(outp) v(outn)
 let first = 18000
 let last = 89999
 
-* Switch share from the blocks that stay schematic
-* The core may be extracted, so its devices can't be probed. The pair's
-* current is the supply current less the boost, the LO buffer and every
-* bias branch, and M1 carries the pair and the boost.
-let iboost = mean(@m.xdut.xboost.xmpb.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-let ilo = mean(@m.xdut.xlo.xmlt.msky130_fd_pr__nfet_01v8[id][first,last])
-let ibias = mean(@m.xdut.xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-+ + mean(@m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-+ + mean(@m.xdut.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-+ + mean(@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id][first,last])
-+ + mean(@m.xdut.xbias.xmhc.msky130_fd_pr__nfet_01v8[id][first,last])
-let ipair = -mean(i(vdd)[first,last]) - iboost - ilo - ibias
+* Switch share from the load and boost supplies
+* Every block may be extracted, so no device is probed. The loads carry
+* the pair's current and M1 carries the pair and the boost.
+let iboost = -mean(i(vddb)[first,last])
+let ipair = -mean(i(vddl)[first,last])
 let share = ipair/(ipair + iboost)
 echo "switch_share = $&share"
 
-* M1 replica's and an LO pair device's mismatch draws, to compare headers
-let delvto = 1000*@m.xdut.xbias.xm1r.msky130_fd_pr__nfet_01v8[delvto]
-echo "m1r_delvto_mv = $&delvto"
-let delvto = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]
-echo "mlp_delvto_mv = $&delvto"
+* Mismatch draws of the iref mirror, to compare headers
+let delvto = 1000*@m.xmrs.msky130_fd_pr__nfet_01v8[delvto]
+echo "mrs_delvto_mv = $&delvto"
+let delvto = 1000*@m.xmrd.msky130_fd_pr__nfet_01v8[delvto]
+echo "mrd_delvto_mv = $&delvto"
 .endc
 .end

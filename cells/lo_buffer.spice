@@ -13,10 +13,13 @@ XRBN vcm an vss sky130_fd_pr__res_high_po w=0.69 l=20
 * Differential pair
 * gm R_D near 2.5 at 0.3 mA each, so 0.6 V peak differential from the LO
 * source limits the output. gp is the drain driven by lon, in phase with lop.
+* Two 5 um fingers each, the fewest that ABBA allows. They sit on two
+* diffusions of one MLP and one MLN finger on a shared tail, so each device
+* has two end drains and gp and gn see the same junction.
 XMLP gn ap tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
++ ad=2.9 as=1.45 pd=21.16 ps=10.58
 XMLN gp an tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
-+ ad=1.45 as=2.9 pd=10.58 ps=21.16
++ ad=2.9 as=1.45 pd=21.16 ps=10.58
 
 * Loads
 * R_D (850 ohm) sets 0.5 V peak differential from the 0.6 mA tail. R_CM
@@ -28,8 +31,10 @@ XRDP cm gp vss sky130_fd_pr__res_high_po w=2 l=4
 XRDN cm gn vss sky130_fd_pr__res_high_po w=2 l=4
 
 * Tail
-* 0.6 mA at Vdsat near 0.2 V, ten times the replica in bias.
-XMLT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4
-+ ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 0.6 mA at Vdsat near 0.2 V, ten times the replica in bias. One 40 um
+* finger, because MLT matches no device here and its mirror partner is in
+* bias.
+XMLT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 .ends lo_buffer

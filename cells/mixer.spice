@@ -1,10 +1,13 @@
 * ----------------------------------------------------------------------------
 * mixer.spice  meilo-mixer I-channel downconversion mixer
 * ----------------------------------------------------------------------------
-.subckt mixer rf lop lon outp outn trim4 trim3 trim2 trim1 trim0 iref vdd vss
+.subckt mixer rf lop lon outp outn trim4 trim3 trim2 trim1 trim0 iref vdd vddl vddb vss
 
-XCORE rf t gp gn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss mixer_core
-XBOOST t vbp vdd boost
+* The loads and the boost have supply pins of their own, so that a bench
+* can read the switching pair's share from its sources. Both are joined
+* to vdd in use.
+XCORE rf t gp gn outp outn trim4 trim3 trim2 trim1 trim0 vddl vss mixer_core
+XBOOST t vbp vddb boost
 XLO lop lon gp gn vbn vcm vdd vss lo_buffer
 XBIAS iref vbp rf vbn vcm vdd vss bias
 

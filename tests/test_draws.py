@@ -15,8 +15,8 @@ from benches import iqtrim, model, trim  # noqa: E402
 from benches import runs  # noqa: E402
 from benches.runs import BenchError, require_same_draw  # noqa: E402
 
-SESSIONS = {"m1r_delvto_mv": -2.41837065, "mlp_delvto_mv": 1.07212934}
-OTHER = {"m1r_delvto_mv": 3.90551427, "mlp_delvto_mv": -0.52318802}
+SESSIONS = {"mrs_delvto_mv": -2.41837065, "mrd_delvto_mv": 1.07212934}
+OTHER = {"mrs_delvto_mv": 3.90551427, "mrd_delvto_mv": -0.52318802}
 
 
 # Shared comparison
@@ -27,11 +27,11 @@ def test_equal_draws_pass():
 
 @pytest.mark.parametrize("sessions, run", [(SESSIONS, OTHER), (OTHER, SESSIONS)])
 def test_unequal_draws_stop_in_both_orders(sessions, run):
-    with pytest.raises(BenchError, match="drew m1r_delvto_mv"):
+    with pytest.raises(BenchError, match="drew mrs_delvto_mv"):
         require_same_draw(sessions, run, "run")
 
 
-@pytest.mark.parametrize("name", ["m1r_delvto_mv", "mlp_delvto_mv"])
+@pytest.mark.parametrize("name", ["mrs_delvto_mv", "mrd_delvto_mv"])
 def test_one_device_drawn_otherwise_stops(name):
     run = dict(SESSIONS, **{name: SESSIONS[name] + 1e-3})
     with pytest.raises(BenchError, match=f"drew {name}"):
@@ -39,13 +39,13 @@ def test_one_device_drawn_otherwise_stops(name):
 
 
 def test_a_missing_draw_stops():
-    with pytest.raises(BenchError, match="printed no mlp_delvto_mv"):
-        require_same_draw(SESSIONS, {"m1r_delvto_mv": SESSIONS["m1r_delvto_mv"]}, "run")
+    with pytest.raises(BenchError, match="printed no mrd_delvto_mv"):
+        require_same_draw(SESSIONS, {"mrs_delvto_mv": SESSIONS["mrs_delvto_mv"]}, "run")
 
 
 def test_a_nan_draw_stops():
-    with pytest.raises(BenchError, match="drew m1r_delvto_mv"):
-        require_same_draw(SESSIONS, dict(SESSIONS, m1r_delvto_mv=float("nan")), "run")
+    with pytest.raises(BenchError, match="drew mrs_delvto_mv"):
+        require_same_draw(SESSIONS, dict(SESSIONS, mrs_delvto_mv=float("nan")), "run")
 
 
 # Each bench's own comparison
@@ -60,10 +60,10 @@ def test_trim_stops_on_a_two_tone_run_drawn_otherwise():
 def test_trim_record_stops_on_a_search_drawn_otherwise():
     fit = {"draws": SESSIONS}
     with pytest.raises(BenchError, match="against the search"):
-        trim.check_draws(fit, dict(SESSIONS), search_draw=OTHER["m1r_delvto_mv"])
+        trim.check_draws(fit, dict(SESSIONS), search_draw=OTHER["mrs_delvto_mv"])
 
 
-CONV_LOG = "gain_db = 16.5\nm1r_delvto_mv = {m1r_delvto_mv}\nmlp_delvto_mv = {mlp_delvto_mv}\n"
+CONV_LOG = "gain_db = 16.5\nmrs_delvto_mv = {mrs_delvto_mv}\nmrd_delvto_mv = {mrd_delvto_mv}\n"
 
 
 @pytest.mark.parametrize("sessions, run", [(SESSIONS, OTHER), (OTHER, SESSIONS)])
@@ -74,8 +74,8 @@ def test_model_stops_on_a_conv_run_drawn_otherwise(tmp_path, sessions, run):
 
 
 def test_model_conv_log_without_a_draw_stops(tmp_path):
-    with pytest.raises(BenchError, match="no mlp_delvto_mv"):
-        model.check_conv_draw({"draws": SESSIONS}, "m1r_delvto_mv = 1.0\n", str(tmp_path))
+    with pytest.raises(BenchError, match="no mrd_delvto_mv"):
+        model.check_conv_draw({"draws": SESSIONS}, "mrs_delvto_mv = 1.0\n", str(tmp_path))
 
 
 @pytest.mark.parametrize("typical, corner", [(-2.4, 3.9), (3.9, -2.4)])
@@ -87,16 +87,16 @@ def test_iqtrim_stops_on_a_corner_pass_drawn_otherwise(typical, corner):
 
 # Draws across a corner's threshold shift
 
-SHIFT = {"m1r_delvto_mv": 19.8135, "mlp_delvto_mv": 21.8216}
-SLOW = {"m1r_delvto_mv": 21.7626, "mlp_delvto_mv": 26.4348}
-TYPICAL = {"m1r_delvto_mv": 1.9491, "mlp_delvto_mv": 4.61316}
+SHIFT = {"mrs_delvto_mv": 19.8135, "mrd_delvto_mv": 21.8216}
+SLOW = {"mrs_delvto_mv": 21.7626, "mrd_delvto_mv": 26.4348}
+TYPICAL = {"mrs_delvto_mv": 1.9491, "mrd_delvto_mv": 4.61316}
 
 
 def test_shifted_draws_pass_within_the_printed_digits():
     require_same_draw(TYPICAL, SLOW, "run", SHIFT)
 
 
-@pytest.mark.parametrize("name", ["m1r_delvto_mv", "mlp_delvto_mv"])
+@pytest.mark.parametrize("name", ["mrs_delvto_mv", "mrd_delvto_mv"])
 def test_shifted_draws_stop_on_another_draw(name):
     run = dict(SLOW, **{name: SLOW[name] + 0.05})
     with pytest.raises(BenchError, match="the corner adds"):
@@ -104,7 +104,7 @@ def test_shifted_draws_stop_on_another_draw(name):
 
 
 def test_unshifted_corner_draws_stop():
-    with pytest.raises(BenchError, match="drew m1r_delvto_mv"):
+    with pytest.raises(BenchError, match="drew mrs_delvto_mv"):
         require_same_draw(TYPICAL, SLOW, "run")
 
 
@@ -138,7 +138,7 @@ def test_headers_that_differ_in_comments_and_spacing_need_no_shift(tmp_path):
     first, second = tmp_path / "a.spice", tmp_path / "b.spice"
     first.write_text(HEADER)
     second.write_text(HEADER.replace("* slow sample 1", "* typical header").replace("seed=1 ", "seed=1"))
-    assert runs.corner_shift(str(tmp_path / "shift"), str(first), str(second), "unused", "", ["m1r_delvto_mv"]) is None
+    assert runs.corner_shift(str(tmp_path / "shift"), str(first), str(second), "unused", "", ["mrs_delvto_mv"]) is None
 
 
 def test_a_missing_header_stops(tmp_path):

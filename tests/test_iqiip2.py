@@ -99,16 +99,19 @@ def test_channel_fixture_refuses_a_changed_fixture(netlist, monkeypatch):
 
 
 @pytest.mark.parametrize("channel", ["i", "q"])
-def test_block_decks_print_the_channels_own_lo_device(netlist, channel):
+def test_block_decks_print_the_mirror_expanded_after_the_mixer(netlist, channel):
     target = iqiip2.target(channel, 8)
-    control = blocks.lo_control(900e6, mlp=target.mlp)
-    assert f"let mlp = 1000*@m.xdut.x{channel}.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]" in control
+    control = blocks.lo_control(900e6)
+    for device in ("xmrs", "xmrd"):
+        assert f"1000*@m.{device}.msky130_fd_pr__nfet_01v8[delvto]" in control
     deck = blocks.deck("header.spice", netlist, 900e6, control, target=target)
-    assert "XDUT rf lop lon loqp loqn" in deck
+    assert deck.index("XDUT rf lop lon loqp loqn") < deck.index("XMRD irefd") < deck.index("XMRS iref irefd")
 
 
-def test_single_mixer_blocks_keep_their_lo_device():
-    assert "let mlp = 1000*@m.xdut.xlo.xmlp.msky130_fd_pr__nfet_01v8[delvto]" in blocks.lo_control(900e6)
+def test_single_mixer_blocks_print_the_mirror_expanded_after_the_mixer(netlist):
+    deck = blocks.deck("header.spice", netlist, 900e6, blocks.lo_control(900e6))
+    assert deck.index("XDUT rf lop lon outp outn") < deck.index("XMRD irefd") < deck.index("XMRS iref irefd")
+    assert 'echo "mrd_delvto_mv = $&delvto"' in deck
 
 
 def test_channel_record_maps_each_channels_outputs():
@@ -126,5 +129,5 @@ def test_channel_record_maps_each_channels_outputs():
 def test_twotone_deck_sets_both_codes_and_the_gain_code(netlist):
     deck = iqiip2.twotone_deck("header.spice", netlist, {"i": 21, "q": 10}, 7)
     assert ".param icode=21 qcode=10 qgain=7" in deck
-    assert 'echo "mlp_q_delvto_mv = $&delvto"' in deck
+    assert 'echo "mrd_delvto_mv = $&delvto"' in deck
     assert "wrdata twotone.dat v(rf) v(outip) v(outin) v(outqp) v(outqn)" in deck
