@@ -123,7 +123,7 @@ model-band: tools all
 # Datasheet plots from recorded runs (RUN is a signoff run of signoff/mixer.toml)
 RUN      ?= build/signoff/mixer
 CURVE    ?= build/model_records/curve/spec/curve/tt_sample_1
-SPECTRUM ?= $(CURVE)/twotone_900_20/twotone.dat
+SPECTRUM ?= $(CURVE)/twotone_900_17/twotone.dat
 plots: $(STAMP)
 	$(PYTHON) doc/plots.py trim $(CURVE)/curve.csv doc/trim_curve.png
 	$(PYTHON) doc/plots.py spectrum $(SPECTRUM) doc/twotone_spectrum.png

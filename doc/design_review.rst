@@ -138,14 +138,20 @@ bench or run that now covers it.
        schematic names. On the extracted core those devices are renumbered,
        so every run that used the probes would fail.
      - Serious
-     - The pair current is the supply current less the boost, the LO tail
-       and every bias branch, all of which stay schematic, and the seed
-       check reads M1R in bias. The trim decks drop every schematic cell
+     - The pair current was the supply current less the boost, the LO tail
+       and every bias branch, then all schematic, and the seed check read
+       M1R in bias. Both moved to bench-side sources when the blocks were
+       drawn (R30). The trim decks drop every schematic cell
        that signoff's netlist supplies.
      - conv on the drawn core at tt gives a switch share of 0.40003 on the
        extracted core and 0.40012 with ``--schematic``, against 0.40013 from
        the old device probes on the schematic. The trim bench prints
-       same_draw = 1 for every sample on the extracted core.
+       same_draw = 1 for every sample on the extracted core. Since the
+       blocks were drawn the share comes from the loads' and the boost's
+       own supply sources and the draw check from the bench's iref mirror
+       (R30). conv at tt reads 0.54397 with the LO buffer and the bias
+       extracted, 0.54385 with all three blocks extracted and 0.54422 with
+       ``--schematic`` (commit 342518f, design note 36).
    * - R10
      - ngspice draws mismatch in the order the instances are expanded, and
        the extracted core lists its devices in another order, so sample k
@@ -400,7 +406,11 @@ bench or run that now covers it.
      - Serious
      - The drawn blocks enter CI only with a 2-core run inside 110 minutes
        or with ci_time pending.
-     - Not covered yet: the LO buffer, boost and bias are not drawn.
+     - The LO buffer and the bias enter the mixer and I/Q configurations
+       in commit 342518f, whose clean-clone CI runs the README's section on
+       CI time gives. The boost is drawn and signs off alone but stays a
+       schematic in those configurations (boost_extracted pending, design
+       note 38).
    * - R28
      - same_draw was printed by trim at tt, model and iqtrim, but no row
        read it, so a draw mismatch passed CI.
@@ -420,19 +430,30 @@ bench or run that now covers it.
      - Moderate
      - The boost's bench gets its own supply source and the core, LO
        buffer and bias as its load under the running LO.
-     - Not covered yet: the boost is not drawn.
+     - ``signoff/boost.toml`` (``benches/boost.sp``): the drawn boost reads
+       0.914, 0.895 and 0.928 mA at tt, slow and fast, against 0.915, 0.896
+       and 0.928 mA as a schematic, inside 0.45 to 1.5 mA.
    * - R30
      - Drawing the LO buffer, boost and bias would break every device probe
        of the benches.
      - Serious
      - Every probe moves to labelled nets and bench-side sources before any
        of these blocks gets its layout key.
-     - Not covered yet: the probes have not moved.
+     - The switch share reads the vddl and vddb sources and the draw check
+       the bench mirror's XMRS and XMRD (design note 36). conv, twotone and
+       iqconv ran without error with all three blocks extracted (commit
+       342518f), and ``tests/test_draws.py`` runs each bench's own draw
+       comparison on the mirror devices.
    * - R31
      - Records taken before the blocks are drawn go stale.
      - Minor
      - The records are measured again after the blocks are drawn.
-     - Not covered yet.
+     - ``make trim-record``, ``make trim30``, ``make iq-trim`` and ``make
+       model-curve`` ran again at commit 342518f on the extracted LO buffer
+       and bias, and the pending list and the README take their figures.
+       The boost is still simulated from its schematic (boost_extracted).
+       block-timing, settling, crossings, tempco, resolution, model-band and
+       iq-before were not run again.
    * - R32
      - On 2 cores the three configurations ran side by side, six
        simulations on two cores, and the run's CPU time rose from 180.5 to
@@ -480,7 +501,12 @@ bench or run that now covers it.
      - Serious
      - Fewer, wider fingers and the new checks run beside the next
        configuration's points, each landing inside a recorded 2-core run.
-     - Not covered yet: the blocks and the top are not drawn.
+     - The boost has 8 fingers of 45 um, the LO buffer's tail one of 40 um
+       and every bias mirror finger 8 um. The core's and the blocks'
+       configurations start beside the I/Q configuration on every machine.
+       The clean-clone CI run of 342518f took 74.1 minutes on two cores
+       and 21.7 on 8, with SIGNOFF PASS on all six configurations. The top
+       is not drawn.
    * - R37
      - Listing the top cell would break the block sessions' pins and the
        switch share's source.

@@ -372,6 +372,7 @@ Once every point ran its own typical chain (note 26), CI's time grew with each l
 | 621aa5b | documents and one test file, no bench or cell | 50.5 | about 313 | 150.5 | 260.9 in its run folders |
 | 8d32c07 | segmented trim array, 0.8 mA in the pair (note 33) | 21.1 | 126.8 | not run | |
 | a0ac73e | boost at 0.9 mA, 1.1 mA in the pair (note 35) | 22.0 | 132.0 | 71.3 | 134.5 |
+| 342518f | LO buffer and bias extracted, block configurations beside the I/Q one (notes 36 to 38) | 21.7 | not read | 74.1 | 140.7 |
 
 The runs of 621aa5b are the sixth design review's, and two other runs of the review shared the 8-core machine for its last 12 minutes, so its 8-core figures are high. The table below gives the CPU minutes of each item, summed over its points' run folders. A blank cell was not summed in that run.
 
@@ -447,3 +448,31 @@ The table gives the levers tried on the same decks (extracted core, mismatch as 
 | boost at 0.8 mA, pair at 1.2 mA | 0.36 | 0.66 |
 
 The boost now takes 0.9 mA (45 times MP0), so the pair carries 1.1 mA. `signoff sim signoff/mixer.toml conv` at tt, slow and fast reads 16.56, 18.17 and 15.03 dB, and the tail's minimum at slow falls from 0.45 to 0.406 V, still above M1's Vdsat of 0.25 V plus 0.1 V (extracted core). A boost of 0.8 mA would leave 0.394 V. The output's common mode falls from vdd - 0.38 V to vdd - 0.52 V. In the CI run of a0ac73e the I/Q mixer signed off, with a worst phase departure of 0.70 degrees and an image rejection of 44.3 dB (sample 3 at slow).
+
+## 36. Device probes inside the blocks to be drawn
+
+conv, twotone, trim, model, the block sessions, iqtrim and the I/Q records read the switch share and the mismatch-draw check from device probes inside the boost, the LO buffer and the bias (MPB, MLT, MP0 to MP3, MHC, M1R and MLP). A drawn block's extraction renames its devices, and the benches stop on any ngspice error, so every one of those runs would have failed once a block got its layout key (design review R30). The loads and the boost now have supply pins of their own (`mixer ... iref vdd vddl vddb vss`), joined to vdd in use, and the fixture gives each its own source. The switch share is the load supply's current over the sum of the load and boost supplies' currents. The draw check reads XMRS and XMRD, the two devices of the bench's own iref mirror. conv at tt reads 16.534 dB of gain and a share of 0.54397 with the LO buffer and the bias extracted, 16.505 dB and 0.54385 with all three blocks extracted, and 16.567 dB and 0.54422 with every block as a schematic (`signoff sim signoff/mixer.toml conv` with and without `--schematic`, commit 342518f).
+
+## 37. The LO swing row of the drawn buffer
+
+The first limit for the buffer's own row was 0.5 V of peak differential swing at the switch gates, the buffer's design value. The drawn buffer at fast reads 0.489 V (0.486 V as a schematic), because R_D is low at the low-resistor corner, so the row failed on a figure that the mixer does not need. A DC sweep of the schematic switch pair at its 1.1 mA shows 99% steering at 0.251 V of differential drive at tt, 0.255 V at ss and 0.250 V at ff. The limit is now 0.4 V, 60% above that, and the reason stands beside it in `signoff/lo_buffer.limits.toml`. The drawn buffer reads 0.562, 0.627 and 0.489 V at tt, slow and fast.
+
+## 38. The drawn boost kicks its own gate when the LO starts
+
+With the boost's extraction in the mixer, the two-tone deck at tt (code 16, no mismatch) read an output drift of -31.6 uV across its window, against -2.3 uV with the boost as a schematic. The bench counts that drift into the IM2 floor, which rose from -99.8 to -81.4 dBc, and the five trim points at tt read IIP2 only as bounds of 33.9 to 39.5 dBm, against the 45 dBm limit. The LO buffer's and the bias's extractions alone left the drift at -0.11 and -0.03 uV.
+
+The extraction holds 25.7 to 27 fF between t and vbp. When the LO starts at t = 0, the tail's average steps, and this capacitance kicks vbp by about 0.6 mV, four times the schematic's kick through the boost's own gate-drain capacitance. The kick reaches the boost current and, through MP1, M1's gate replica, whose R_B and the bench's 5 pF coupling capacitor settle it with about 90 ns, so the output still moves across the window that opens at 0.25 us. With that one capacitor removed by hand from the extracted netlist the drift read +2.6 uV, and with it halved -12.9 uV.
+
+The table gives the attempts, each on the nominal two-tone deck with all three blocks extracted (decks edited by hand unless marked).
+
+| Change | Drift (uV) |
+|---|---|
+| as drawn (signoff sim) | -31.6 |
+| XRF at l = 2 um in place of 10 um | -5.7 |
+| XRF shorted | -11.3 |
+| the boost's gate on its own node through 5 kOhm | -32.9 |
+| the boost's gate on its own 24 um diode fed 60 uA from vbn | +13.5 |
+| source and drain regions 0.5 um and 0.8 um wide (Magic extraction only) | 24.2 and 20.6 fF remain |
+| drain straps in metal 2 over pads (Magic extraction only) | 25.7 fF remain |
+
+About 16 fF lie between the drains' diffusion and local interconnect and the gates beside them, so the layout cannot remove the coupling. A cascode on MPB (360 by 0.35 um, its gate on a diode of its own in bias) took the kick off vbp and read +0.78 uV through signoff, but +3.07 uV with reltol 1e-6. Near zero it depended on 5 fF of t-to-vbp coupling sized to cancel a remaining +9 uV from M1's gate replica, and it cost 60 uA and 0.17 dB of gain at fast. It was not taken, because that cancellation was not checked away from tt and such a drift is a property of the bench's start rather than of the running mixer. The boost therefore signs off alone in `signoff/boost.toml` and stays a schematic in the mixer and I/Q configurations, and boost_extracted stands in the pending list with these figures.
