@@ -513,7 +513,9 @@ bench or run that now covers it.
      - Serious
      - t, gp and gn as test pins of the top, and the boost's supply as a
        pin of its own.
-     - Not covered yet: the top is not drawn.
+     - The boost's and the loads' supplies are pins of their own (vddb and
+       vddl of ``mixer``, design note 36). The test pins of the top are not
+       covered yet, because the top is not drawn.
    * - R38
      - The planted faults would no longer reach the simulated netlist, and
        trim_unit_wrong_output named a unit of the 31-unit row.

@@ -451,7 +451,7 @@ The boost now takes 0.9 mA (45 times MP0), so the pair carries 1.1 mA. `signoff 
 
 ## 36. Device probes inside the blocks to be drawn
 
-conv, twotone, trim, model, the block sessions, iqtrim and the I/Q records read the switch share and the mismatch-draw check from device probes inside the boost, the LO buffer and the bias (MPB, MLT, MP0 to MP3, MHC, M1R and MLP). A drawn block's extraction renames its devices, and the benches stop on any ngspice error, so every one of those runs would have failed once a block got its layout key (design review R30). The loads and the boost now have supply pins of their own (`mixer ... iref vdd vddl vddb vss`), joined to vdd in use, and the fixture gives each its own source. The switch share is the load supply's current over the sum of the load and boost supplies' currents. The draw check reads XMRS and XMRD, the two devices of the bench's own iref mirror. conv at tt reads 16.534 dB of gain and a share of 0.54397 with the LO buffer and the bias extracted, 16.505 dB and 0.54385 with all three blocks extracted, and 16.567 dB and 0.54422 with every block as a schematic (`signoff sim signoff/mixer.toml conv` with and without `--schematic`, commit 342518f).
+conv, twotone, trim, model, the block sessions, iqtrim and the I/Q records read the switch share and the mismatch-draw check from device probes inside the boost, the LO buffer and the bias (MPB, MLT, MP0 to MP3, MHC, M1R and MLP). A drawn block's extraction renames its devices, and the benches stop on any ngspice error, so every one of those runs would have failed once a block got its layout key (design review R30). The loads and the boost now have supply pins of their own (`mixer ... iref vdd vddl vddb vss`), joined to vdd in use, and the fixture gives each its own source. The switch share is the load supply's current over the sum of the load and boost supplies' currents. The draw check reads XMRS and XMRD, the two devices of the bench's own iref mirror. conv at tt reads 16.534 dB of gain and a share of 0.54397 with the LO buffer and the bias extracted, 16.505 dB and 0.54385 with all three blocks extracted, and 16.567 dB and 0.54422 with every block as a schematic (`signoff sim signoff/mixer.toml conv` with and without `--schematic`, on the tree committed as 342518f). The port change broke the patch of switch_gates_one_phase, whose context held the old subcircuit line, and the first mixer run with the new ports failed its faults check on a patch that did not apply. Both mixer fault patches were written again against the new `cells/mixer.spice`, and the CI runs of 342518f caught both faults.
 
 ## 37. The LO swing row of the drawn buffer
 
@@ -461,7 +461,7 @@ The first limit for the buffer's own row was 0.5 V of peak differential swing at
 
 With the boost's extraction in the mixer, the two-tone deck at tt (code 16, no mismatch) read an output drift of -31.6 uV across its window, against -2.3 uV with the boost as a schematic. The bench counts that drift into the IM2 floor, which rose from -99.8 to -81.4 dBc, and the five trim points at tt read IIP2 only as bounds of 33.9 to 39.5 dBm, against the 45 dBm limit. The LO buffer's and the bias's extractions alone left the drift at -0.11 and -0.03 uV.
 
-The extraction holds 25.7 to 27 fF between t and vbp. When the LO starts at t = 0, the tail's average steps, and this capacitance kicks vbp by about 0.6 mV, four times the schematic's kick through the boost's own gate-drain capacitance. The kick reaches the boost current and, through MP1, M1's gate replica, whose R_B and the bench's 5 pF coupling capacitor settle it with about 90 ns, so the output still moves across the window that opens at 0.25 us. With that one capacitor removed by hand from the extracted netlist the drift read +2.6 uV, and with it halved -12.9 uV.
+The extraction holds 25.7 to 27 fF between t and vbp. When the LO starts at t = 0, the tail's average steps, and this capacitance kicks vbp. Averaged over the first ten LO periods vbp stood 0.74 mV above its settled value, against 0.18 mV with the boost as a schematic, and it decayed with a time constant near 90 ns. The kick reaches the boost current and, through MP1, M1's gate replica, which R_B (20 kOhm) and the bench's 5 pF coupling capacitor settle with about 100 ns (an estimate from those values), so the output still moves across the window that opens at 0.25 us. With that one capacitor removed by hand from the extracted netlist the drift read +2.6 uV, and with it halved -12.9 uV.
 
 The table gives the attempts, each on the nominal two-tone deck with all three blocks extracted (decks edited by hand unless marked).
 
