@@ -94,7 +94,7 @@ Five fixed-seed mismatch samples are trimmed at tt and hold their code at slow a
 | | slow | 0.503 | 0.533 | 0.536 |
 | | fast | 0.547 | 0.570 | 0.572 |
 
-The held window opens 0.35 us after the LO starts at slow and 0.45 us at fast (section 9). Seven of the fifteen IIP2 figures are bounds set by the floor and the drift read.
+The held window opens 0.35 us after the LO starts at slow and 0.45 us at fast (section 9). Eight of the fifteen IIP2 figures are bounds set by the floor and the drift read.
 
 ### 3.3 Corner crossings
 
